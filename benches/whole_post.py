@@ -1,0 +1,133 @@
+"""Whole-circuit conversion check"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, crossings, frequency_ratio, level_at, read_table
+
+BOLTZMANN_OVER_Q = 8.617333e-5
+READOUT_PERIODS = 64
+SETTLE_PERIODS = 16
+GUARD_PERIODS = 2
+DIGITAL = ["cal", *(f"trim{bit}" for bit in range(5)), "done", "sat", *(f"dout{bit}" for bit in range(16)), *(f"res{bit}" for bit in range(8))]
+NAMES = ["clk1", "clk2", *DIGITAL]
+
+
+def word(table, prefix, width, when, threshold):
+    return sum(level_at(table["time"], table[f"{prefix}{bit}"], when, threshold) << bit for bit in range(width))
+
+
+def trim_windows(table, edges1, threshold):
+    """(code, f2/f1) for each stretch of constant trim code while cal is high, skipping the settling periods."""
+    time = table["time"]
+    cal = table["cal"] > threshold
+    code = sum((table[f"trim{bit}"] > threshold).astype(int) << bit for bit in range(5))
+    change = np.nonzero((np.diff(code) != 0) | (np.diff(cal.astype(int)) != 0))[0] + 1
+    bounds = [0, *change, time.size - 1]
+    windows = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        if not cal[first]:
+            continue
+        start, stop = time[first], time[last - 1]
+        later = edges1[edges1 > start]
+        if later.size <= GUARD_PERIODS:
+            continue
+        start = later[GUARD_PERIODS]
+        try:
+            windows.append((int(code[first]), frequency_ratio(table["clk2_edges"], edges1, start, stop)))
+        except MeasureError:
+            continue
+    return windows
+
+
+def trim_response(windows):
+    """Pairs of windows whose f2/f1 does not fall as the code rises, and the fitted step in % of period a code."""
+    codes = np.array([code for code, _ in windows], float)
+    ratios = np.array([ratio for _, ratio in windows], float)
+    if np.unique(codes).size < 3:
+        raise MeasureError("fewer than three trim codes were held during calibration")
+    wrong = sum(1 for a in range(len(windows)) for b in range(len(windows))
+                if codes[a] < codes[b] and ratios[a] <= ratios[b])
+    slope = np.polyfit(codes, np.log(1.0 / ratios), 1)[0]
+    return wrong, 100.0 * slope
+
+
+def analyse(table, vdd, temp_c, vref):
+    threshold = vdd / 2
+    time = table["time"]
+    edges1 = crossings(time, table["clk1"], threshold)
+    table["clk2_edges"] = crossings(time, table["clk2"], threshold)
+
+    # find the readout phase
+    done_edges = crossings(time, table["done"], threshold)
+    if done_edges.size == 0:
+        raise MeasureError("done never rose")
+    done_at = done_edges[0]
+    cal_falls = crossings(time, table["cal"], threshold, rising=False)
+    cal_falls = cal_falls[cal_falls < done_at]
+    if cal_falls.size == 0:
+        raise MeasureError("cal never fell before done")
+    after_cal = edges1[edges1 > cal_falls[-1]]
+    if after_cal.size < SETTLE_PERIODS + READOUT_PERIODS:
+        raise MeasureError("too few clk1 periods between the end of calibration and done")
+    start = after_cal[SETTLE_PERIODS]
+    stop = after_cal[SETTLE_PERIODS + READOUT_PERIODS]
+    ratio = frequency_ratio(table["clk2_edges"], edges1, start, stop)
+    middle = after_cal[SETTLE_PERIODS + READOUT_PERIODS // 2]
+    first_half = frequency_ratio(table["clk2_edges"], edges1, start, middle)
+    second_half = frequency_ratio(table["clk2_edges"], edges1, middle, stop)
+
+    # read the latched outputs
+    when = min(done_at + 0.5 * (stop - start) / READOUT_PERIODS, time[-1])
+    count = word(table, "dout", 16, when, threshold)
+    residual = word(table, "res", 8, when, threshold)
+    residual -= 256 * (residual >= 128)
+    code = word(table, "trim", 5, cal_falls[-1] - 1e-9, threshold)
+    sat = level_at(time, table["sat"], when, threshold)
+
+    # check calibration against the trim
+    windows = trim_windows(table, edges1, threshold)
+    wrong, step = trim_response(windows)
+    final = [found for held, found in windows if held == code]
+    if not final:
+        raise MeasureError("no calibration window held the final code")
+    theory = 1.0 / (1.0 - math.exp(-vref / 50 / (BOLTZMANN_OVER_Q * (temp_c + 273.15))))
+    return {
+        "readout_count": count,
+        "ratio_64": READOUT_PERIODS * ratio,
+        "count_error": abs(count - READOUT_PERIODS * ratio),
+        "trim_code": code,
+        "res": residual,
+        "sat": sat,
+        "trim_order_errors": wrong,
+        "trim_step_pct": step,
+        "cal_match_pct": 100.0 * (final[-1] - 1.0),
+        "ratio_vs_theory_pct": 100.0 * (ratio / theory - 1.0),
+        "readout_drift_pct": 100.0 * (second_half / first_half - 1.0),
+        "done_ms": 1e3 * done_at,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    vref = float(os.environ.get("SIGNOFF_VREF", "0.4"))
+    print(f"reading {folder / 'whole.dat'}", file=sys.stderr)
+    try:
+        figures = analyse(read_table(folder / "whole.dat", NAMES), vdd, temp_c, vref)
+    except (MeasureError, KeyError) as error:
+        print(f"whole: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
