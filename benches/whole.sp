@@ -1,0 +1,50 @@
+* whole-circuit conversion from power-up
+
+.include "analog/sultdc_analog.spice"
+
+* supply and reference ramps
+vsupply supply 0 pwl(0 0 200u {vdd})
+rsupply supply vdda 10
+vreference reference 0 pwl(0 0 200u {vref})
+rreference reference vref 10k
+cgood_load pgood 0 5f
+vgood good 0 pwl(0 0 1m 0 1.0001m {vdd})
+rgood good pgood 1k
+
+* analog top
+xtop vdda 0 vref cal trim0 trim1 trim2 trim3 trim4 clk1 clk2 sultdc_analog
+
+* logic inputs
+aadc [pgood clk2 clk1] [d_pgood d_clk2 d_clk1] to_logic
+* One threshold for both levels, since an unknown between them reads as a clock edge in the logic
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
+
+* controller in co-simulation
+* The first node of each vector is its most significant bit.
+acontrol [d_pgood d_clk2 d_clk1]
++ [d_done d_sat d_res7 d_res6 d_res5 d_res4 d_res3 d_res2 d_res1 d_res0
++ d_dout15 d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
++ d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal] controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl_cosim.vvp"]
+
+* logic outputs
+adac [d_done d_sat d_res7 d_res6 d_res5 d_res4 d_res3 d_res2 d_res1 d_res0
++ d_dout15 d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
++ d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal]
++ [done sat res7 res6 res5 res4 res3 res2 res1 res0
++ dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ trim4 trim3 trim2 trim1 trim0 cal] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
+
+.save v(clk1) v(clk2) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(done) v(sat)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) i(vsupply) i(vreference)
+
+.tran 1u 60m uic
+
+.control
+run
+wrdata whole.dat v(clk1) v(clk2) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(done) v(sat)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7)
+.endc
