@@ -2,15 +2,21 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+COSIM := build/cosim/ctrl_cosim.vvp
 
-.PHONY: all test unit signoff convert clean
+.PHONY: all test unit signoff convert cosim clean
 
 all: unit
 
-unit:
+$(COSIM): sim/ctrl_cosim.sv rtl/sultdc_ctrl.sv scripts/build_cosim.sh
+	sh scripts/build_cosim.sh
+
+cosim: $(COSIM)
+
+unit: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: cosim
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -19,8 +25,8 @@ signoff:
 
 test: unit signoff
 
-convert:
+convert: cosim
 	signoff sim signoff/sultdc.toml whole --corner tt_27C_1v80
 
 clean:
-	rm -rf build
+	rm -rf build/cosim build/signoff

@@ -10,7 +10,7 @@ abridge_in [pgood clk2 clk1] [d_pgood d_clk2 d_clk1] to_logic
 .model to_logic adc_bridge in_low=0.9 in_high=0.9
 
 * Run the controller in Icarus
-* $ROOT is the project root; scripts/cosim_smoke.sh substitutes it, as signoff does in a bench.
+* $ROOT is the project root; the test fills it in, as signoff does in a bench.
 acontrol [d_pgood d_clk2 d_clk1]
 + [d_done d_sat d_res7 d_res6 d_res5 d_res4 d_res3 d_res2 d_res1 d_res0
 +  d_dout15 d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8
@@ -34,7 +34,7 @@ abridge_out
 set num_threads=1
 save done sat cal trim4 trim3 trim2 trim1 trim0 res7 res6 res5 res4 res3 res2 res1 res0
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 2u 60m
+tran 2u 400m
 
 * Read the final word
 let last = length(time) - 1
