@@ -1,0 +1,189 @@
+* cfc relaxation-oscillator current-to-frequency converter
+
+* input diodes, gate-line select and tail reference
+.subckt cfc_bias VDDA VSS IIN BIAS BIASX CAL PG NB
+* Each source is a self-cascoded pair of one gate: the wide lower device holds the upper one's
+* V_SD near 3 V_T, so the copy needs neither a cascode line nor the headroom of a stacked diode.
+* upper, 16.5 x 8 um: W*L >= 130 um2 for 0.5 mV sigma
+xdiodeupper n1 BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=8 ad=4.79 as=4.79 pd=33.58 ps=33.58
+* lower, 16.5 x 1 um: eight times the upper W/L
+xdiodelower BIAS BIAS n1 VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
+* metal strap closing the diode on the input
+rstrap IIN BIAS sky130_fd_pr__res_generic_m1 w=0.5 l=2
+
+* cal inverter, static level only
+xcalp CALB CAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcaln CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* gate-line select
+* Long channels keep the off gate's leakage into the nanoampere line below 1e-4 of it at 70 C.
+xownn BIAS CALB PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xownp BIAS CAL PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xothn BIASX CAL PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xothp BIASX CALB PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* tail reference at IIN/2
+* 14 x 20 um: about half the self-cascoded diode's current, area for matching
+xref NB PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* 8.5 x 16 um: master of the tails, W*L >= 130 um2
+xtailref NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=16 ad=2.47 as=2.47 pd=17.58 ps=17.58
+* Decouple the tail line against kicks from the starved switches, since it recovers through 1/gm of
+* a sub-nanoampere diode.
+xdecouple NB VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+.ends cfc_bias
+
+* VREF2 filter
+.subckt cfc_filter VDDA VSS VREF2 VR
+* Three off-biased LVT pfets in series as a pseudo-resistor of 3 GOhm at ss, 0 C and 15 MOhm at ff, 70 C,
+* since the tap may carry no DC current and no kit resistor reaches a gigaohm.
+xrfilter1 r1 VSS VREF2 r1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter2 r2 VSS r1 r2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter3 VR VSS r2 VR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 30 x 30 um: about 2 pF, a time constant of several f2 periods at every corner
+xcfilter VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends cfc_filter
+
+* delay cell
+.subckt cfc_delay VDDA VSS IN OUT VC PG NB VR
+* charging source, self-cascoded like the diode
+xsourceupper s1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=8 ad=4.79 as=4.79 pd=33.58 ps=33.58
+xsourcelower s2 PG s1 VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
+* Source conducts only from reset release until its own output rises.
+xgatein s3 IN s2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgateout VC OUT s3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* timing capacitor, 7 x 7 um: 117 fF at cap high
+* The comparator and release delays act as about 70 fF more a cell, so the whole period capacitance
+* at cap high stays between the trim's 646 fF floor and the f1 limit.
+xcap VC VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* reset switch, long to cut its leakage at 70 C
+xreset VC IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* comparator pair in its own pocket
+* 10 x 1 um LVT: carries I2/2 with 4 V_T across the tail at ff, 70 C and VREF2 = 352 mV
+* Kept at 10 um2 because its gate-to-pocket capacitance loads CS and sets the delay.
+* Two fingers on a shared drain halve the output node's junction.
+xpairc X VC CS CS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xpairr D VR CS CS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* mirror load, 2 x 4 um
+* Its gate node sets the comparator's delay at a tail of IIN/2, so it is kept small at 2 mV of offset sigma.
+xmirrord D D VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirrorx X D VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail at IIN/2, 8.5 x 16 um like its master
+xtail CS NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=16 ad=2.47 as=2.47 pd=17.58 ps=17.58
+
+* second stage, starved at about IIN from the gate line
+xstarveup u1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpullup u2 X u1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsplit OUT IN u2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* off-transistor load
+* Wider than the pull-up so that its leakage holds OUT low at 70 C.
+xoffload OUT VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* feed-forward pull-down, starved at about 2 x IIN from the tail line
+xforward OUT IN d1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xstarvedown d1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
+.ends cfc_delay
+
+* binary trim bank on cell 1
+* Units of 1 x 1 um, repeated for matching. Each bit's switch grows with its bit so that the off state
+* leaves the same fraction of every bit.
+.subckt cfc_trim VC VSS T0 T1 T2 T3 T4
+xu0a VC b0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xs0 b0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xu1a VC b1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu1b VC b1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xs1 b1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+xu2a VC b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu2b VC b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu2c VC b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu2d VC b2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xs2 b2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+xu3a VC b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu3b VC b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu3c VC b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu3d VC b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu3e VC b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu3f VC b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu3g VC b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu3h VC b3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xs3 b3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+
+xu4a VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4b VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4c VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4d VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4e VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4f VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4g VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4h VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4i VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4j VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4k VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4l VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4m VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4n VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4o VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu4p VC b4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xs4 b4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+.ends cfc_trim
+
+* regenerative output stage
+.subckt cfc_regen VDDA VSS IN OUT PG NB
+* starving devices, about 4 x IIN each
+xstarveup pt PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xstarvedown nb NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Schmitt inverter
+* The feedback devices return to the starved rails, so that no path from VDDA to VSS bypasses a starving device.
+xschp1 pm IN pt VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschp2 S IN pm VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschp3 nb S pm VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschn1 nm IN nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschn2 S IN nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschn3 pt S nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* latch: an inverter chain closed by a capacitor
+* The first inverter stacks two 8 um devices a side, since it sees the slow Schmitt edge: its
+* crossover stays in the tens of nanoamperes until the capacitor kicks S through.
+xinvap1 qp S VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvap2 QB S qp VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvan2 QB S qn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvan1 qn S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* second inverter, 1 um long against its own crossover
+xinvbp Q QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvbn Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 2 x 2 um feedback capacitor, the positive loop around both inverters
+xfeedback Q S sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* output driver, minimum size for fast edges into a buf_2
+xdrivep OUT Q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdriven OUT Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends cfc_regen
+
+* converter
+.subckt cfc VDDA VSS IIN BIAS BIASX CAL T0 T1 T2 T3 T4 VREF2 OUT
+xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias
+xfilter VDDA VSS VREF2 VR cfc_filter
+
+* ring of three cells
+xcell1 VDDA VSS O3 O1 C1 PG NB VR cfc_delay
+xtrim C1 VSS T0 T1 T2 T3 T4 cfc_trim
+xcell2 VDDA VSS O1 O2 C2 PG NB VR cfc_delay
+xcell3 VDDA VSS O2 O3 C3 PG NB VR cfc_delay
+
+* output stage
+xregen VDDA VSS O3 OUT PG NB cfc_regen
+
+* estimated wire loads
+cw_o1 O1 VSS 2f
+cw_o2 O2 VSS 2f
+cw_o3 O3 VSS 2f
+cw_c1 C1 VSS 5f
+cw_c2 C2 VSS 5f
+cw_c3 C3 VSS 5f
+.ends cfc
