@@ -2,6 +2,16 @@
 
 .include "analog/sultdc_analog.spice"
 
+* conversion length
+* The wrapper's START and the cal period expected at each corner give the stop time; the run
+* itself stops 20 us after done rises, so the stop time only bounds a conversion that hangs.
+.param start_periods=512
+.param cal_period={vdd < 1.7 ? 550u : vdd < 1.9 ? 75u : 8u}
+.param stop_time={3*(start_periods + 6*24 + 4*(16 + 64 + 8))*cal_period + 2m}
+.param step_limit={cal_period/100}
+.csparam half_supply={vdd/2}
+.csparam stop_time={stop_time}
+
 * supply and reference ramps
 vsupply supply 0 pwl(0 0 200u {vdd})
 rsupply supply vdda 10
@@ -33,18 +43,42 @@ adac [d_done d_sat d_res7 d_res6 d_res5 d_res4 d_res3 d_res2 d_res1 d_res0
 + d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal]
 + [done sat res7 res6 res5 res4 res3 res2 res1 res0
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ trim4 trim3 trim2 trim1 trim0 cal] to_analog
++ trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic cal_logic] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
+
+* controls through the logic's output impedance
+rcal cal_logic cal 1k
+rtrim0 trim0_logic trim0 1k
+rtrim1 trim1_logic trim1 1k
+rtrim2 trim2_logic trim2 1k
+rtrim3 trim3_logic trim3 1k
+rtrim4 trim4_logic trim4 1k
 
 .save v(clk1) v(clk2) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(done) v(sat)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) i(vsupply) i(vreference)
++ v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i] v(xtop.xcore.t25)
 
-.tran 1u 60m uic
+.tran {step_limit} {stop_time} 0 {step_limit}
 
 .control
+stop when v(done) > $&half_supply
 run
+let last = length(time) - 1
+let done_time = time[last]
+let done_level = v(done)[last]
+if done_level > $&half_supply
+  echo whole: done rose at $&done_time s
+  let hold_time = done_time + 20u
+  delete all
+  stop when time > $&hold_time
+  resume
+else
+  echo whole: the run stopped at $&done_time s before done rose
+end
 wrdata whole.dat v(clk1) v(clk2) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(done) v(sat)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7)
++ v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i]
+
+* divider settling, for the wrapper's START
+wrdata settle.dat v(xtop.xcore.t25) v(clk1)
 .endc

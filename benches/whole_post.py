@@ -15,7 +15,7 @@ READOUT_PERIODS = 64
 SETTLE_PERIODS = 16
 GUARD_PERIODS = 2
 DIGITAL = ["cal", *(f"trim{bit}" for bit in range(5)), "done", "sat", *(f"dout{bit}" for bit in range(16)), *(f"res{bit}" for bit in range(8))]
-NAMES = ["clk1", "clk2", *DIGITAL]
+NAMES = ["clk1", "clk2", *DIGITAL, "i1", "i2"]
 
 
 def word(table, prefix, width, when, threshold):
@@ -57,6 +57,37 @@ def trim_response(windows):
     return wrong, 100.0 * slope
 
 
+def trim_fit_error(windows):
+    """Largest distance, in codes, of a window's f2/f1 from the straight line in code through all windows."""
+    codes = np.array([code for code, _ in windows], float)
+    ratios = np.array([ratio for _, ratio in windows], float)
+    if np.unique(codes).size < 3:
+        raise MeasureError("fewer than three trim codes were held during calibration")
+    slope, offset = np.polyfit(codes, np.log(1.0 / ratios), 1)
+    if slope == 0:
+        raise MeasureError("f2/f1 does not move with the trim code")
+    return float(np.max(np.abs((np.log(1.0 / ratios) - offset) / slope - codes)))
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a sampled signal over [start, stop], with linear interpolation at both ends."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} s to {stop:.6g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
+
+
+def current_ratio(table, start, stop):
+    """I2/I1 averaged over the readout window, from the currents into the CFC inputs."""
+    current1 = window_mean(table["time"], table["i1"], start, stop)
+    current2 = window_mean(table["time"], table["i2"], start, stop)
+    if current1 <= 0 or current2 <= 0:
+        raise MeasureError(f"input currents {current1:.4g} A and {current2:.4g} A do not flow into the core")
+    return current2 / current1, current1, current2
+
+
 def analyse(table, vdd, temp_c, vref):
     threshold = vdd / 2
     time = table["time"]
@@ -93,6 +124,8 @@ def analyse(table, vdd, temp_c, vref):
     # check calibration against the trim
     windows = trim_windows(table, edges1, threshold)
     wrong, step = trim_response(windows)
+    fit_error = trim_fit_error(windows)
+    currents, current1, current2 = current_ratio(table, start, stop)
     final = [found for held, found in windows if held == code]
     if not final:
         raise MeasureError("no calibration window held the final code")
@@ -107,6 +140,12 @@ def analyse(table, vdd, temp_c, vref):
         "trim_order_errors": wrong,
         "trim_step_pct": step,
         "cal_match_pct": 100.0 * (final[-1] - 1.0),
+        "trim_fit_error_codes": fit_error,
+        "search_windows": len(windows),
+        "i1_pa": 1e12 * current1,
+        "i2_pa": 1e12 * current2,
+        "current_ratio": currents,
+        "ratio_vs_current_pct": 100.0 * (ratio / currents - 1.0),
         "ratio_vs_theory_pct": 100.0 * (ratio / theory - 1.0),
         "readout_drift_pct": 100.0 * (second_half / first_half - 1.0),
         "done_ms": 1e3 * done_at,

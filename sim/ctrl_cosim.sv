@@ -19,7 +19,7 @@ module ctrl_cosim (
         .STEP_LOG2(4),
         .N_BASE(6),
         .SETTLE(16),
-        .START(16)
+        .START(512)
     ) ctrl (
         .clk1(in[0]),
         .clk2(in[1]),
