@@ -1,0 +1,72 @@
+* I2/I1 of the current-generator core over temperature
+
+* CFC input device, the load of I1 and I2
+.param cfc_in_w = 16
+.param cfc_in_l = 8
+
+* supply and reference
+vsupply vdda 0 {vdd}
+vreference reference 0 {vref}
+rreference reference vref 10k
+
+* core
+xcore vref vdda 0 i1 i2 vref2 sensor_core
+
+* CFC input diodes, each fed through its own ammeter
+vmeas1 vdda load1 0
+xload1 i1 i1 load1 vdda sky130_fd_pr__pfet_01v8 w={cfc_in_w} l={cfc_in_l}
++ ad={cfc_in_w*0.29} as={cfc_in_w*0.29} pd={2*cfc_in_w+0.58} ps={2*cfc_in_w+0.58}
+vmeas2 vdda load2 0
+xload2 i2 i2 load2 vdda sky130_fd_pr__pfet_01v8 w={cfc_in_w} l={cfc_in_l}
++ ad={cfc_in_w*0.29} as={cfc_in_w*0.29} pd={2*cfc_in_w+0.58} ps={2*cfc_in_w+0.58}
+
+* start the loads near their diode voltage
+.nodeset v(i1)={vdd-0.5} v(i2)={vdd-0.5}
+
+.save i(vmeas1) i(vmeas2) v(vref) v(xcore.xstv.s1) v(xcore.xatv.d2) v(i1)
+
+.control
+* take I1 at the corner's own temperature
+op
+let i1_corner = i(vmeas1)
+echo "i1_a = $&i1_corner"
+let vi1 = v(i1)
+echo "v_i1_v = $&vi1"
+
+* sweep 0 to 70 C in 1 C steps, so that index k is k C
+dc temp 0 70 1
+let ratio = i(vmeas2) / i(vmeas1)
+if length(ratio) <> 71
+  echo "ratio: temperature sweep has the wrong length"
+  quit 1
+end
+let tsweep = vector(71)
+let r0 = ratio[0]
+let r60 = ratio[60]
+
+* two-point trim at 0 and 60 C
+let slope = (r60 - r0) / 60
+let tread = 60 * (ratio - r0) / (r60 - r0)
+let terr = vecmax(abs(tread - tsweep))
+echo "temp_error_c = $&terr"
+echo "slope_per_c = $&slope"
+let r27 = ratio[27]
+echo "i2_over_i1 = $&r27"
+
+* V_DS1 against VREF/50
+let dv = v(vref) / 50
+let vds1 = v(xcore.xstv.s1)
+let vds1_err = 100 * vecmax(abs(vds1 / dv - 1))
+echo "vds1_error_pct = $&vds1_err"
+let vds1_0 = 1000 * vds1[0]
+let vds1_70 = 1000 * vds1[70]
+echo "vds1_0c_mv = $&vds1_0"
+echo "vds1_70c_mv = $&vds1_70"
+let vds2 = v(xcore.xatv.d2)
+let vds2_min = 1000 * vecmin(vds2)
+let vds2_max = 1000 * vecmax(vds2)
+echo "vds2_min_mv = $&vds2_min"
+echo "vds2_max_mv = $&vds2_max"
+.endc
+
+.end
