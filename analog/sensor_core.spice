@@ -3,30 +3,25 @@
 .subckt sensor_core VREF VDDA VSS I1 I2 VREF2
 
 * divider
-* Tap 44 (352 mV) is VREF2, above the stack gates, so that the comparator pairs keep their tails in saturation.
+* Tap 47 (376 mV) is VREF2, above the stack gates, so that the comparator pairs keep their tails in saturation.
 xdiv VREF T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20
 + T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40
-+ T41 T42 T43 VREF2 T45 T46 T47 T48 T49 VSS VDDA divider
++ T41 T42 T43 T44 T45 T46 VREF2 T48 T49 VSS VDDA divider
 
-* STV generator on V_B = t25, stack gates t26 to t41
-xstv T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 I1 VSS VDDA stv_gen
+* STV generator on V_B = t30, stack gates t31 to t46
+xstv T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 I1 VSS VDDA stv_gen
 
-* ATV generator, V_DS2 = VREF - t25
-xatv T25 VREF I2 VSS VDDA atv_gen
+* ATV generator, V_DS2 = VREF - t30
+xatv T30 VREF I2 VSS VDDA atv_gen
 
 * pair dummies
 * One dummy finger at each end of the interleaved M1/M2 row, every terminal on VSS.
-XDUM1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDUM2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDUM1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDUM2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
-* t25 runs along the 490 pair fingers, about 300 um; each stack tap about 60 um.
-cw_t25 T25 VSS 30f
-cw_t26 T26 VSS 5f
-cw_t27 T27 VSS 5f
-cw_t28 T28 VSS 5f
-cw_t29 T29 VSS 5f
-cw_t30 T30 VSS 5f
+* t30 runs along the 420 pair fingers, about 270 um; each stack tap about 55 um.
+cw_t30 T30 VSS 30f
 cw_t31 T31 VSS 5f
 cw_t32 T32 VSS 5f
 cw_t33 T33 VSS 5f
@@ -38,6 +33,11 @@ cw_t38 T38 VSS 5f
 cw_t39 T39 VSS 5f
 cw_t40 T40 VSS 5f
 cw_t41 T41 VSS 5f
+cw_t42 T42 VSS 5f
+cw_t43 T43 VSS 5f
+cw_t44 T44 VSS 5f
+cw_t45 T45 VSS 5f
+cw_t46 T46 VSS 5f
 cw_vref2 VREF2 VSS 5f
 cw_i1 I1 VSS 5f
 cw_i2 I2 VSS 5f

@@ -1,9 +1,5 @@
 * divider and pocket currents of the current-generator core
 
-* CFC input device, the load of I1 and I2
-.param cfc_in_w = 16
-.param cfc_in_l = 8
-
 * supply and reference
 vsupply vdda 0 {vdd}
 vreference reference 0 {vref}
@@ -13,19 +9,30 @@ rreference reference vref 10k
 xcore vref vdda 0 i1 i2 vref2 sensor_core
 
 * CFC input diodes, each fed through its own ammeter
+* A copy of the CFC's self-cascoded input pair: long upper device, short lower device, one gate on the drain.
 vmeas1 vdda load1 0
-xload1 i1 i1 load1 vdda sky130_fd_pr__pfet_01v8 w={cfc_in_w} l={cfc_in_l}
-+ ad={cfc_in_w*0.29} as={cfc_in_w*0.29} pd={2*cfc_in_w+0.58} ps={2*cfc_in_w+0.58}
+xupper1 mid1 i1 load1 vdda sky130_fd_pr__pfet_01v8 w=16.5 l=8 ad=4.79 as=4.79 pd=33.58 ps=33.58
+xlower1 i1 i1 mid1 vdda sky130_fd_pr__pfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
 vmeas2 vdda load2 0
-xload2 i2 i2 load2 vdda sky130_fd_pr__pfet_01v8 w={cfc_in_w} l={cfc_in_l}
-+ ad={cfc_in_w*0.29} as={cfc_in_w*0.29} pd={2*cfc_in_w+0.58} ps={2*cfc_in_w+0.58}
+xupper2 mid2 i2 load2 vdda sky130_fd_pr__pfet_01v8 w=16.5 l=8 ad=4.79 as=4.79 pd=33.58 ps=33.58
+xlower2 i2 i2 mid2 vdda sky130_fd_pr__pfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
 
 * start the loads near their diode voltage
-.nodeset v(i1)={vdd-0.5} v(i2)={vdd-0.5}
+.nodeset v(i1)={vdd-0.75} v(i2)={vdd-0.75}
 
 .save i(vreference) i(vmeas1)
 
 .control
+* zero the pocket diodes' series resistance
+* The kit's rs of about 1e-10 ohm swamps every sub-nA node in double precision; without it nothing physical changes.
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50
+  altermod xcore.xdiv.xpk{$k}:diodeint rs=0
+end
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  altermod xcore.xstv.xpk{$k}:diodeint rs=0
+end
+altermod xcore.xatv.xpk1:diodeint rs=0
+
 * sum the pocket currents at the configured gmin
 op
 let pocket = 0
@@ -42,9 +49,10 @@ let leak = 100 * pocket / i_d
 let stackpct = 100 * stack / i1
 echo "leakage_pct = $&leak"
 echo "i_d_a = $&i_d"
+echo "i1_a = $&i1"
 echo "stack_pocket_pct = $&stackpct"
 
-* repeat ten times lower gmin, which must not move the figures
+* repeat at ten times lower gmin, which must not move the figures
 option gmin=1e-16
 op
 let pocket = 0
@@ -61,6 +69,7 @@ let leak = 100 * pocket / i_d
 let stackpct = 100 * stack / i1
 echo "leakage_pct_gmin16 = $&leak"
 echo "i_d_a_gmin16 = $&i_d"
+echo "i1_a_gmin16 = $&i1"
 echo "stack_pocket_pct_gmin16 = $&stackpct"
 .endc
 
