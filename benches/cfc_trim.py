@@ -22,7 +22,7 @@ COUNT_PERIODS = 1024
 STEPS_PER_PERIOD = 200
 # Charge budget of one period (three cells at cap high with the mid code), used only to size the first run
 PERIOD_CAPACITANCE = 300e-15
-VREF2_TAP = 44 / 50
+VREF2_TAP = 47 / 50
 # One cell of each ring starts charged so that the ring leaves its operating point at once
 KICK = ["xtop.xcfc1.c1", "xtop.xcfc2.c1"]
 SPICEINIT = """set num_threads=1
@@ -151,9 +151,25 @@ cclk2 clk2 0 5f
 """
 
 
+# Pocket diodes of the core, as (subcircuit path, count)
+POCKETS = [("xtop.xcore.xdiv", 50), ("xtop.xcore.xstv", 16), ("xtop.xcore.xatv", 1)]
+# Comparator pockets, one unnumbered pocket a delay cell
+CELL_POCKETS = [f"xtop.xcfc{ring}.xcell{cell}.xpk" for ring in (1, 2) for cell in (1, 2, 3)]
+
+
+def pocket_resets(pockets=POCKETS, cell_pockets=CELL_POCKETS):
+    """altermod lines that zero each pocket diode's series resistance.
+
+    The kit gives each pocket junction about 1e-10 ohm in series, whose 1e10 S swamps every sub-nanoampere
+    node; zero resistance changes nothing physical. The lines must run in the deck's own .control.
+    """
+    paths = [f"{path}.xpk{index}" for path, count in pockets for index in range(1, count + 1)] + cell_pockets
+    return "".join(f"altermod {path}:diodeint rs=0\n" for path in paths)
+
+
 def operating_point_analysis():
-    return """.control
-op
+    return f""".control
+{pocket_resets()}op
 print v(xtop.vref2) @r.xtop.rsense1[i] @r.xtop.rsense2[i]
 .endc"""
 
@@ -163,7 +179,7 @@ def transient_analysis(stop, step):
     return f""".ic {kick}
 .save v(clk1) v(clk2)
 .control
-tran {step:.4g} {stop:.4g} 0 {step:.4g}
+{pocket_resets()}tran {step:.4g} {stop:.4g} 0 {step:.4g}
 wrdata run.dat v(clk1) v(clk2)
 .endc"""
 

@@ -19,13 +19,16 @@
 .csparam cal_weight={start_periods+6*step_periods}
 .csparam read_weight={settle_periods+readout_periods}
 
-* supply and reference
-vsupply vdda 0 {vdd}
-vreference reference 0 {vref}
+* supply and reference steps
+* Both rise within 1 us: a reference ahead of a slow supply ramp biases the pocket junctions forward into a
+* dead VDDA and the run stops within microseconds.
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vdda 10
+vreference reference 0 pwl(0 0 1u {vref})
 rreference reference vref 10k
 
 * logic levels through the controller's output impedance
-vcal cal_drive 0 pwl(0 {vdd} {t_cal} {vdd} {t_cal+20n} 0)
+vcal cal_drive 0 pwl(0 0 1u {vdd} {t_cal} {vdd} {t_cal+20n} 0)
 rcal cal_drive cal 1k
 rtrim4 vdda trim4 1k
 rtrim0 trim0 0 1k
@@ -38,25 +41,78 @@ xtop vdda 0 vref cal trim0 trim1 trim2 trim3 trim4 clk1 clk2 sultdc_analog
 cclk1 clk1 0 5f
 cclk2 clk2 0 5f
 
-* kick one cell of each ring
-.ic v(xtop.xcfc1.c1)=0 v(xtop.xcfc2.c1)=0
+* start the divider and the VREF2 filters at their taps
+* The power figure is for settled phases; from a bare ramp the divider and filters take over 10 ms to
+* settle at typical, which the whole bench covers.
+.ic v(xtop.vref2)={47*vref/50} v(xtop.xcore.t1)={1*vref/50} v(xtop.xcore.t2)={2*vref/50}
++ v(xtop.xcore.t3)={3*vref/50} v(xtop.xcore.t4)={4*vref/50} v(xtop.xcore.t5)={5*vref/50}
++ v(xtop.xcore.t6)={6*vref/50} v(xtop.xcore.t7)={7*vref/50} v(xtop.xcore.t8)={8*vref/50}
++ v(xtop.xcore.t9)={9*vref/50} v(xtop.xcore.t10)={10*vref/50} v(xtop.xcore.t11)={11*vref/50}
++ v(xtop.xcore.t12)={12*vref/50} v(xtop.xcore.t13)={13*vref/50} v(xtop.xcore.t14)={14*vref/50}
++ v(xtop.xcore.t15)={15*vref/50} v(xtop.xcore.t16)={16*vref/50} v(xtop.xcore.t17)={17*vref/50}
++ v(xtop.xcore.t18)={18*vref/50} v(xtop.xcore.t19)={19*vref/50} v(xtop.xcore.t20)={20*vref/50}
++ v(xtop.xcore.t21)={21*vref/50} v(xtop.xcore.t22)={22*vref/50} v(xtop.xcore.t23)={23*vref/50}
++ v(xtop.xcore.t24)={24*vref/50} v(xtop.xcore.t25)={25*vref/50} v(xtop.xcore.t26)={26*vref/50}
++ v(xtop.xcore.t27)={27*vref/50} v(xtop.xcore.t28)={28*vref/50} v(xtop.xcore.t29)={29*vref/50}
++ v(xtop.xcore.t30)={30*vref/50} v(xtop.xcore.t31)={31*vref/50} v(xtop.xcore.t32)={32*vref/50}
++ v(xtop.xcore.t33)={33*vref/50} v(xtop.xcore.t34)={34*vref/50} v(xtop.xcore.t35)={35*vref/50}
++ v(xtop.xcore.t36)={36*vref/50} v(xtop.xcore.t37)={37*vref/50} v(xtop.xcore.t38)={38*vref/50}
++ v(xtop.xcore.t39)={39*vref/50} v(xtop.xcore.t40)={40*vref/50} v(xtop.xcore.t41)={41*vref/50}
++ v(xtop.xcore.t42)={42*vref/50} v(xtop.xcore.t43)={43*vref/50} v(xtop.xcore.t44)={44*vref/50}
++ v(xtop.xcore.t45)={45*vref/50} v(xtop.xcore.t46)={46*vref/50} v(xtop.xcore.t48)={48*vref/50}
++ v(xtop.xcore.t49)={49*vref/50} v(xtop.xcfc1.vr)={47*vref/50} v(xtop.xcfc2.vr)={47*vref/50}
++ v(xtop.xcfc1.xfilter.r1)={47*vref/50} v(xtop.xcfc1.xfilter.r2)={47*vref/50}
++ v(xtop.xcfc1.xfilter.r3)={47*vref/50} v(xtop.xcfc1.xfilter.r4)={47*vref/50}
++ v(xtop.xcfc1.xfilter.r5)={47*vref/50} v(xtop.xcfc1.xfilter.r6)={47*vref/50}
++ v(xtop.xcfc1.xfilter.r7)={47*vref/50} v(xtop.xcfc1.xfilter.r8)={47*vref/50}
++ v(xtop.xcfc1.xfilter.r9)={47*vref/50} v(xtop.xcfc1.xfilter.r10)={47*vref/50}
++ v(xtop.xcfc1.xfilter.r11)={47*vref/50} v(xtop.xcfc1.xfilter.r12)={47*vref/50}
++ v(xtop.xcfc1.xfilter.r13)={47*vref/50} v(xtop.xcfc1.xfilter.r14)={47*vref/50}
++ v(xtop.xcfc2.xfilter.r1)={47*vref/50} v(xtop.xcfc2.xfilter.r2)={47*vref/50}
++ v(xtop.xcfc2.xfilter.r3)={47*vref/50} v(xtop.xcfc2.xfilter.r4)={47*vref/50}
++ v(xtop.xcfc2.xfilter.r5)={47*vref/50} v(xtop.xcfc2.xfilter.r6)={47*vref/50}
++ v(xtop.xcfc2.xfilter.r7)={47*vref/50} v(xtop.xcfc2.xfilter.r8)={47*vref/50}
++ v(xtop.xcfc2.xfilter.r9)={47*vref/50} v(xtop.xcfc2.xfilter.r10)={47*vref/50}
++ v(xtop.xcfc2.xfilter.r11)={47*vref/50} v(xtop.xcfc2.xfilter.r12)={47*vref/50}
++ v(xtop.xcfc2.xfilter.r13)={47*vref/50} v(xtop.xcfc2.xfilter.r14)={47*vref/50}
 .save v(clk1) v(clk2) i(vsupply) i(vreference) @r.xtop.rsense1[i] @r.xtop.rsense2[i] v(xtop.vref2)
 
 .control
-* check the operating point
-op
-print v(xtop.vref2) @r.xtop.rsense1[i] @r.xtop.rsense2[i]
+* zero the pocket diodes' series resistance
+* The kit gives each pocket junction about 1e-10 ohm in series, and its 1e10 S swamps every sub-nanoampere
+* node it touches. Zero resistance changes nothing physical. It must sit in the deck's own .control.
+let pocket = 1
+while pocket <= 50
+  altermod xtop.xcore.xdiv.xpk$&pocket:diodeint rs=0
+  let pocket = pocket + 1
+end
+let pocket = 1
+while pocket <= 16
+  altermod xtop.xcore.xstv.xpk$&pocket:diodeint rs=0
+  let pocket = pocket + 1
+end
+altermod xtop.xcore.xatv.xpk1:diodeint rs=0
+altermod xtop.xcfc1.xcell1.xpk:diodeint rs=0
+altermod xtop.xcfc1.xcell2.xpk:diodeint rs=0
+altermod xtop.xcfc1.xcell3.xpk:diodeint rs=0
+altermod xtop.xcfc2.xcell1.xpk:diodeint rs=0
+altermod xtop.xcfc2.xcell2.xpk:diodeint rs=0
+altermod xtop.xcfc2.xcell3.xpk:diodeint rs=0
 
 tran $&step_limit $&t_stop 0 $&step_limit
 
-* cal phase over 20 clk1 periods after 6
-meas tran cal_a when v(clk1)=$&half_supply rise=6
-meas tran cal_b when v(clk1)=$&half_supply rise=26
+* cal phase over 20 clk1 periods after 10, clear of the ramp
+meas tran cal_a when v(clk1)=$&half_supply rise=10
+meas tran cal_b when v(clk1)=$&half_supply rise=30
 meas tran cal_i avg i(vsupply) from=$&cal_a to=$&cal_b
 meas tran cal_iref avg i(vreference) from=$&cal_a to=$&cal_b
 meas tran cal_i1 avg @r.xtop.rsense1[i] from=$&cal_a to=$&cal_b
 meas tran cal_i2 avg @r.xtop.rsense2[i] from=$&cal_a to=$&cal_b
+meas tran cal_vref2 avg v(xtop.vref2) from=$&cal_a to=$&cal_b
 let cal_f1 = 20/(cal_b - cal_a)
+let cal_vref2_mv = 1e3*cal_vref2
+let cal_i1_pa = 1e12*cal_i1
+let cal_i2_pa = 1e12*cal_i2
 
 * readout phase over 16 clk1 periods after 4
 meas tran read_a when v(clk1)=$&half_supply rise=4 td=$&t_cal
@@ -104,6 +160,9 @@ let cal_s = $&cal_weight/cal_f1
 let read_s = $&read_weight/read_f1
 let avg_nw = (cal_nw*cal_s + read_nw*read_s)/(cal_s + read_s)
 
+echo cal_vref2_mv = $&cal_vref2_mv
+echo cal_i1_pa = $&cal_i1_pa
+echo cal_i2_pa = $&cal_i2_pa
 echo cal_f1_hz = $&cal_f1
 echo read_f1_hz = $&read_f1
 echo read_f2_hz = $&read_f2

@@ -36,6 +36,27 @@ cclk2 clk2 0 5f
 .save v(clk1) v(clk2)
 
 .control
+* zero the pocket diodes' series resistance
+* The kit gives each pocket junction about 1e-10 ohm in series, and its 1e10 S swamps every sub-nanoampere
+* node it touches. Zero resistance changes nothing physical. It must sit in the deck's own .control.
+let pocket = 1
+while pocket <= 50
+  altermod xtop.xcore.xdiv.xpk$&pocket:diodeint rs=0
+  let pocket = pocket + 1
+end
+let pocket = 1
+while pocket <= 16
+  altermod xtop.xcore.xstv.xpk$&pocket:diodeint rs=0
+  let pocket = pocket + 1
+end
+altermod xtop.xcore.xatv.xpk1:diodeint rs=0
+altermod xtop.xcfc1.xcell1.xpk:diodeint rs=0
+altermod xtop.xcfc1.xcell2.xpk:diodeint rs=0
+altermod xtop.xcfc1.xcell3.xpk:diodeint rs=0
+altermod xtop.xcfc2.xcell1.xpk:diodeint rs=0
+altermod xtop.xcfc2.xcell2.xpk:diodeint rs=0
+altermod xtop.xcfc2.xcell3.xpk:diodeint rs=0
+
 * run at 1.62 V
 alter vsupply dc = 1.62
 echo supply: running at 1.62 V

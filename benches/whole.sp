@@ -56,11 +56,32 @@ rtrim4 trim4_logic trim4 1k
 
 .save v(clk1) v(clk2) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(done) v(sat)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i] v(xtop.xcore.t25)
++ v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i] v(xtop.xcore.t30)
 
 .tran {step_limit} {stop_time} 0 {step_limit}
 
 .control
+* zero the pocket diodes' series resistance
+* The kit gives each pocket junction about 1e-10 ohm in series, and its 1e10 S swamps every sub-nanoampere
+* node it touches. Zero resistance changes nothing physical. It must sit in the deck's own .control.
+let pocket = 1
+while pocket <= 50
+  altermod xtop.xcore.xdiv.xpk$&pocket:diodeint rs=0
+  let pocket = pocket + 1
+end
+let pocket = 1
+while pocket <= 16
+  altermod xtop.xcore.xstv.xpk$&pocket:diodeint rs=0
+  let pocket = pocket + 1
+end
+altermod xtop.xcore.xatv.xpk1:diodeint rs=0
+altermod xtop.xcfc1.xcell1.xpk:diodeint rs=0
+altermod xtop.xcfc1.xcell2.xpk:diodeint rs=0
+altermod xtop.xcfc1.xcell3.xpk:diodeint rs=0
+altermod xtop.xcfc2.xcell1.xpk:diodeint rs=0
+altermod xtop.xcfc2.xcell2.xpk:diodeint rs=0
+altermod xtop.xcfc2.xcell3.xpk:diodeint rs=0
+
 stop when v(done) > $&half_supply
 run
 let last = length(time) - 1
@@ -80,5 +101,5 @@ wrdata whole.dat v(clk1) v(clk2) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(tr
 + v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i]
 
 * divider settling, for the wrapper's START
-wrdata settle.dat v(xtop.xcore.t25) v(clk1)
+wrdata settle.dat v(xtop.xcore.t30) v(clk1)
 .endc

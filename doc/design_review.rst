@@ -1,11 +1,18 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work. The table keeps each finding, its
-fix and the test or run that covers it.
+The plan was reviewed against the specification before design work, in three rounds: a reading of the plan,
+device simulations of its choices on the kit's models, and two readings of the corrected plan with bare-core and
+one-cell simulations. A second reading of the plan added three cases on the whole-circuit row, locking and the
+temperature dependence of the CFCs. The table keeps each failing case, its severity, the fix taken and the bench
+or run that covers it. Figures are schematic figures from the named bench unless marked otherwise.
+
+Findings
+--------
 
 .. list-table::
    :header-rows: 1
+   :widths: 4 30 14 26 26
 
    * - #
      - Failing case
@@ -13,57 +20,143 @@ fix and the test or run that covers it.
      - Fix
      - Test or run
    * - 1
-     - Delay cell's second stage never turns off with a PMOS-input comparator
-     - Blocks f1_cold, cfc_ratio_error, convert rows
-     - NMOS-input pair with PMOS mirror load
-     - not built yet: one-cell bench at both extreme corners
+     - The second stage of a PMOS-input comparator never turns off, so a cell output cannot stay low
+     - Blocks f1_cold, cfc_ratio_error and both convert rows
+     - NMOS-input pair in its own pocket with a PMOS mirror load and a starved second stage
+     - cfc_cell at ss_0C_1v62 and ff_70C_1v98: cell_low_mv and cell_static_ratio (rows cfc_cell_low, cfc_static_current)
    * - 2
-     - Trim range covers only about 2 sigma of CFC mismatch
+     - Trim range covers only about 2 sigma of the CFC mismatch
      - Blocks cfc_ratio_error at random
-     - Large sources and tails, sat flag
-     - not built yet: cfc_trim at 10 samples, logic bench pinned cases
+     - Sources and tails of at least 130 um2, sat raised for a pinned code
+     - cfc_trim at 10 samples and three corners prints the untrimmed error; the logic bench's pinned cases are not built yet
    * - 3
-     - Trim unit is 2.65 fF, not 2 fF
+     - The MIM unit is larger than 2 fF, so the LSB and residual grow
      - Degrades the 0.4 % margin
-     - LSB budgeted from the model at each capacitance corner
-     - not built yet: cfc_trim residual
+     - LSB and range taken from the kit's model at each capacitance corner
+     - cfc_trim prints lsb_pct and range_pct at each corner
    * - 4
-     - f1 at ss, 0 °C falls near 500 Hz
+     - f1 at ss, 0 °C falls near 500 Hz with cap high, the mid code and the pair's gate
      - Blocks f1_cold
-     - I1 of at least 125 pA at ss, 0 °C
-     - not built yet: f1_cold row
+     - Frequency budgeted at cap high with the mid code; the core's bias raised for current
+     - oscillator bench, row f1_cold
    * - 5
-     - Ring keeps two or three sources on
-     - Puts the power row at risk
-     - Each source conducts only until its own output rises
-     - not built yet: power bench charge per period
+     - The ring keeps two or three sources on
+     - Power row at risk
+     - Each source conducts only from reset release until its own output rises
+     - cfc_cell static current; power bench charge per CFC period in each phase
    * - 6
-     - Edge energy and CV²f missing from the power budget
-     - Puts the power row at risk
+     - Edge energy and CV2f are missing from the power budget
+     - Power row at risk
      - Current-starved Schmitt and feed-forward switches
-     - not built yet: power bench energy per edge
+     - power bench prints energy per clock edge; row power
    * - 7
-     - Current ratio K between tt, 27 °C and ss, 0 °C is about 7
-     - Wastes power margin
-     - K measured first, I1 about 0.9 nA at tt, 27 °C
-     - not built yet: ratio bench I1 at each corner
+     - The current ratio K between tt, 27 °C and ss, 0 °C is not 15 to 25
+     - Wastes the power margin
+     - K measured first on the core and the CFC sized from it
+     - ratio bench i1_a at each corner (K in the datasheet notes)
    * - 8
-     - CFC lock in cal mode goes unseen
+     - A lock between the CFCs in cal mode goes unseen
      - Blocks cfc_ratio_error unseen
-     - Per-CFC VREF2 filters, code steps around the best code
-     - not built yet: cfc_trim code steps and alone-against-together periods
+     - A VREF2 filter in each CFC; the trim search steps through best - 2 to best + 2
+     - cfc_trim prints the count steps, flat_steps and each CFC's period alone and beside the other
    * - 9
-     - Count read races the clk2 window in cal mode
+     - Reading the count races the clk2 window in cal mode
      - Wrong bit or garbage res
-     - Stopped flag returned through two clk1 flops
-     - not built yet: logic bench at clk2/clk1 = 1 ± 0.5 %
+     - Count read, and trim changed, only after the stopped flag returns through two clk1 flops
+     - co-simulation smoke test; the logic bench at clk2/clk1 = 1 ± 0.5 % is not built yet
    * - 10
-     - Short benches can't start from a supply ramp, START too short
-     - False failures or broken CI budget
-     - Checked operating point and START from the divider's measured time constant
-     - not built yet: operating-point checks, whole-bench drift figure
+     - Short benches cannot start from a supply ramp, and a START of 64 was too short
+     - False failures or a broken CI budget
+     - Short benches start from a checked operating point with a kick; START from the divider's measured settling
+     - oscillator, cfc_trim and power check their operating point; whole prints readout_drift_pct
    * - 11
-     - Pocket leakage does not cancel, stack pockets bypass CFC1
+     - Pocket leakage does not cancel at the bias tap, and stack pockets bypass CFC1
      - Blocks temp_error
-     - Pocket row read strictly, V_B = t21, V_A = t46
-     - not built yet: pocket_leakage row and stack-pocket share
+     - Pocket row read strictly; the bias moved up so the stack's current density rises
+     - row pocket_leakage; divider prints stack_pocket_pct
+   * - 12
+     - An nfet_01v8 divider's own pockets leak more than its current at 70 °C
+     - Blocks pocket_leakage
+     - Native nfet_05v0_nvt divider, W = 1 um, L = 2 um
+     - divider bench leakage_pct and i_d_a at each corner
+   * - 13
+     - At V_B = t21 the stack needs 500 um devices whose pockets leak up to 2 % of I1
+     - Blocks temp_error
+     - Bias raised (now V_B = t30)
+     - divider stack_pocket_pct; ratio temp_error_c
+   * - 14
+     - The whole bench stops at a fixed 60 ms
+     - Blocks convert_corners at ss
+     - The run stops when done rises, with a stop time and step limit from the clock period
+     - whole bench at every corner
+   * - 15
+     - The wrapper's START was not derived from the divider's settling
+     - Wrong code or drifting readout at ss
+     - START from the divider's settling counted in cal periods
+     - whole readout_drift_pct (row whole_readout_drift)
+   * - 16
+     - The slope of I2/I1 stays below 0.009 /°C on the kit's BSIM4
+     - Slope row fails
+     - Slope maximised with 1 um fingers and a narrowed top stack device; three attempts recorded
+     - ratio slope_per_c at each corner; the attempts in the design failures
+   * - 17
+     - ngspice's default gmin and abstol swamp the sensing currents
+     - Makes every sensing row wrong
+     - gmin = 1e-15 and abstol = 1e-15 in the configuration
+     - divider bench repeats its figures at gmin = 1e-16
+   * - 18
+     - A comparator pair at VREF2 = 192 mV has no tail headroom
+     - f1_cold, cfc_ratio_error and temp_error at risk
+     - VREF2 on a tap above the stack gates
+     - cfc_cell tail_vds_mv (row cfc_tail_headroom)
+   * - 19
+     - The divider is slowest in cal periods at ff, 70 °C, not at ss, 0 °C
+     - Drifting readout and wrong codes at ff
+     - START from the largest count of cal periods over the corners
+     - whole readout_drift_pct at every corner
+   * - 20
+     - The comparator is missing from the charge per period
+     - Blocks f1_cold
+     - VREF2 above the stack gates, a pair of about 10 um a side, its gate counted in the charge
+     - cfc_cell charge per period; row f1_cold
+   * - 21
+     - The trim unit was budgeted against three cells' capacitance alone, and unscaled switches leave a large step at 01111 to 10000
+     - Blocks cfc_ratio_error at random
+     - Unit sized against the whole period capacitance, switches scaled with their bit
+     - cfc_trim range_pct, lsb_pct and the count steps around the best code
+   * - 22
+     - A current-starved Schmitt slews its output into buf_2 for microseconds
+     - Blocks the power row
+     - A regenerative output stage with edges of 30 ns or less
+     - cfc_cell edge times (rows cfc_edge_rise, cfc_edge_fall); power bench energy per edge
+   * - 23
+     - The comparator delay does not cancel in f2/f1
+     - Erodes the accuracy budget
+     - A small comparator output node and a second stage biased from BIAS
+     - cfc_cell prints the delay share at IIN and 3.8 x IIN at 0, 30, 60 and 70 °C
+
+Cases on the whole circuit, locking and temperature
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 26 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - W1
+     - The whole-circuit row passes with TRIM reversed at the top or CAL stuck, since it compares the readout only
+       with the same run's clocks
+     - The whole run must also show the clk2 period following the code with the right sign and weight, f1 = f2
+       within the trim range in cal, and the readout near I2/I1 of the same core
+     - rows whole_trim_order, whole_trim_step, whole_trim_fit, whole_cal_match, whole_ratio_vs_current
+   * - W2
+     - One short cal run at one relative phase cannot see the rings pulling into lock
+     - The rings started at eight relative phases, in cal and in readout where f2/f1 is nearest 4
+     - not built yet (pending)
+   * - W3
+     - No row checks on transistors that f2/f1 follows I2/I1 over temperature, which cal cannot remove
+     - The model takes (f2/f1)/(I2/I1) against temperature from transistor runs at its corner
+     - not built yet (pending, with the model)

@@ -87,13 +87,34 @@ def test_steps_even_flat_and_reversed():
 
 
 def test_operating_point_check():
-    check_operating_point(0.352, 1e-9, 3.8e-9, 0.4)
+    check_operating_point(0.376, 1e-9, 3.8e-9, 0.4)
     with pytest.raises(MeasureError):
-        check_operating_point(0.2, 1e-9, 3.8e-9, 0.4)
+        check_operating_point(0.352 * 0.94, 1e-9, 3.8e-9, 0.4)
     with pytest.raises(MeasureError):
-        check_operating_point(0.352, 3.8e-9, 1e-9, 0.4)
+        check_operating_point(0.376, 3.8e-9, 1e-9, 0.4)
     with pytest.raises(MeasureError):
-        check_operating_point(0.352, -1e-9, 3.8e-9, 0.4)
+        check_operating_point(0.376, -1e-9, 3.8e-9, 0.4)
+
+
+def test_pocket_resets_name_every_pocket_once():
+    print("test: pocket resets")
+    lines = cfc_trim.pocket_resets().splitlines()
+    assert len(lines) == 73 == len(set(lines))
+    assert "altermod xtop.xcore.xdiv.xpk1:diodeint rs=0" in lines
+    assert "altermod xtop.xcore.xdiv.xpk50:diodeint rs=0" in lines
+    assert "altermod xtop.xcore.xstv.xpk16:diodeint rs=0" in lines
+    assert "altermod xtop.xcore.xatv.xpk1:diodeint rs=0" in lines
+    assert "altermod xtop.xcfc2.xcell3.xpk:diodeint rs=0" in lines
+    assert not any("xpk0" in line or "xdiv.xpk51" in line or "xstv.xpk17" in line for line in lines)
+
+
+def test_every_deck_resets_pockets_before_its_analysis():
+    print("test: pocket resets precede the analyses")
+    for text in (cfc_trim.operating_point_analysis(), cfc_trim.transient_analysis(1e-3, 1e-6)):
+        body = text.split(".control\n", 1)[1]
+        first_analysis = min(body.find(word) for word in ("\nop", "\ntran") if body.find(word) >= 0)
+        assert body.find("altermod") < first_analysis
+        assert body.count("altermod") == 73
 
 
 def test_stopped_ring_moves_only_its_vref2(tmp_path, monkeypatch):
