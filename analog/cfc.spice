@@ -34,12 +34,25 @@ xdecouple NB VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * VREF2 filter
 .subckt cfc_filter VDDA VSS VREF2 VR
-* Three off-biased LVT pfets in series as a pseudo-resistor of 3 GOhm at ss, 0 C and 15 MOhm at ff, 70 C,
-* since the tap may carry no DC current and no kit resistor reaches a gigaohm.
+* Fifteen off-biased LVT pfets in series as a pseudo-resistor of about 8 GOhm at ss, 0 C and 66 MOhm at
+* ff, 70 C, since the tap may carry no DC current and no kit resistor reaches a gigaohm. Its resistance
+* falls with temperature as f2 rises, so the time constant stays near 20 periods of f2 at every corner.
 xrfilter1 r1 VSS VREF2 r1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrfilter2 r2 VSS r1 r2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrfilter3 VR VSS r2 VR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 30 x 30 um: about 2 pF, a time constant of several f2 periods at every corner
+xrfilter3 r3 VSS r2 r3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter4 r4 VSS r3 r4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter5 r5 VSS r4 r5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter6 r6 VSS r5 r6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter7 r7 VSS r6 r7 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter8 r8 VSS r7 r8 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter9 r9 VSS r8 r9 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter10 r10 VSS r9 r10 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter11 r11 VSS r10 r11 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter12 r12 VSS r11 r12 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter13 r13 VSS r12 r13 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter14 r14 VSS r13 r14 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrfilter15 VR VSS r14 VR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 30 x 30 um: about 2 pF
 xcfilter VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends cfc_filter
 
@@ -70,6 +83,9 @@ xpairr D VR CS CS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10
 * Its gate node sets the comparator's delay at a tail of IIN/2, so it is kept small at 2 mV of offset sigma.
 xmirrord D D VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirrorx X D VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair pocket to deep n-well, p-well on the common source
+* Both pairs of two 5 um fingers in one DRC-minimum pocket, about 5.7 x 7.7 um.
+xpk CS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=44 perim=27
 * tail at IIN/2, 8.5 x 16 um like its master
 xtail CS NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=16 ad=2.47 as=2.47 pd=17.58 ps=17.58
 
@@ -148,18 +164,16 @@ xschn1 nm IN nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 xschn2 S IN nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xschn3 pt S nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* latch: an inverter chain closed by a capacitor
-* The first inverter stacks two 8 um devices a side, since it sees the slow Schmitt edge: its
-* crossover stays in the tens of nanoamperes until the capacitor kicks S through.
-xinvap1 qp S VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvap2 QB S qp VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvan2 QB S qn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvan1 qn S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* second inverter, 1 um long against its own crossover
-xinvbp Q QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvbn Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 2 x 2 um feedback capacitor, the positive loop around both inverters
-xfeedback Q S sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* regenerative loop: two inverters closed by a capacitor back onto S
+* The first inverter is 1 um long against its crossover while S creeps up to its threshold; once the
+* loop gain passes one, the capacitor kicks S through and both edges snap in nanoseconds.
+xinvap QB S VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvan QB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* second inverter, minimum length for a fast kick
+xinvbp Q QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinvbn Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 3 x 3 um feedback capacitor, about twice the rest of node S
+xfeedback Q S sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * output driver, minimum size for fast edges into a buf_2
 xdrivep OUT Q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdriven OUT Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -21,50 +21,56 @@ cw_out2 out2 0 5f
 cw_bias2 bias2 0 20f
 cw_vref2 vref2 0 20f
 
-* start each ring from one kicked cell
-.ic v(xcfc1.o1)={vdd} v(xcfc2.o1)={vdd}
+* kick one cell of each ring
+* The initial condition holds cell 1's output high through the starting operating point only. The
+* capacitors of that state are pinned too (cell 1 tripped, cell 3 charging): cut off from their sources,
+* they float and stall the operating point.
+.ic v(xcfc1.o1)={vdd} v(xcfc2.o1)={vdd} v(xcfc1.c1)=0.45 v(xcfc2.c1)=0.45 v(xcfc1.c3)=0.1 v(xcfc2.c3)=0.1
 
 * guide the operating point to the bias levels
-.nodeset v(i1)={vdd-0.75} v(i2)={vdd-0.7} v(bias1)={vdd-0.75} v(bias2)={vdd-0.7}
-.nodeset v(xcore.t1)=0.008 v(xcore.t2)=0.016 v(xcore.t3)=0.024 v(xcore.t4)=0.032 v(xcore.t5)=0.040 v(xcore.t6)=0.048 v(xcore.t7)=0.056 v(xcore.t8)=0.064
-+ v(xcore.t9)=0.072 v(xcore.t10)=0.080 v(xcore.t11)=0.088 v(xcore.t12)=0.096 v(xcore.t13)=0.104 v(xcore.t14)=0.112 v(xcore.t15)=0.120 v(xcore.t16)=0.128
-+ v(xcore.t17)=0.136 v(xcore.t18)=0.144 v(xcore.t19)=0.152 v(xcore.t20)=0.160 v(xcore.t21)=0.168 v(xcore.t22)=0.176 v(xcore.t23)=0.184 v(xcore.t24)=0.192
-+ v(xcore.t25)=0.200 v(xcore.t26)=0.208 v(xcore.t27)=0.216 v(xcore.t28)=0.224 v(xcore.t29)=0.232 v(xcore.t30)=0.240 v(xcore.t31)=0.248 v(xcore.t32)=0.256
-+ v(xcore.t33)=0.264 v(xcore.t34)=0.272 v(xcore.t35)=0.280 v(xcore.t36)=0.288 v(xcore.t37)=0.296 v(xcore.t38)=0.304 v(xcore.t39)=0.312 v(xcore.t40)=0.320
-+ v(xcore.t41)=0.328 v(xcore.t42)=0.336 v(xcore.t43)=0.344 v(xcore.t45)=0.360 v(xcore.t46)=0.368 v(xcore.t47)=0.376 v(xcore.t48)=0.384 v(xcore.t49)=0.392
-.nodeset v(xcfc1.nb)=0.3 v(xcfc2.nb)=0.35 v(xcfc1.vr)=0.352 v(xcfc2.vr)=0.352 v(vref2)=0.352
+* The divider and the stack carry their own nodesets.
+.nodeset v(i1)={vdd-0.87} v(i2)={vdd-0.8} v(bias1)={vdd-0.87} v(bias2)={vdd-0.8}
+.nodeset v(xcfc1.nb)=0.3 v(xcfc2.nb)=0.35 v(xcfc1.vr)=0.376 v(xcfc2.vr)=0.376 v(vref2)=0.376
+.nodeset v(xcfc1.xfilter.r1)=0.376 v(xcfc1.xfilter.r2)=0.376 v(xcfc1.xfilter.r3)=0.376 v(xcfc1.xfilter.r4)=0.376 v(xcfc1.xfilter.r5)=0.376 v(xcfc1.xfilter.r6)=0.376 v(xcfc1.xfilter.r7)=0.376 v(xcfc1.xfilter.r8)=0.376 v(xcfc1.xfilter.r9)=0.376 v(xcfc1.xfilter.r10)=0.376 v(xcfc1.xfilter.r11)=0.376 v(xcfc1.xfilter.r12)=0.376 v(xcfc1.xfilter.r13)=0.376 v(xcfc1.xfilter.r14)=0.376
+.nodeset v(xcfc2.xfilter.r1)=0.376 v(xcfc2.xfilter.r2)=0.376 v(xcfc2.xfilter.r3)=0.376 v(xcfc2.xfilter.r4)=0.376 v(xcfc2.xfilter.r5)=0.376 v(xcfc2.xfilter.r6)=0.376 v(xcfc2.xfilter.r7)=0.376 v(xcfc2.xfilter.r8)=0.376 v(xcfc2.xfilter.r9)=0.376 v(xcfc2.xfilter.r10)=0.376 v(xcfc2.xfilter.r11)=0.376 v(xcfc2.xfilter.r12)=0.376 v(xcfc2.xfilter.r13)=0.376 v(xcfc2.xfilter.r14)=0.376
 .csparam supply_level={vdd}
 
 .control
 set num_threads=1
 
+* zero the pocket diodes' series resistance
+* The kit's rs of about 1e-10 ohm swamps every sub-nA node in double precision; without it nothing physical changes.
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50
+  altermod xcore.xdiv.xpk{$k}:diodeint rs=0
+end
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  altermod xcore.xstv.xpk{$k}:diodeint rs=0
+end
+altermod xcore.xatv.xpk1:diodeint rs=0
+foreach converter xcfc1 xcfc2
+  foreach cell xcell1 xcell2 xcell3
+    altermod {$converter}.{$cell}.xpk:diodeint rs=0
+  end
+end
+
 * check the operating point with the divider at DC
 op
 let vref2_mv = v(vref2)*1000
+let vr1_mv = v(xcfc1.vr)*1000
 let bias1_v = v(bias1)
-print vref2_mv bias1_v
+let bias2_v = v(bias2)
+let t30_mv = v(xcore.t30)*1000
+let i1_pa = abs(@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id])*1e12
+let i2_pa = abs(@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id])*1e12
+print vref2_mv vr1_mv t30_mv bias1_v bias2_v i1_pa i2_pa
 save v(clk1) v(clk2)
 
-* Extend the run fourfold until six rising edges of clk1 are in, so the length follows the period count.
+* size the run to eight periods of f1 from I1, at 0.4 pC a period
+let stop = 8*0.4e-12/(i1_pa*1e-12)
+let step = stop/20000
+let limit = stop/4000
+tran $&step $&stop 0 $&limit
 let half = supply_level/2
-let stop = 4m
-let edges = 0
-while edges < 6
-  let step = stop/20000
-  let limit = stop/4000
-  tran $&step $&stop 0 $&limit
-  let high = v(clk1) > half
-  let n = length(high)
-  let rising = high[1,n-1] - high[0,n-2]
-  let edges = sum(rising > 0.5)
-  if edges < 6
-    let stop = stop*4
-  end
-  if stop > 1
-    echo too few edges
-    quit 1
-  end
-end
 
 * measure from the third rising edge, after start-up
 meas tran clk1_r3 when v(clk1)=$&half rise=3
