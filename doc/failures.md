@@ -65,3 +65,82 @@ The slope row stays unmet at ff_70C_1v98 with 0.00897 /°C.
 A junction that sinks the stack pockets' leakage from the I1 node (a pw2dn pocket and its deep n-well to the
 substrate) brought temp_error to 0.05 to 0.07 °C in a trial, but lowered the slope to 0.00897 at tt and 0.00892
 at ff. It is not in the design, since temp_error is met without it.
+
+## The CFC input diode left no headroom for the core
+
+A stacked cascode diode on IIN put the I1 node at 0.15 V at ss_0C_1v62, 1.62 V, too low for the stack above
+M1. The input diode and every source are now a self-cascoded pair on one gate (W = 16.5 µm, L = 8 µm above
+W = 16.5 µm, L = 1 µm), which holds I1 near 0.87 V at ss and 1.03 V at tt.
+
+## The VREF2 filter's resistor was far too large
+
+A pfet with its gate on VSS and its body on VDDA measured above 1e13 Ω, and the filtered node stayed at 0.59 V
+or 0.02 V. The filter resistor is now a chain of off-biased LVT pfets with each body on its drain side. With 15
+of them into about 2 pF the time constant is 13.7 ms at ss, 0.66 ms at tt and 0.12 ms at ff (scratch one-filter
+deck), about 30 periods of f2 at ss but only about 9 at tt, short of the plan's many periods.
+
+## Slow, costly output edges
+
+The first output stage fell in 602 ns at ss_0C_1v62 and 107 ns at tt into buf_2, and an earlier one took
+2.7 pC for each falling edge, because the Schmitt's feedback devices ran to the rails and the latch's first
+inverter was full strength. A starved Schmitt now drives two small inverters closed by a 3 × 3 µm feedback
+capacitor. On a lone stage its edges take under 1 ns and 46 to 181 fC (cfc_cell, ss and tt). Inside the rings
+the stage still gives double edges about 0.3 µs apart, probably from the timing capacitor's kick through the
+Schmitt's gate onto its starved input node. This is open.
+
+## An output stuck at 837 mV at ff, 70 °C
+
+An LVT pull-up in the second stage leaked past the off-transistor load at ff_70C_1v98, and the cell output sat
+at 837 mV. The pull-up is a standard-threshold device again.
+
+## The comparator delay does not scale with the current
+
+The comparator takes 30 to 41 % of each ramp (cfc_cell), far from the plan's 0.5 %, and its share differs by
+23 to 26 % between IIN and 3.8 × IIN at 60 and 70 °C, against a budget of 0.1 %. The pair and its mirror were
+shrunk, which removed a 300 µs delay at ss, but the cause of the current dependence was not isolated. This is
+open, and row cfc_delay_share_match shows it.
+
+## A single initial condition left the rings' capacitors floating
+
+Kicking a ring with one `.ic` on a cell output left a tripped cell's capacitor cut off from its source, and
+the fallback transient operating point came out false (BIAS at VDDA, the filter not settled), or the ring ran
+with two tokens. The oscillator bench now pins one consistent single-token state (cell 1 tripped at 0.45 V,
+cell 3 charging at 0.1 V) and sets nodesets on the filter chains. A `reset` in a `.control` loop reloads the
+deck and drops the pocket `altermod`, so the benches repeat it after each `reset`.
+
+## Transients from an operating point do not start on the whole top
+
+The power, supply and trim-search benches start from an operating point with kicks on the rings. On the whole
+top the transient's own operating point fails gmin and source stepping, and a transient from a converged
+operating point without kicks stops at 2.3 µs with a time step too small on the CAL input. A supply step of
+1 µs with the divider held by `.ic` runs, but at about 210 steps per µs. Only the power-up ramp of the whole
+bench, with VREF ramping beside VDDA, runs cleanly. This is open, and the three benches stay on the pending
+list. A ramp of VDDA under a VREF already at DC also failed within 3 µs, probably because taps up to 0.39 V
+forward-bias the pocket junctions while VDDA is near zero.
+
+## The divider settles more slowly in the top than alone
+
+Through the t47 tap the divider also charges both CFCs' VREF2 filters, so in the whole top t30 stays between
+198 and 210 mV for about 3 ms before settling with a tail time constant of 1.22 ms (whole bench, tt_27C_1v80),
+against 0.80 ms for the bare core. It comes within 0.1 % about 215 cal periods after power-good. The wrapper's
+START is 256 from that run, and must still be confirmed at ss and ff in the top.
+
+## The whole run stopped at its own breakpoint
+
+After `stop when time > X`, `resume` stopped again at the next step, since the breakpoint stays true, and the
+post script read the aborted run as finished. The bench deletes its breakpoints before it resumes and checks
+the level of done.
+
+## The whole run at ss is voided after done
+
+At ss_0C_1v62 the whole-circuit run reached done at 286.7 ms, but when it resumed after its stop at done, to
+hold the latched word for 20 µs, ngspice stepped back by about 1 ns and the co-simulation reported a time
+reversal, which voids the run. The run at tt and ff did not meet it. This is open: the stop at done must hand
+the co-simulation no earlier time point, or the word must be read without resuming.
+
+## The one-cell bench loses all its figures when an edge is missing
+
+At ss and ff the lone output stage of the one-cell bench did not toggle within its run, so its edge measures
+found nothing, and since the bench computes on from them the whole run was void, taking the low level, tail
+headroom and static current with it (they printed 13.4 mV, 251 mV and 0.06 × IIN at ss). The edge test must
+move to a bench of its own, or its drive must be sized so that the stage toggles at every corner.
