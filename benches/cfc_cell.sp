@@ -104,27 +104,6 @@ let cell_static_ratio = -tripped_current/current
 let cell_low_alone_mv = alone_low*1000
 print cell_static_ratio cell_low_alone_mv
 
-* output edges into buf_2 at a 2 ns step
-* The stage snaps within one step of the ring's run, so its edges are timed on the lone stage alone.
-let tramp = 5e-15*supply_level/current
-let stop = 6*tramp
-let step = 1e-9
-let limit = 2e-9
-save v(out_edge) i(vedge)
-tran $&step $&stop 0 $&limit
-meas tran rise_start when v(out_edge)=$&low_edge rise=1
-meas tran rise_end when v(out_edge)=$&high_edge rise=1
-meas tran fall_start when v(out_edge)=$&high_edge fall=1
-meas tran fall_end when v(out_edge)=$&low_edge fall=1
-let edge_rise_ns = (rise_end-rise_start)*1e9
-let edge_fall_ns = (fall_end-fall_start)*1e9
-meas tran rise_charge integ i(vedge) from=rise_start-1u to=rise_end+1u
-meas tran fall_charge integ i(vedge) from=fall_start-1u to=fall_end+1u
-let edge_rise_charge_fc = -rise_charge*1e15
-let edge_fall_charge_fc = -fall_charge*1e15
-print edge_rise_ns edge_fall_ns edge_rise_charge_fc edge_fall_charge_fc
-
-
 * delay share of one cycle at IIN and 3.8 x IIN over temperature
 * Reset reloads the deck, so the temperature and the pocket fix are set again after it.
 * Each share is ring cell 2's decision time, from VC reaching VREF2 to its output rising, over its

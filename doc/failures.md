@@ -138,9 +138,11 @@ hold the latched word for 20 µs, ngspice stepped back by about 1 ns and the co-
 reversal, which voids the run. The run at tt and ff did not meet it. This is open: the stop at done must hand
 the co-simulation no earlier time point, or the word must be read without resuming.
 
-## The one-cell bench loses all its figures when an edge is missing
+## The one-cell bench lost all its figures when an edge was missing
 
 At ss and ff the lone output stage of the one-cell bench did not toggle within its run, so its edge measures
 found nothing, and since the bench computes on from them the whole run was void, taking the low level, tail
-headroom and static current with it (they printed 13.4 mV, 251 mV and 0.06 × IIN at ss). The edge test must
-move to a bench of its own, or its drive must be sized so that the stage toggles at every corner.
+headroom and static current with it (they printed 13.4 mV, 251 mV and 0.06 × IIN at ss). The edge test now
+has a bench of its own (cfc_edge), and cfc_cell gives its figures at tt and ff. At ss a measure of its
+delay-share loop still finds no output edge and voids the run, and the lone output stage still does not toggle
+both ways at ss and ff, so its drive must be sized for every corner. This is open.
