@@ -87,12 +87,11 @@ run
 let last = length(time) - 1
 let done_time = time[last]
 let done_level = v(done)[last]
+* read the word where done rises, without resuming
+* A resume after the stop can hand the co-simulation an earlier time point, which voids the run. The
+* word and done leave the logic on one edge through identical bridges, so they cross together.
 if done_level > $&half_supply
   echo whole: done rose at $&done_time s
-  let hold_time = done_time + 20u
-  delete all
-  stop when time > $&hold_time
-  resume
 else
   echo whole: the run stopped at $&done_time s before done rose
 end

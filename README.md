@@ -27,8 +27,8 @@ to CFC1 from one shared current, then counts f2 over 2^N periods of f1.
 
 ## Results
 
-The figures below come from one `signoff run signoff/sultdc.toml` on a clean clone (the CI run of this
-revision's test command), on the schematic with estimated wire loads. The core is not drawn yet, so no figure
+The figures below come from one full `signoff run signoff/sultdc.toml` on a clean clone, run by `make test`,
+on the schematic with estimated wire loads. The core is not drawn yet, so no figure
 comes from an extracted layout, and the model does not exist yet. Rows still open stand in signoff/pending
 with their reasons, and CI prints that list. The run's spec check took 52 minutes on eight cores, most of it
 in the three whole-circuit runs (about 37 minutes at tt and 45 at ss).
