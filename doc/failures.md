@@ -131,12 +131,12 @@ After `stop when time > X`, `resume` stopped again at the next step, since the b
 post script read the aborted run as finished. The bench deletes its breakpoints before it resumes and checks
 the level of done.
 
-## The whole run at ss is voided after done
+## The whole run at ss is voided at done
 
-At ss_0C_1v62 the whole-circuit run reached done at 286.7 ms, but when it resumed after its stop at done, to
-hold the latched word for 20 µs, ngspice stepped back by about 1 ns and the co-simulation reported a time
-reversal, which voids the run. The run at tt and ff did not meet it. This is open: the stop at done must hand
-the co-simulation no earlier time point, or the word must be read without resuming.
+At ss_0C_1v62 the whole-circuit run reached done at 286.7 ms, but at its stop on done ngspice stepped back by
+about 1 ns and the co-simulation reported a time reversal, which voids the run. Removing the resume that held
+the latched word for 20 µs did not help, since the reversal comes with the stop itself; the word is now read
+where done rises, which gives the same figures at tt. The runs at tt and ff do not meet it. This is open.
 
 ## The one-cell bench lost all its figures when an edge was missing
 
