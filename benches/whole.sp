@@ -4,7 +4,7 @@
 
 * conversion length
 * The wrapper's START and the cal period expected at each corner give the stop time; the run
-* itself stops 20 us after done rises, so the stop time only bounds a conversion that hangs.
+* itself stops where done rises, so the stop time only bounds a conversion that hangs.
 .param start_periods=256
 .param cal_period={vdd < 1.7 ? 550u : vdd < 1.9 ? 75u : 8u}
 .param stop_time={3*(start_periods + 6*24 + 4*(16 + 64 + 8))*cal_period + 2m}

@@ -45,28 +45,31 @@ def trim_windows(table, edges1, threshold):
     return windows
 
 
-def trim_response(windows):
-    """Pairs of windows whose f2/f1 does not fall as the code rises, and the fitted step in % of period a code."""
+def trim_line(windows):
+    """Codes, log period ratio T2/T1 of each window, and the straight line fitted through them in code."""
     codes = np.array([code for code, _ in windows], float)
     ratios = np.array([ratio for _, ratio in windows], float)
     if np.unique(codes).size < 3:
         raise MeasureError("fewer than three trim codes were held during calibration")
+    periods = np.log(1.0 / ratios)
+    slope, offset = np.polyfit(codes, periods, 1)
+    return codes, ratios, periods, slope, offset
+
+
+def trim_response(windows):
+    """Pairs of windows whose f2/f1 does not fall as the code rises, and the fitted step in % of period a code."""
+    codes, ratios, _, slope, _ = trim_line(windows)
     wrong = sum(1 for a in range(len(windows)) for b in range(len(windows))
                 if codes[a] < codes[b] and ratios[a] <= ratios[b])
-    slope = np.polyfit(codes, np.log(1.0 / ratios), 1)[0]
     return wrong, 100.0 * slope
 
 
 def trim_fit_error(windows):
     """Largest distance, in codes, of a window's f2/f1 from the straight line in code through all windows."""
-    codes = np.array([code for code, _ in windows], float)
-    ratios = np.array([ratio for _, ratio in windows], float)
-    if np.unique(codes).size < 3:
-        raise MeasureError("fewer than three trim codes were held during calibration")
-    slope, offset = np.polyfit(codes, np.log(1.0 / ratios), 1)
+    codes, _, periods, slope, offset = trim_line(windows)
     if slope == 0:
         raise MeasureError("f2/f1 does not move with the trim code")
-    return float(np.max(np.abs((np.log(1.0 / ratios) - offset) / slope - codes)))
+    return float(np.max(np.abs((periods - offset) / slope - codes)))
 
 
 def window_mean(time, value, start, stop):
