@@ -22,9 +22,10 @@ XMS12 S13 G12 S12 S12 sky130_fd_pr__nfet_01v8 w=210 l=1 nf=210 ad=60.9 as=60.9 p
 XMS13 S14 G13 S13 S13 sky130_fd_pr__nfet_01v8 w=210 l=1 nf=210 ad=60.9 as=60.9 pd=541.8 ps=541.8
 XMS14 S15 G14 S14 S14 sky130_fd_pr__nfet_01v8 w=210 l=1 nf=210 ad=60.9 as=60.9 pd=541.8 ps=541.8
 XMS15 S16 G15 S15 S15 sky130_fd_pr__nfet_01v8 w=210 l=1 nf=210 ad=60.9 as=60.9 pd=541.8 ps=541.8
-* Top device narrowed to 35 fingers, well under M1's width over I2/I1 (about 52): at that width V_DS1 rose
-* 1 % from 0 to 70 C as I2/I1 grew, and the slope fell with it; at 35 it holds flat, 0.5 % under dV.
-XMS16 I1 G16 S16 S16 sky130_fd_pr__nfet_01v8 w=35 l=1 nf=35 ad=10.15 as=10.15 pd=90.3 ps=90.3
+* Top device narrowed to 30 fingers, well under M1's width over I2/I1 (about 52), so that V_DS1 falls
+* about 0.4 % from 0 to 70 C. The two-point trim takes that linear drift as gain, and the slope of I2/I1
+* rises to 0.0092 at every corner. At 35 fingers V_DS1 held flat and the slope missed 0.009 at ff.
+XMS16 I1 G16 S16 S16 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4
 
 * stack pockets to deep n-well
 * Each stack device is folded 7 rows deep in its own DRC-minimum pocket, p-well on the device's source.

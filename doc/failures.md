@@ -45,22 +45,36 @@ I1 = 1.38 nA at tt, 27 °C and 197 pA at ss, 0 °C. The stack pockets now take 0
 temp_error is 0.35 to 0.80 °C (ratio and divider benches at the three corners). K = I1(tt, 27 °C)/I1(ss, 0 °C)
 is 7.0 at this bias (9.3 at t25), where the plan estimated 7.
 
-## The slope of I2/I1 stays near 0.009 /°C
+## The slope of I2/I1 sat just under 0.009 /°C
 
-The kit's BSIM4 gives I2/I1 a slope near 0.0089 /°C for a bare pair at any size and corner. Three attempts
-were made on the core (ratio bench, schematic):
+The kit's BSIM4 gives I2/I1 a slope near 0.0089 /°C for a bare pair at any size and corner, so the core's
+slope depends on how V_DS1 moves with temperature. Four attempts were made on the core (ratio bench,
+schematic, slope over 0 to 60 °C with temp_error beside it):
 
 | Attempt | Change | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
 |---|---|---|---|---|
 | 1 | V_B = t25, 245 fingers of 1 µm, top stack device 65 fingers | 0.00861 | 0.00887 | 0.00851 |
 | 2 | top stack device 55 fingers | not run | 0.00903 | not run |
-| 3 | V_B = t30, 210 fingers, top stack device 35 fingers | 0.00903 | 0.00912 | 0.00897 |
+| 3 | V_B = t30, 210 fingers, top stack device 35 fingers | 0.00903, 0.52 °C | 0.00912, 0.79 °C | 0.00897, 0.35 °C |
+| 4 | top stack device 30 fingers | 0.00930, 0.59 °C | 0.00940, 0.85 °C | 0.00923, 0.42 °C |
 
 With the top device at about W_M1/(I2/I1) (56 of 210 fingers), V_DS1 rose from 8.03 to 8.11 mV over 0 to
 70 °C and the slope fell to 0.00842, since the top device's saturated-to-linear current ratio grows with I2/I1.
-At 35 fingers V_DS1 holds at 7.961 to 7.964 mV. A narrower top device raises the slope further (0.00918 at 32
-fingers, tt) only by letting V_DS1 fall with temperature, which is an error of its own, so 35 fingers stays.
-The slope row stays unmet at ff_70C_1v98 with 0.00897 /°C.
+At 35 fingers V_DS1 held at 7.961 to 7.964 mV and the slope missed at ff by 0.3 %. A narrower top device lets
+V_DS1 fall slightly and nearly linearly with temperature, and the slope rises by about three times that
+fractional fall per degree. The two-point trim takes a linear drift as gain, so temp_error grows only by its
+curvature. The fourth attempt's sweep of the top device (ratio bench at the three corners) gave:
+
+| Top fingers | Slope, worst corner | temp_error, worst corner | V_DS1 fall, 0 to 70 °C (tt) |
+|---|---|---|---|
+| 35 | 0.00897 (ff) | 0.79 °C (ss) | none |
+| 32 | 0.00912 (ff) | 0.83 °C (ss) | 0.20 % |
+| 30 | 0.00923 (ff) | 0.85 °C (ss) | 0.38 % |
+| 28 | 0.00937 (ff) | 0.88 °C (ss) | 0.57 % |
+| 24 | 0.00970 (ff) | 0.95 °C (ss) | 1.08 % |
+
+30 fingers holds 2.6 % of margin on the slope and 15 % on temp_error, so it stays. The V_DS1 error that
+vds1_tracking reads grows from 0.67 to 1.38 % at ss, well inside its 3 %.
 
 A junction that sinks the stack pockets' leakage from the I1 node (a pw2dn pocket and its deep n-well to the
 substrate) brought temp_error to 0.05 to 0.07 °C in a trial, but lowered the slope to 0.00897 at tt and 0.00892
