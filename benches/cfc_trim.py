@@ -10,21 +10,25 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, periods_between, read_table
+from measure import MeasureError, crossings, read_table
 
-ROOT = Path(__file__).resolve().parents[1]
-TOP = ROOT / "analog" / "sultdc_analog.spice"
 UNTRIMMED = 16
 CODES = range(32)
-SKIP_PERIODS = 3
-MEASURE_PERIODS = 12
 COUNT_PERIODS = 1024
-STEPS_PER_PERIOD = 200
-# Charge budget of one period (three cells at cap high with the mid code), used only to size the first run
-PERIOD_CAPACITANCE = 300e-15
+# Expected cal periods: start-up before the first window, then each code's hold; one period is skipped after
+# each change, since the trim lands inside a ramp
+START_PERIODS = 2
+HOLD_PERIODS = 5
+SKIP_PERIODS = 1
+MEASURE_PERIODS = 4
+STEPS_PER_PERIOD = 40
+# Supply charge of one period (three cells with the mid code and the comparators' share), from the
+# oscillator bench at ss, 0 C; it sizes the first run only
+PERIOD_CHARGE = 0.34e-12
+# Trim step of the design, which places the first window of codes only
+DESIGN_LSB = 0.004
 VREF2_TAP = 47 / 50
-# One cell of each ring starts charged so that the ring leaves its operating point at once
-KICK = ["xtop.xcfc1.c1", "xtop.xcfc2.c1"]
+TRACES = ["clk1", "clk2", "ring1", "ring2"]
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -35,19 +39,10 @@ set ngbehavior=hsa
 
 # Period measurements
 
-def cal_periods(table, threshold, skip=SKIP_PERIODS, count=MEASURE_PERIODS):
-    """Mean periods of clk1 and clk2 over one window of whole clk1 periods after skipping the first ones."""
-    edges1 = crossings(table["time"], table["clk1"], threshold)
-    edges2 = crossings(table["time"], table["clk2"], threshold)
-    if edges1.size < skip + count + 1:
-        raise MeasureError(f"{edges1.size} clk1 edges, {skip + count + 1} needed")
-    start, stop = edges1[skip], edges1[skip + count]
-    return float(np.mean(periods_between(edges1, start, stop))), float(np.mean(periods_between(edges2, start, stop)))
-
-
-def lone_period(table, name, threshold, skip=SKIP_PERIODS, count=MEASURE_PERIODS):
-    """Mean period of one clock after skipping its first periods."""
+def lone_period(table, name, threshold, skip=SKIP_PERIODS, count=MEASURE_PERIODS, start=0.0):
+    """Mean period of one clock after start, skipping its first periods there."""
     edges = crossings(table["time"], table[name], threshold)
+    edges = edges[edges > start]
     if edges.size < skip + count + 1:
         raise MeasureError(f"{edges.size} {name} edges, {skip + count + 1} needed")
     return float(np.mean(np.diff(edges[skip:skip + count + 1])))
@@ -55,14 +50,12 @@ def lone_period(table, name, threshold, skip=SKIP_PERIODS, count=MEASURE_PERIODS
 
 # Code search
 
-def estimate_code(code_a, ratio_a, code_b, ratio_b):
-    """Code at which T1/T2 reaches 1, with log T1/T2 straight in code; clamped to the bank."""
-    if code_a == code_b:
-        raise MeasureError("two runs at one code cannot give a slope")
-    slope = (math.log(ratio_b) - math.log(ratio_a)) / (code_b - code_a)
-    if slope >= 0:
-        raise MeasureError(f"T1/T2 does not fall as the code rises ({ratio_a:.5f} at {code_a}, {ratio_b:.5f} at {code_b})")
-    return int(min(max(round(code_a - math.log(ratio_a) / slope), CODES[0]), CODES[-1]))
+def guess_code(ratio, lsb=DESIGN_LSB):
+    """Code expected to bring T1/T2 to 1 from the untrimmed ratio at the design's step, two codes inside the bank.
+
+    T1/T2 falls as the code rises, since each code adds capacitance to CFC2.
+    """
+    return int(min(max(round(UNTRIMMED + math.log(ratio) / math.log(1.0 + lsb)), CODES[0] + 2), CODES[-1] - 2))
 
 
 def best_code(ratios):
@@ -94,67 +87,13 @@ def flat_steps(steps, lsb_pct):
     return sum(1 for step in steps if not 0.5 * unit <= -step <= 1.5 * unit)
 
 
-def lsb_from_runs(code_a, ratio_a, code_b, ratio_b):
-    """Mean trim step in % of period a code between two runs."""
-    if code_a == code_b:
-        raise MeasureError("two runs at one code cannot give a step")
-    return 100.0 * (math.exp((math.log(ratio_a) - math.log(ratio_b)) / (code_b - code_a)) - 1.0)
-
-
 # Decks
 
-def top_copy(folder, stopped=None):
-    """The analog top with PDK_ROOT filled in, and one ring stopped by holding its VREF2 input at VDDA."""
-    text = TOP.read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    tag = "both"
-    if stopped:
-        tag = f"{stopped}_stopped"
-        lines = text.splitlines()
-        hits = [n for n, line in enumerate(lines) if line.split()[:1] == [stopped]]
-        if len(hits) != 1 or len(lines[hits[0]].split()) != 15:
-            raise MeasureError(f"{TOP} has no single {stopped} instance with 13 ports")
-        tokens = lines[hits[0]].split()
-        tokens[12] = "VDDA"
-        lines[hits[0]] = " ".join(tokens)
-        text = "\n".join(lines) + "\n"
-    path = folder / f"top_{tag}.spice"
-    path.write_text(text)
-    return path
-
-
-def deck(top, code, analysis):
-    bits = "\n".join(
-        f"vtrim{bit} trim_drive{bit} 0 {{vdd*{(code >> bit) & 1}}}\nrtrim{bit} trim_drive{bit} trim{bit} 1k"
-        for bit in range(5))
-    return f"""* cfc trim run at code {code}
-.include "{os.environ['SIGNOFF_HEADER']}"
-.include "{os.environ['SIGNOFF_NETLIST']}"
-.include "{top}"
-
-* supply, reference and cal
-vsupply vdda 0 {{vdd}}
-vreference reference 0 {{vref}}
-rreference reference vref 10k
-vcal cal_drive 0 {{vdd}}
-rcal cal_drive cal 1k
-
-* trim code through the logic's output impedance
-{bits}
-
-* analog top, clocks loaded by the logic's inputs
-xtop vdda 0 vref cal trim0 trim1 trim2 trim3 trim4 clk1 clk2 sultdc_analog
-cclk1 clk1 0 5f
-cclk2 clk2 0 5f
-
-{analysis}
-.end
-"""
-
-
 # Pocket diodes of the core, as (subcircuit path, count)
-POCKETS = [("xtop.xcore.xdiv", 50), ("xtop.xcore.xstv", 16), ("xtop.xcore.xatv", 1)]
+POCKETS = [("xcore.xdiv", 50), ("xcore.xstv", 16), ("xcore.xatv", 1)]
 # Comparator pockets, one unnumbered pocket a delay cell
-CELL_POCKETS = [f"xtop.xcfc{ring}.xcell{cell}.xpk" for ring in (1, 2) for cell in (1, 2, 3)]
+CELL_POCKETS = [f"xcfc{ring}.xcell{cell}.xpk" for ring in (1, 2) for cell in (1, 2, 3)]
+RINGS = ("xcfc1", "xcfc2")
 
 
 def pocket_resets(pockets=POCKETS, cell_pockets=CELL_POCKETS):
@@ -167,21 +106,110 @@ def pocket_resets(pockets=POCKETS, cell_pockets=CELL_POCKETS):
     return "".join(f"altermod {path}:diodeint rs=0\n" for path in paths)
 
 
-def operating_point_analysis():
-    return f""".control
-{pocket_resets()}op
-print v(xtop.vref2) @r.xtop.rsense1[i] @r.xtop.rsense2[i]
-.endc"""
+def trim_sources(schedule, edge=20e-9):
+    """PWL drives of the five trim bits through 1 kOhm, holding each (start time, code) of the schedule."""
+    if not schedule or schedule[0][0] != 0:
+        raise MeasureError("the trim schedule must start at time 0")
+    lines = []
+    for bit in range(5):
+        points = []
+        level = (schedule[0][1] >> bit) & 1
+        points.append(f"0 {{vdd*{level}}}")
+        for when, code in schedule[1:]:
+            new = (code >> bit) & 1
+            if new != level:
+                points.append(f"{when:.6g} {{vdd*{level}}} {when + edge:.6g} {{vdd*{new}}}")
+                level = new
+        lines.append(f"vtrim{bit} trim_drive{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"rtrim{bit} trim_drive{bit} trim{bit} 1k")
+    return "\n".join(lines)
 
 
-def transient_analysis(stop, step):
-    kick = " ".join(f"v({node})=0" for node in KICK)
-    return f""".ic {kick}
-.save v(clk1) v(clk2)
+def kick(running):
+    """Initial conditions that start each running ring with one token, as the oscillator bench does."""
+    nodes = []
+    for ring in running:
+        nodes += [f"v({ring}.o1)={{vdd}}", f"v({ring}.c1)=0.45", f"v({ring}.c3)=0.1"]
+    return ".ic " + " ".join(nodes)
+
+
+def nodesets(running):
+    filters = [f"v({ring}.xfilter.r{index})=0.376" for ring in RINGS for index in range(1, 15)]
+    return "\n".join([
+        ".nodeset v(i1)={vdd-0.87} v(i2)={vdd-0.8} v(bias1)={vdd-0.87} v(bias2)={vdd-0.8}",
+        ".nodeset v(xcfc1.nb)=0.3 v(xcfc2.nb)=0.35 v(vref2)=0.376",
+        *(f".nodeset v({ring}.vr)=0.376" for ring in running),
+        *(f".nodeset {node}" for node in filters),
+    ])
+
+
+def deck(schedule, stop, step, running=RINGS, transient=True):
+    """Core and both CFCs in cal mode, started from a checked operating point with one cell of each ring kicked.
+
+    A ring left out of running has its VREF2 input on VDDA, so that its comparators never trip.
+    """
+    vref2 = {ring: "vref2" if ring in running else "vdda" for ring in RINGS}
+    return f"""* cfc trim run
+.include "{os.environ['SIGNOFF_HEADER']}"
+.include "{os.environ['SIGNOFF_NETLIST']}"
+.include "{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+{solver(transient)}
+
+* supply, reference and cal
+vsupply vdda 0 {{vdd}}
+vreference reference 0 {{vref}}
+rreference reference vref 10k
+vcal cal_drive 0 {{vdd}}
+rcal cal_drive cal 1k
+
+* trim code through the logic's output impedance
+{trim_sources(schedule)}
+
+* core and converters, CFC1 on CFC2's bias
+xcore vref vdda 0 i1 i2 vref2 sensor_core
+xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda {vref2['xcfc1']} out1 cfc
+xcfc2 vdda 0 i2 bias2 bias2 0 trim0 trim1 trim2 trim3 trim4 {vref2['xcfc2']} out2 cfc
+
+* clock buffers and wire loads as in the top level
+xclk1 out1 0 0 vdda vdda clk1 sky130_fd_sc_hd__buf_2
+xclk2 out2 0 0 vdda vdda clk2 sky130_fd_sc_hd__buf_2
+cclk1 clk1 0 5f
+cclk2 clk2 0 5f
+cw_out1 out1 0 5f
+cw_out2 out2 0 5f
+cw_bias2 bias2 0 20f
+cw_vref2 vref2 0 20f
+cw_i1 i1 0 10f
+cw_i2 i2 0 10f
+cw_cal cal 0 10f
+cw_trim0 trim0 0 5f
+cw_trim1 trim1 0 5f
+cw_trim2 trim2 0 5f
+cw_trim3 trim3 0 5f
+cw_trim4 trim4 0 5f
+
+* kick one cell of each running ring
+{kick(running)}
+{nodesets(running)}
+
 .control
-{pocket_resets()}tran {step:.4g} {stop:.4g} 0 {step:.4g}
-wrdata run.dat v(clk1) v(clk2)
-.endc"""
+{pocket_resets()}{analysis(stop, step, transient)}.endc
+.end
+"""
+
+
+def solver(transient):
+    """KLU for the transients only: the operating point fails under it and falls back to a transient one."""
+    return ".options klu" if transient else ""
+
+
+def analysis(stop, step, transient):
+    if not transient:
+        return ("* check the operating point with the divider at DC\nop\n"
+                "print v(vref2) @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"
+                " @m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]\n")
+    saved = "v(clk1) v(clk2) v(xcfc1.c1) v(xcfc2.c1)"
+    return f"save {saved}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata run.dat {saved}\n"
 
 
 def simulate(folder, name, text):
@@ -216,59 +244,109 @@ def check_operating_point(vref2, current1, current2, vref):
         raise MeasureError(f"operating point currents {current1:.4g} A and {current2:.4g} A")
 
 
+def extra_clock_edges(table, threshold, level):
+    """Rising clock edges beyond one a ring period, over both clocks, after each ring's first period."""
+    extra = 0
+    for clock, ring in (("clk1", "ring1"), ("clk2", "ring2")):
+        periods = crossings(table["time"], table[ring], level)
+        if periods.size < 2:
+            continue
+        edges = crossings(table["time"], table[clock], threshold)
+        extra += max(0, int(np.count_nonzero((edges > periods[0]) & (edges <= periods[-1]))) - (periods.size - 1))
+    return extra
+
+
+def window_period(edges, start, end, skip, name):
+    """Mean period of the edges within (start, end] after skipping the first ones."""
+    inside = edges[(edges > start) & (edges <= end)][skip:]
+    if inside.size < 3:
+        raise MeasureError(f"{name}: {inside.size} edges after the skipped ones, 3 needed")
+    return float((inside[-1] - inside[0]) / (inside.size - 1))
+
+
+def window_ratios(table, schedule, stop, level, skip=SKIP_PERIODS):
+    """T1/T2 and both mean periods for each code held, skipping the first ring periods after each change.
+
+    Periods are timed on each ring's first timing capacitor, which crosses level once a period whatever the
+    output stage does.
+    """
+    edges1 = crossings(table["time"], table["ring1"], level)
+    edges2 = crossings(table["time"], table["ring2"], level)
+    bounds = [when for when, _ in schedule[1:]] + [stop]
+    results = {}
+    for (start, code), end in zip(schedule, bounds):
+        period1, period2 = (window_period(edges, start, end, skip, f"code {code}, ring {ring}")
+                            for ring, edges in ((1, edges1), (2, edges2)))
+        results[code] = (period1 / period2, period1, period2)
+    return results
+
+
 class Bench:
     def __init__(self, folder, vdd, vref):
         self.folder, self.vdd, self.vref = folder, vdd, vref
-        self.tops = {}
         self.period = None
-
-    def top(self, stopped=None):
-        if stopped not in self.tops:
-            self.tops[stopped] = top_copy(self.folder, stopped)
-        return self.tops[stopped]
+        self.ring_level = 0.5 * VREF2_TAP * vref
+        self.extra_edges = 0
 
     def operating_point(self):
-        _, log = simulate(self.folder, "op", deck(self.top(), UNTRIMMED, operating_point_analysis()))
-        vref2 = printed(log, "v(xtop.vref2)")
-        current1 = printed(log, "@r.xtop.rsense1[i]")
-        current2 = printed(log, "@r.xtop.rsense2[i]")
+        _, log = simulate(self.folder, "op", deck([(0.0, UNTRIMMED)], 0, 0, transient=False))
+        vref2 = printed(log, "v(vref2)")
+        current1 = abs(printed(log, "@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
+        current2 = abs(printed(log, "@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
         check_operating_point(vref2, current1, current2, self.vref)
-        self.period = 3 * vref2 * PERIOD_CAPACITANCE / current2
+        self.period = PERIOD_CHARGE / current2
         return vref2, current1, current2
 
-    def transient(self, name, code, stopped=None):
-        stop = 2.0 * (SKIP_PERIODS + MEASURE_PERIODS + 3) * self.period
-        run, _ = simulate(self.folder, name, deck(self.top(stopped), code,
-                                                  transient_analysis(stop, self.period / STEPS_PER_PERIOD)))
-        return read_table(run / "run.dat", ["clk1", "clk2"])
+    def run(self, name, codes, running=RINGS, start=START_PERIODS, hold=HOLD_PERIODS):
+        """One transient holding each code for a set number of expected periods after a start-up."""
+        schedule, when = [], 0.0
+        for index, code in enumerate(codes):
+            schedule.append((when, code))
+            when += ((start if index == 0 else 0) + hold) * self.period
+        run, _ = simulate(self.folder, name, deck(schedule, when, self.period / STEPS_PER_PERIOD, running))
+        table = read_table(run / "run.dat", TRACES)
+        self.extra_edges += extra_clock_edges(table, self.vdd / 2, self.ring_level)
+        windows = [(start * self.period if index == 0 else at, code) for index, (at, code) in enumerate(schedule)]
+        return table, windows, when
 
-    def ratio(self, code):
-        table = self.transient(f"code{code:02d}", code)
-        period1, period2 = cal_periods(table, self.vdd / 2)
-        self.period = max(period1, period2)
-        return period1 / period2, period1, period2
+    def ratios(self, name, codes):
+        table, schedule, stop = self.run(name, codes)
+        return window_ratios(table, schedule, stop, self.ring_level)
+
+    def alone(self, ring, code):
+        trace = "ring1" if ring == "xcfc1" else "ring2"
+        table, schedule, stop = self.run(f"{ring}_alone", [code], running=(ring,))
+        return lone_period(table, trace, self.ring_level, start=schedule[0][0])
 
 
 def search(bench):
-    """Untrimmed run, one run 8 codes away for the slope, then the codes around the estimate."""
+    """Untrimmed code first, then the five codes around the estimate, then around the best if it moved."""
     ratios, periods = {}, {}
 
-    def run(code):
-        if code not in ratios:
-            ratios[code], *periods[code] = bench.ratio(code)
-            print(f"cfc_trim: code {code:2d}  T1/T2 = {ratios[code]:.5f}", file=sys.stderr, flush=True)
+    def record(found):
+        for code, (ratio, period1, period2) in found.items():
+            ratios[code], periods[code] = ratio, (period1, period2)
+            print(f"cfc_trim: code {code:2d}  T1/T2 = {ratio:.5f}", file=sys.stderr, flush=True)
 
-    run(UNTRIMMED)
-    other = UNTRIMMED + 8 if ratios[UNTRIMMED] > 1 else UNTRIMMED - 8
-    run(other)
-    lsb = lsb_from_runs(UNTRIMMED, ratios[UNTRIMMED], other, ratios[other])
-    guess = estimate_code(UNTRIMMED, ratios[UNTRIMMED], other, ratios[other])
-    for code in neighbourhood(guess):
-        run(code)
+    record(bench.ratios("untrimmed", [UNTRIMMED]))
+    bench.period = max(periods[UNTRIMMED])
+    guess = guess_code(ratios[UNTRIMMED])
+    record(bench.ratios("around_guess", neighbourhood(guess)))
     best = best_code(ratios)
-    for code in neighbourhood(best):
-        run(code)
-    return ratios, periods, lsb, best_code(ratios)
+    missing = [code for code in neighbourhood(best) if code not in ratios]
+    if missing:
+        record(bench.ratios("around_best", missing))
+    best = best_code(ratios)
+    return ratios, periods, fitted_lsb(ratios, best), best
+
+
+def fitted_lsb(ratios, best):
+    """Trim step in % of period a code, fitted over the codes run around the best."""
+    codes = [code for code in neighbourhood(best) if code in ratios]
+    if len(codes) < 3:
+        raise MeasureError("fewer than three codes around the best were run")
+    slope = np.polyfit(codes, [math.log(ratios[code]) for code in codes], 1)[0]
+    return 100.0 * (math.exp(-slope) - 1.0)
 
 
 def main():
@@ -282,8 +360,8 @@ def main():
         codes, counts, steps = count_steps(ratios, best)
 
         # compare each ring alone with the pair at the best code
-        alone1 = lone_period(bench.transient("cfc1_alone", best, stopped="xcfc2"), "clk1", vdd / 2)
-        alone2 = lone_period(bench.transient("cfc2_alone", best, stopped="xcfc1"), "clk2", vdd / 2)
+        alone1 = bench.alone("xcfc1", best)
+        alone2 = bench.alone("xcfc2", best)
     except (MeasureError, OSError, KeyError) as error:
         print(f"cfc_trim: {error}", file=sys.stderr)
         return 1
@@ -298,8 +376,8 @@ def main():
         "ratio_error_pct": 100.0 * abs(ratios[best] - 1.0),
         "lsb_pct": lsb,
         "range_pct": 31 * lsb,
-        "runs": len(ratios) + 2,
         "flat_steps": flat_steps(steps, lsb),
+        "clock_extra_edges": bench.extra_edges,
         "cfc1_alone_us": 1e6 * alone1,
         "cfc1_beside_us": 1e6 * beside1,
         "cfc1_alone_shift_pct": 100.0 * (beside1 / alone1 - 1.0),

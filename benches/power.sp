@@ -3,15 +3,17 @@
 .include "analog/sultdc_analog.spice"
 
 * conversion and run lengths
-* START is the N = 10 controller's; each phase runs about 40 of its own clk1 periods, whose expected
-* length at each corner also sets the step limit.
+* START is the N = 10 controller's. The divider settles from the power-up ramp in about 10 ms (140 cal periods)
+* at typical; power is then taken over whole ring periods in cal, and in readout after CAL falls.
 .param start_periods=512 step_periods=1026 settle_periods=16 readout_periods=1024
-.param cal_period={vdd < 1.7 ? 450u : vdd < 1.9 ? 60u : 8u}
-.param t_cal={40*cal_period}
-.param t_read={40*4*cal_period}
-.param step_limit={cal_period/200}
+.param cal_period={vdd < 1.7 ? 450u : vdd < 1.9 ? 78u : 12u}
+.param t_settle={160*cal_period}
+.param t_cal={t_settle + 14*cal_period}
+.param t_read={t_cal + 4.6*14*cal_period}
+.param step_limit={cal_period/20}
+.csparam t_settle={t_settle}
 .csparam t_cal={t_cal}
-.csparam t_stop={t_cal+t_read}
+.csparam t_stop={t_read}
 .csparam step_limit={step_limit}
 .csparam half_supply={vdd/2}
 .csparam supply={vdd}
@@ -19,18 +21,18 @@
 .csparam cal_weight={start_periods+6*step_periods}
 .csparam read_weight={settle_periods+readout_periods}
 
-* supply and reference steps
-* Both rise within 1 us: a reference ahead of a slow supply ramp biases the pocket junctions forward into a
-* dead VDDA and the run stops within microseconds.
-vsupply supply 0 pwl(0 0 1u {vdd})
+* supply and reference ramps
+* V_REF rises beside VDDA, as in the whole bench, so that no tap leads the supply.
+vsupply supply 0 pwl(0 0 200u {vdd})
 rsupply supply vdda 10
-vreference reference 0 pwl(0 0 1u {vref})
+vreference reference 0 pwl(0 0 200u {vref})
 rreference reference vref 10k
 
 * logic levels through the controller's output impedance
-vcal cal_drive 0 pwl(0 0 1u {vdd} {t_cal} {vdd} {t_cal+20n} 0)
+vcal cal_drive 0 pwl(0 0 200u {vdd} {t_cal} {vdd} {t_cal+20n} 0)
 rcal cal_drive cal 1k
-rtrim4 vdda trim4 1k
+vtrim4 trim4_drive 0 pwl(0 0 200u {vdd})
+rtrim4 trim4_drive trim4 1k
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
@@ -41,41 +43,9 @@ xtop vdda 0 vref cal trim0 trim1 trim2 trim3 trim4 clk1 clk2 sultdc_analog
 cclk1 clk1 0 5f
 cclk2 clk2 0 5f
 
-* start the divider and the VREF2 filters at their taps
-* The power figure is for settled phases; from a bare ramp the divider and filters take over 10 ms to
-* settle at typical, which the whole bench covers.
-.ic v(xtop.vref2)={47*vref/50} v(xtop.xcore.t1)={1*vref/50} v(xtop.xcore.t2)={2*vref/50}
-+ v(xtop.xcore.t3)={3*vref/50} v(xtop.xcore.t4)={4*vref/50} v(xtop.xcore.t5)={5*vref/50}
-+ v(xtop.xcore.t6)={6*vref/50} v(xtop.xcore.t7)={7*vref/50} v(xtop.xcore.t8)={8*vref/50}
-+ v(xtop.xcore.t9)={9*vref/50} v(xtop.xcore.t10)={10*vref/50} v(xtop.xcore.t11)={11*vref/50}
-+ v(xtop.xcore.t12)={12*vref/50} v(xtop.xcore.t13)={13*vref/50} v(xtop.xcore.t14)={14*vref/50}
-+ v(xtop.xcore.t15)={15*vref/50} v(xtop.xcore.t16)={16*vref/50} v(xtop.xcore.t17)={17*vref/50}
-+ v(xtop.xcore.t18)={18*vref/50} v(xtop.xcore.t19)={19*vref/50} v(xtop.xcore.t20)={20*vref/50}
-+ v(xtop.xcore.t21)={21*vref/50} v(xtop.xcore.t22)={22*vref/50} v(xtop.xcore.t23)={23*vref/50}
-+ v(xtop.xcore.t24)={24*vref/50} v(xtop.xcore.t25)={25*vref/50} v(xtop.xcore.t26)={26*vref/50}
-+ v(xtop.xcore.t27)={27*vref/50} v(xtop.xcore.t28)={28*vref/50} v(xtop.xcore.t29)={29*vref/50}
-+ v(xtop.xcore.t30)={30*vref/50} v(xtop.xcore.t31)={31*vref/50} v(xtop.xcore.t32)={32*vref/50}
-+ v(xtop.xcore.t33)={33*vref/50} v(xtop.xcore.t34)={34*vref/50} v(xtop.xcore.t35)={35*vref/50}
-+ v(xtop.xcore.t36)={36*vref/50} v(xtop.xcore.t37)={37*vref/50} v(xtop.xcore.t38)={38*vref/50}
-+ v(xtop.xcore.t39)={39*vref/50} v(xtop.xcore.t40)={40*vref/50} v(xtop.xcore.t41)={41*vref/50}
-+ v(xtop.xcore.t42)={42*vref/50} v(xtop.xcore.t43)={43*vref/50} v(xtop.xcore.t44)={44*vref/50}
-+ v(xtop.xcore.t45)={45*vref/50} v(xtop.xcore.t46)={46*vref/50} v(xtop.xcore.t48)={48*vref/50}
-+ v(xtop.xcore.t49)={49*vref/50} v(xtop.xcfc1.vr)={47*vref/50} v(xtop.xcfc2.vr)={47*vref/50}
-+ v(xtop.xcfc1.xfilter.r1)={47*vref/50} v(xtop.xcfc1.xfilter.r2)={47*vref/50}
-+ v(xtop.xcfc1.xfilter.r3)={47*vref/50} v(xtop.xcfc1.xfilter.r4)={47*vref/50}
-+ v(xtop.xcfc1.xfilter.r5)={47*vref/50} v(xtop.xcfc1.xfilter.r6)={47*vref/50}
-+ v(xtop.xcfc1.xfilter.r7)={47*vref/50} v(xtop.xcfc1.xfilter.r8)={47*vref/50}
-+ v(xtop.xcfc1.xfilter.r9)={47*vref/50} v(xtop.xcfc1.xfilter.r10)={47*vref/50}
-+ v(xtop.xcfc1.xfilter.r11)={47*vref/50} v(xtop.xcfc1.xfilter.r12)={47*vref/50}
-+ v(xtop.xcfc1.xfilter.r13)={47*vref/50} v(xtop.xcfc1.xfilter.r14)={47*vref/50}
-+ v(xtop.xcfc2.xfilter.r1)={47*vref/50} v(xtop.xcfc2.xfilter.r2)={47*vref/50}
-+ v(xtop.xcfc2.xfilter.r3)={47*vref/50} v(xtop.xcfc2.xfilter.r4)={47*vref/50}
-+ v(xtop.xcfc2.xfilter.r5)={47*vref/50} v(xtop.xcfc2.xfilter.r6)={47*vref/50}
-+ v(xtop.xcfc2.xfilter.r7)={47*vref/50} v(xtop.xcfc2.xfilter.r8)={47*vref/50}
-+ v(xtop.xcfc2.xfilter.r9)={47*vref/50} v(xtop.xcfc2.xfilter.r10)={47*vref/50}
-+ v(xtop.xcfc2.xfilter.r11)={47*vref/50} v(xtop.xcfc2.xfilter.r12)={47*vref/50}
-+ v(xtop.xcfc2.xfilter.r13)={47*vref/50} v(xtop.xcfc2.xfilter.r14)={47*vref/50}
 .save v(clk1) v(clk2) i(vsupply) i(vreference) @r.xtop.rsense1[i] @r.xtop.rsense2[i] v(xtop.vref2)
++ v(xtop.xcfc1.c1) v(xtop.xcfc2.c1) v(xtop.xcore.t30)
+.options klu
 
 .control
 * zero the pocket diodes' series resistance
@@ -101,30 +71,37 @@ altermod xtop.xcfc2.xcell3.xpk:diodeint rs=0
 
 tran $&step_limit $&t_stop 0 $&step_limit
 
-* cal phase over 20 clk1 periods after 10, clear of the ramp
-meas tran cal_a when v(clk1)=$&half_supply rise=10
-meas tran cal_b when v(clk1)=$&half_supply rise=30
+* ring periods on each CFC's first timing capacitor
+* The clock outputs may carry second edges; the capacitor crosses half of VREF2 once a period.
+let ring_level = $&reference*47/50/2
+
+* cal phase over 10 ring periods after the divider has settled
+meas tran cal_a when v(xtop.xcfc1.c1)=$&ring_level rise=2 td=$&t_settle
+meas tran cal_b when v(xtop.xcfc1.c1)=$&ring_level rise=12 td=$&t_settle
 meas tran cal_i avg i(vsupply) from=$&cal_a to=$&cal_b
 meas tran cal_iref avg i(vreference) from=$&cal_a to=$&cal_b
 meas tran cal_i1 avg @r.xtop.rsense1[i] from=$&cal_a to=$&cal_b
 meas tran cal_i2 avg @r.xtop.rsense2[i] from=$&cal_a to=$&cal_b
 meas tran cal_vref2 avg v(xtop.vref2) from=$&cal_a to=$&cal_b
-let cal_f1 = 20/(cal_b - cal_a)
+meas tran cal_t30_a find v(xtop.xcore.t30) at=$&cal_a
+meas tran cal_t30_b find v(xtop.xcore.t30) at=$&cal_b
+let cal_f1 = 10/(cal_b - cal_a)
 let cal_vref2_mv = 1e3*cal_vref2
 let cal_i1_pa = 1e12*cal_i1
 let cal_i2_pa = 1e12*cal_i2
+let cal_t30_drift_pct = 100*(cal_t30_b/cal_t30_a - 1)
 
-* readout phase over 16 clk1 periods after 4
-meas tran read_a when v(clk1)=$&half_supply rise=4 td=$&t_cal
-meas tran read_b when v(clk1)=$&half_supply rise=20 td=$&t_cal
+* readout phase over 10 ring periods after 2
+meas tran read_a when v(xtop.xcfc1.c1)=$&ring_level rise=3 td=$&t_cal
+meas tran read_b when v(xtop.xcfc1.c1)=$&ring_level rise=13 td=$&t_cal
 meas tran read_i avg i(vsupply) from=$&read_a to=$&read_b
 meas tran read_iref avg i(vreference) from=$&read_a to=$&read_b
 meas tran read_i1 avg @r.xtop.rsense1[i] from=$&read_a to=$&read_b
 meas tran read_i2 avg @r.xtop.rsense2[i] from=$&read_a to=$&read_b
-meas tran read_c2a when v(clk2)=$&half_supply rise=1 from=$&read_a
-meas tran read_c2b when v(clk2)=$&half_supply rise=41 from=$&read_a
-let read_f1 = 16/(read_b - read_a)
-let read_f2 = 40/(read_c2b - read_c2a)
+meas tran read_c2a when v(xtop.xcfc2.c1)=$&ring_level rise=1 from=$&read_a
+meas tran read_c2b when v(xtop.xcfc2.c1)=$&ring_level rise=31 from=$&read_a
+let read_f1 = 10/(read_b - read_a)
+let read_f2 = 30/(read_c2b - read_c2a)
 
 * power in each phase
 let cal_nw = -1e9*($&supply*cal_i + $&reference*cal_iref)
@@ -160,6 +137,7 @@ let cal_s = $&cal_weight/cal_f1
 let read_s = $&read_weight/read_f1
 let avg_nw = (cal_nw*cal_s + read_nw*read_s)/(cal_s + read_s)
 
+echo cal_t30_drift_pct = $&cal_t30_drift_pct
 echo cal_vref2_mv = $&cal_vref2_mv
 echo cal_i1_pa = $&cal_i1_pa
 echo cal_i2_pa = $&cal_i2_pa

@@ -1,83 +1,126 @@
 * supply sensitivity of f2/f1
 
-.include "analog/sultdc_analog.spice"
-
-* run length
-* The readout period at each corner sets the stop time and the step limit.
-.param read_period={vdd < 1.7 ? 2.2m : vdd < 1.9 ? 320u : 40u}
-.param stop_time={20*read_period}
-.param step_limit={read_period/200}
-* Slope of I2/I1 on the kit's models; the ratio bench gave no better figure when this bench was written
-.param ratio_slope=0.0078
-.csparam stop_time={stop_time}
-.csparam step_limit={step_limit}
-.csparam half_supply={vdd/2}
-.csparam ratio_slope={ratio_slope}
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 * supply and reference
-vsupply vdda 0 1.62
+vsupply vdda 0 {vdd}
 vreference reference 0 {vref}
 rreference reference vref 10k
 
-* readout mode at code 10000
-rcal cal 0 1k
-rtrim4 vdda trim4 1k
-rtrim0 trim0 0 1k
-rtrim1 trim1 0 1k
-rtrim2 trim2 0 1k
-rtrim3 trim3 0 1k
+* core and converters in readout, CFC1 on its own bias, CFC2 at the mid code
+xcore vref vdda 0 i1 i2 vref2 sensor_core
+xcfc1 vdda 0 i1 bias1 bias2 0 0 0 0 0 vdda vref2 out1 cfc
+xcfc2 vdda 0 i2 bias2 bias2 0 0 0 0 0 vdda vref2 out2 cfc
 
-* analog top, clocks loaded by the logic's inputs
-xtop vdda 0 vref cal trim0 trim1 trim2 trim3 trim4 clk1 clk2 sultdc_analog
+* clock buffers and wire loads as in the top level
+xclk1 out1 0 0 vdda vdda clk1 sky130_fd_sc_hd__buf_2
+xclk2 out2 0 0 vdda vdda clk2 sky130_fd_sc_hd__buf_2
 cclk1 clk1 0 5f
 cclk2 clk2 0 5f
+cw_out1 out1 0 5f
+cw_out2 out2 0 5f
+cw_bias2 bias2 0 20f
+cw_vref2 vref2 0 20f
+cw_i1 i1 0 10f
+cw_i2 i2 0 10f
 
-.ic v(xtop.xcfc1.c1)=0 v(xtop.xcfc2.c1)=0
-.save v(clk1) v(clk2)
+* kick one cell of each ring
+* As in the oscillator bench: cell 1 tripped with its capacitor at 0.45 V, cell 3 charging from 0.1 V.
+.ic v(xcfc1.o1)={vdd} v(xcfc2.o1)={vdd} v(xcfc1.c1)=0.45 v(xcfc2.c1)=0.45 v(xcfc1.c3)=0.1 v(xcfc2.c3)=0.1
+
+* guide the operating point to the bias levels
+.nodeset v(i1)={vdd-0.87} v(i2)={vdd-0.8} v(bias1)={vdd-0.87} v(bias2)={vdd-0.8}
+.nodeset v(xcfc1.nb)=0.3 v(xcfc2.nb)=0.35 v(xcfc1.vr)=0.376 v(xcfc2.vr)=0.376 v(vref2)=0.376
+.nodeset v(xcfc1.xfilter.r1)=0.376 v(xcfc1.xfilter.r2)=0.376 v(xcfc1.xfilter.r3)=0.376 v(xcfc1.xfilter.r4)=0.376 v(xcfc1.xfilter.r5)=0.376 v(xcfc1.xfilter.r6)=0.376 v(xcfc1.xfilter.r7)=0.376 v(xcfc1.xfilter.r8)=0.376 v(xcfc1.xfilter.r9)=0.376 v(xcfc1.xfilter.r10)=0.376 v(xcfc1.xfilter.r11)=0.376 v(xcfc1.xfilter.r12)=0.376 v(xcfc1.xfilter.r13)=0.376 v(xcfc1.xfilter.r14)=0.376
+.nodeset v(xcfc2.xfilter.r1)=0.376 v(xcfc2.xfilter.r2)=0.376 v(xcfc2.xfilter.r3)=0.376 v(xcfc2.xfilter.r4)=0.376 v(xcfc2.xfilter.r5)=0.376 v(xcfc2.xfilter.r6)=0.376 v(xcfc2.xfilter.r7)=0.376 v(xcfc2.xfilter.r8)=0.376 v(xcfc2.xfilter.r9)=0.376 v(xcfc2.xfilter.r10)=0.376 v(xcfc2.xfilter.r11)=0.376 v(xcfc2.xfilter.r12)=0.376 v(xcfc2.xfilter.r13)=0.376 v(xcfc2.xfilter.r14)=0.376
+
+* slope of I2/I1 on the kit's models, from the ratio bench
+.param ratio_slope=0.009
+.csparam ratio_slope={ratio_slope}
+.csparam reference={vref}
 
 .control
-* zero the pocket diodes' series resistance
-* The kit gives each pocket junction about 1e-10 ohm in series, and its 1e10 S swamps every sub-nanoampere
-* node it touches. Zero resistance changes nothing physical. It must sit in the deck's own .control.
-let pocket = 1
-while pocket <= 50
-  altermod xtop.xcore.xdiv.xpk$&pocket:diodeint rs=0
-  let pocket = pocket + 1
-end
-let pocket = 1
-while pocket <= 16
-  altermod xtop.xcore.xstv.xpk$&pocket:diodeint rs=0
-  let pocket = pocket + 1
-end
-altermod xtop.xcore.xatv.xpk1:diodeint rs=0
-altermod xtop.xcfc1.xcell1.xpk:diodeint rs=0
-altermod xtop.xcfc1.xcell2.xpk:diodeint rs=0
-altermod xtop.xcfc1.xcell3.xpk:diodeint rs=0
-altermod xtop.xcfc2.xcell1.xpk:diodeint rs=0
-altermod xtop.xcfc2.xcell2.xpk:diodeint rs=0
-altermod xtop.xcfc2.xcell3.xpk:diodeint rs=0
+set num_threads=1
 
-* run at 1.62 V
-alter vsupply dc = 1.62
+* restart the deck at this supply
+* A reset drops the pocket altermod lines, so they follow it.
+alterparam vdd = 1.62
+reset
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50
+  altermod xcore.xdiv.xpk{$k}:diodeint rs=0
+end
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  altermod xcore.xstv.xpk{$k}:diodeint rs=0
+end
+altermod xcore.xatv.xpk1:diodeint rs=0
+foreach converter xcfc1 xcfc2
+  foreach cell xcell1 xcell2 xcell3
+    altermod {$converter}.{$cell}.xpk:diodeint rs=0
+  end
+end
 echo supply: running at 1.62 V
-tran $&step_limit $&stop_time 0 $&step_limit
-meas tran clk1_a when v(clk1)=$&half_supply rise=4
-meas tran clk1_b when v(clk1)=$&half_supply rise=12
-meas tran clk2_a when v(clk2)=$&half_supply rise=10
-meas tran clk2_b when v(clk2)=$&half_supply rise=40
-let ratio = ((clk1_b - clk1_a)/8)/((clk2_b - clk2_a)/30)
-set ratio_low = "$&ratio"
 
-* run at 1.98 V
-alter vsupply dc = 1.98
+* check the operating point with the divider at DC
+op
+let i1_pa = abs(@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id])*1e12
+let i2_pa = abs(@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id])*1e12
+let vref2_mv = v(vref2)*1000
+print vref2_mv i1_pa i2_pa
+
+* eight periods of f1 at 0.4 pC a period, timed on each ring's first capacitor
+* The clock outputs may carry second edges; a ring's timing capacitor crosses half of VREF2 once a period.
+save v(xcfc1.c1) v(xcfc2.c1)
+let stop = 8*0.4e-12/(i1_pa*1e-12)
+let limit = stop/2000
+tran $&limit $&stop 0 $&limit
+let half_vref2 = $&reference*47/50/2
+meas tran ring1_a when v(xcfc1.c1)=$&half_vref2 rise=2
+meas tran ring1_b when v(xcfc1.c1)=$&half_vref2 rise=7
+meas tran ring2_a when v(xcfc2.c1)=$&half_vref2 rise=1 from=$&ring1_a
+meas tran ring2_b when v(xcfc2.c1)=$&half_vref2 rise=17 from=$&ring1_a
+let ratio = ((ring1_b - ring1_a)/5)/((ring2_b - ring2_a)/16)
+set ratio_low = "$&ratio"
+echo supply: f2/f1 = $&ratio at 1.62 V
+
+* restart the deck at this supply
+* A reset drops the pocket altermod lines, so they follow it.
+alterparam vdd = 1.98
+reset
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50
+  altermod xcore.xdiv.xpk{$k}:diodeint rs=0
+end
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  altermod xcore.xstv.xpk{$k}:diodeint rs=0
+end
+altermod xcore.xatv.xpk1:diodeint rs=0
+foreach converter xcfc1 xcfc2
+  foreach cell xcell1 xcell2 xcell3
+    altermod {$converter}.{$cell}.xpk:diodeint rs=0
+  end
+end
 echo supply: running at 1.98 V
-tran $&step_limit $&stop_time 0 $&step_limit
-meas tran clk1_a when v(clk1)=$&half_supply rise=4
-meas tran clk1_b when v(clk1)=$&half_supply rise=12
-meas tran clk2_a when v(clk2)=$&half_supply rise=10
-meas tran clk2_b when v(clk2)=$&half_supply rise=40
-let ratio = ((clk1_b - clk1_a)/8)/((clk2_b - clk2_a)/30)
+
+* check the operating point with the divider at DC
+op
+let i1_pa = abs(@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id])*1e12
+let i2_pa = abs(@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id])*1e12
+let vref2_mv = v(vref2)*1000
+print vref2_mv i1_pa i2_pa
+
+* eight periods of f1 at 0.4 pC a period, timed on each ring's first capacitor
+* The clock outputs may carry second edges; a ring's timing capacitor crosses half of VREF2 once a period.
+save v(xcfc1.c1) v(xcfc2.c1)
+let stop = 8*0.4e-12/(i1_pa*1e-12)
+let limit = stop/2000
+tran $&limit $&stop 0 $&limit
+let half_vref2 = $&reference*47/50/2
+meas tran ring1_a when v(xcfc1.c1)=$&half_vref2 rise=2
+meas tran ring1_b when v(xcfc1.c1)=$&half_vref2 rise=7
+meas tran ring2_a when v(xcfc2.c1)=$&half_vref2 rise=1 from=$&ring1_a
+meas tran ring2_b when v(xcfc2.c1)=$&half_vref2 rise=17 from=$&ring1_a
+let ratio = ((ring1_b - ring1_a)/5)/((ring2_b - ring2_a)/16)
 set ratio_high = "$&ratio"
+echo supply: f2/f1 = $&ratio at 1.98 V
 
 * convert to degrees per volt
 let ratio_low = $ratio_low
@@ -87,3 +130,4 @@ echo ratio_low = $&ratio_low
 echo ratio_high = $&ratio_high
 echo sensitivity_c_per_v = $&sensitivity
 .endc
+.end

@@ -3,11 +3,16 @@
 .include "analog/sultdc_analog.spice"
 
 * conversion length
-* The wrapper's START and the cal period expected at each corner give the stop time; the run
-* itself stops where done rises, so the stop time only bounds a conversion that hangs.
+* The run goes to a fixed stop time past done, since a stop inside the co-simulation can hand it an earlier
+* time point. The stop time counts the wrapper's clk1 periods (reset, START, six windows of 16 with their
+* pauses and drains, then SETTLE and the 64-period readout) at a cal period and a readout-to-cal period
+* ratio taken on the slow side of each corner's own runs, with a tenth to spare.
 .param start_periods=256
-.param cal_period={vdd < 1.7 ? 550u : vdd < 1.9 ? 75u : 8u}
-.param stop_time={3*(start_periods + 6*24 + 4*(16 + 64 + 8))*cal_period + 2m}
+.param cal_period={vdd < 1.7 ? 430u : vdd < 1.9 ? 50u : 9u}
+.param read_ratio={vdd < 1.7 ? 4.2 : vdd < 1.9 ? 4.5 : 4.8}
+.param cal_periods={2 + start_periods + 6*(16 + 6)}
+.param read_periods={16 + 64 + 6}
+.param stop_time={1.1*(cal_periods + read_ratio*read_periods)*cal_period + 1.2m}
 .param step_limit={cal_period/100}
 .csparam half_supply={vdd/2}
 .csparam stop_time={stop_time}
@@ -58,6 +63,7 @@ rtrim4 trim4_logic trim4 1k
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i] v(xtop.xcore.t30)
 
+.options klu
 .tran {step_limit} {stop_time} 0 {step_limit}
 
 .control
@@ -82,19 +88,10 @@ altermod xtop.xcfc2.xcell1.xpk:diodeint rs=0
 altermod xtop.xcfc2.xcell2.xpk:diodeint rs=0
 altermod xtop.xcfc2.xcell3.xpk:diodeint rs=0
 
-stop when v(done) > $&half_supply
 run
 let last = length(time) - 1
-let done_time = time[last]
-let done_level = v(done)[last]
-* read the word where done rises, without resuming
-* A resume after the stop can hand the co-simulation an earlier time point, which voids the run. The
-* word and done leave the logic on one edge through identical bridges, so they cross together.
-if done_level > $&half_supply
-  echo whole: done rose at $&done_time s
-else
-  echo whole: the run stopped at $&done_time s before done rose
-end
+let stop_at = time[last]
+echo whole: the run ended at $&stop_at s
 wrdata whole.dat v(clk1) v(clk2) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(done) v(sat)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i]

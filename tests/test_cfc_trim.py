@@ -9,61 +9,89 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import cfc_trim
-from cfc_trim import (best_code, cal_periods, check_operating_point, count_steps, estimate_code, flat_steps,
-                      lone_period, lsb_from_runs, top_copy)
+from cfc_trim import (best_code, check_operating_point, count_steps, extra_clock_edges, fitted_lsb, flat_steps,
+                      guess_code, lone_period, trim_sources, window_ratios)
 from measure import MeasureError
 
 LSB = 0.004
+LEVEL = 0.188
 
 
 def ratio_at(code, best=21.3):
     return math.exp(-LSB * (code - best))
 
 
-def clocks(period1, period2, stop, points=400001):
+def ramps(periods, stop, points=400001, phase=0.3):
+    """A timing-capacitor sawtooth from 0 to 0.376 V whose period follows (start time, period) segments."""
     time = np.linspace(0.0, stop, points)
-    return {"time": time,
-            "clk1": 1.8 * ((time / period1) % 1.0 < 0.5),
-            "clk2": 1.8 * (((time + 0.3 * period2) / period2) % 1.0 < 0.5)}
+    rate = np.empty(time.size)
+    for start, period in periods:
+        rate[time >= start] = 1.0 / period
+    cycles = phase + np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
+    return time, 0.376 * (cycles % 1.0)
 
 
-def test_cal_periods_known_answer_both_orders():
-    table = clocks(50e-6, 49e-6, 1.2e-3)
-    period1, period2 = cal_periods(table, 0.9)
-    assert period1 == pytest.approx(50e-6, rel=1e-3)
-    assert period2 == pytest.approx(49e-6, rel=1e-3)
-    swapped = {"time": table["time"], "clk1": table["clk2"], "clk2": table["clk1"]}
-    assert cal_periods(swapped, 0.9) == pytest.approx((49e-6, 50e-6), rel=1e-3)
-    assert lone_period(table, "clk2", 0.9) == pytest.approx(49e-6, rel=1e-3)
+def clocks(period1, period2, stop):
+    time, ring1 = ramps([(0.0, period1)], stop)
+    _, ring2 = ramps([(0.0, period2)], stop)
+    return {"time": time, "ring1": ring1, "ring2": ring2,
+            "clk1": 1.8 * (ring1 > LEVEL), "clk2": 1.8 * (ring2 > LEVEL)}
 
 
-def test_short_record_fails():
+def test_window_ratios_known_answer_both_orders():
+    print("test: window ratios")
+    schedule = [(0.0, 16), (0.5e-3, 20)]
+    time, ring1 = ramps([(0.0, 50e-6)], 1e-3)
+    _, ring2 = ramps([(0.0, 49e-6), (0.5e-3, 51e-6)], 1e-3)
+    table = {"time": time, "ring1": ring1, "ring2": ring2}
+    found = window_ratios(table, schedule, 1e-3, LEVEL)
+    assert found[16][0] == pytest.approx(50 / 49, rel=1e-3)
+    assert found[20][0] == pytest.approx(50 / 51, rel=1e-3)
+    assert found[16][1:] == pytest.approx((50e-6, 49e-6), rel=1e-3)
+    swapped = {"time": time, "ring1": ring2, "ring2": ring1}
+    assert window_ratios(swapped, schedule, 1e-3, LEVEL)[16][0] == pytest.approx(49 / 50, rel=1e-3)
+
+
+def test_short_window_fails():
+    table = clocks(50e-6, 49e-6, 1e-3)
     with pytest.raises(MeasureError):
-        cal_periods(clocks(50e-6, 49e-6, 0.3e-3), 0.9)
+        window_ratios(table, [(0.0, 16), (0.12e-3, 20)], 1e-3, LEVEL)
 
 
-def test_estimate_code_from_either_side():
-    assert estimate_code(16, ratio_at(16), 24, ratio_at(24)) == 21
-    assert estimate_code(24, ratio_at(24), 16, ratio_at(16)) == 21
-    assert estimate_code(16, ratio_at(16, best=3.2), 8, ratio_at(8, best=3.2)) == 3
-    assert estimate_code(16, ratio_at(16, best=40), 24, ratio_at(24, best=40)) == 31
-
-
-def test_estimate_code_rejects_wrong_sign():
+def test_lone_period_after_start():
+    time, ring = ramps([(0.0, 30e-6), (0.3e-3, 50e-6)], 1e-3)
+    assert lone_period({"time": time, "ring": ring}, "ring", LEVEL, start=0.3e-3) == pytest.approx(50e-6, rel=1e-3)
     with pytest.raises(MeasureError):
-        estimate_code(16, ratio_at(24), 24, ratio_at(16))
-    with pytest.raises(MeasureError):
-        estimate_code(16, 1.01, 16, 1.02)
+        lone_period({"time": time, "ring": ring}, "ring", LEVEL, start=0.9e-3)
+
+
+def test_extra_clock_edges_counts_second_edges():
+    table = clocks(50e-6, 49e-6, 1e-3)
+    assert extra_clock_edges(table, 0.9, LEVEL) == 0
+    doubled = dict(table)
+    # a second edge about 1 us after every clk2 edge
+    fraction = (0.3 + table["time"] / 49e-6) % 1.0
+    doubled["clk2"] = table["clk2"] * ~((fraction > 0.51) & (fraction < 0.52))
+    assert extra_clock_edges(doubled, 0.9, LEVEL) > 15
+
+
+def test_guess_code_sign_and_clamp():
+    # CFC2 too fast (T1/T2 above 1) needs more capacitance, a higher code
+    assert guess_code(ratio_at(16)) == 21
+    assert guess_code(ratio_at(16, best=12.2)) == 12
+    assert guess_code(ratio_at(16, best=40)) == 29
+    assert guess_code(ratio_at(16, best=-9)) == 2
 
 
 def test_best_code_and_lsb():
     ratios = {code: ratio_at(code) for code in range(19, 24)}
     assert best_code(ratios) == 21
     assert best_code(dict(reversed(list(ratios.items())))) == 21
-    assert lsb_from_runs(16, ratio_at(16), 24, ratio_at(24)) == pytest.approx(100 * (math.exp(LSB) - 1), rel=1e-6)
-    assert lsb_from_runs(24, ratio_at(24), 16, ratio_at(16)) == pytest.approx(100 * (math.exp(LSB) - 1), rel=1e-6)
+    assert fitted_lsb(ratios, 21) == pytest.approx(100 * (math.exp(LSB) - 1), rel=1e-6)
     with pytest.raises(MeasureError):
         best_code({})
+    with pytest.raises(MeasureError):
+        fitted_lsb({21: 1.0, 22: 0.99}, 21)
 
 
 def test_steps_even_flat_and_reversed():
@@ -79,9 +107,9 @@ def test_steps_even_flat_and_reversed():
     locked[22] = locked[21]
     assert flat_steps(count_steps(locked, 21)[2], lsb_pct) == 2
 
-    # a doubled step and a rising step both count
-    assert flat_steps([-1024 * 2 * LSB, -1024 * LSB], lsb_pct) == 1
-    assert flat_steps([1024 * LSB], lsb_pct) == 1
+    # a reversed bank steps the wrong way
+    reversed_bank = {code: 1.0 / ratio for code, ratio in ratios.items()}
+    assert flat_steps(count_steps(reversed_bank, 21)[2], lsb_pct) == 4
     with pytest.raises(MeasureError):
         count_steps({21: 1.0, 22: 0.99}, 21)
 
@@ -89,43 +117,60 @@ def test_steps_even_flat_and_reversed():
 def test_operating_point_check():
     check_operating_point(0.376, 1e-9, 3.8e-9, 0.4)
     with pytest.raises(MeasureError):
-        check_operating_point(0.352 * 0.94, 1e-9, 3.8e-9, 0.4)
+        check_operating_point(0.376 * 0.94, 1e-9, 3.8e-9, 0.4)
     with pytest.raises(MeasureError):
         check_operating_point(0.376, 3.8e-9, 1e-9, 0.4)
     with pytest.raises(MeasureError):
         check_operating_point(0.376, -1e-9, 3.8e-9, 0.4)
 
 
+def test_trim_sources_hold_each_code():
+    text = trim_sources([(0.0, 16), (1e-3, 17), (2e-3, 15)])
+    lines = text.splitlines()
+    assert len(lines) == 10
+    # bit 4 is high, then falls at 15 (01111)
+    assert lines[8] == "vtrim4 trim_drive4 0 pwl(0 {vdd*1} 0.002 {vdd*1} 0.00200002 {vdd*0})"
+    # bit 0 rises at 17 and stays high at 15
+    assert lines[0] == "vtrim0 trim_drive0 0 pwl(0 {vdd*0} 0.001 {vdd*0} 0.00100002 {vdd*1})"
+    assert "rtrim3 trim_drive3 trim3 1k" in lines
+    with pytest.raises(MeasureError):
+        trim_sources([(1e-3, 16)])
+
+
 def test_pocket_resets_name_every_pocket_once():
     print("test: pocket resets")
     lines = cfc_trim.pocket_resets().splitlines()
     assert len(lines) == 73 == len(set(lines))
-    assert "altermod xtop.xcore.xdiv.xpk1:diodeint rs=0" in lines
-    assert "altermod xtop.xcore.xdiv.xpk50:diodeint rs=0" in lines
-    assert "altermod xtop.xcore.xstv.xpk16:diodeint rs=0" in lines
-    assert "altermod xtop.xcore.xatv.xpk1:diodeint rs=0" in lines
-    assert "altermod xtop.xcfc2.xcell3.xpk:diodeint rs=0" in lines
+    assert "altermod xcore.xdiv.xpk1:diodeint rs=0" in lines
+    assert "altermod xcore.xdiv.xpk50:diodeint rs=0" in lines
+    assert "altermod xcore.xstv.xpk16:diodeint rs=0" in lines
+    assert "altermod xcore.xatv.xpk1:diodeint rs=0" in lines
+    assert "altermod xcfc2.xcell3.xpk:diodeint rs=0" in lines
     assert not any("xpk0" in line or "xdiv.xpk51" in line or "xstv.xpk17" in line for line in lines)
 
 
-def test_every_deck_resets_pockets_before_its_analysis():
-    print("test: pocket resets precede the analyses")
-    for text in (cfc_trim.operating_point_analysis(), cfc_trim.transient_analysis(1e-3, 1e-6)):
+def test_decks_reset_pockets_first_and_solve_apart(monkeypatch):
+    print("test: decks")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    operating = cfc_trim.deck([(0.0, 16)], 0, 0, transient=False)
+    transient = cfc_trim.deck([(0.0, 16)], 1e-3, 1e-6)
+    for text in (operating, transient):
         body = text.split(".control\n", 1)[1]
         first_analysis = min(body.find(word) for word in ("\nop", "\ntran") if body.find(word) >= 0)
         assert body.find("altermod") < first_analysis
         assert body.count("altermod") == 73
+    # KLU fails the operating point, so only the transients use it
+    assert ".options klu" not in operating and ".options klu" in transient
+    assert "\ntran " not in operating and "\nop\n" not in transient
 
 
-def test_stopped_ring_moves_only_its_vref2(tmp_path, monkeypatch):
-    top = tmp_path / "top.spice"
-    top.write_text(".subckt sultdc_analog VDDA\n"
-                   "xcfc1 VDDA VSS IN1 BIAS1 BIAS2 CAL_A VSS VSS VSS VSS VDDA VREF2 OUT1 cfc\n"
-                   "xcfc2 VDDA VSS IN2 BIAS2 BIAS2 VSS T0 T1 T2 T3 T4 VREF2 OUT2 cfc\n.ends\n")
-    monkeypatch.setattr(cfc_trim, "TOP", top)
+def test_stopped_ring_moves_only_its_vref2(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("PDK_ROOT", "/pdk")
-    text = top_copy(tmp_path, "xcfc2").read_text()
-    assert "xcfc1 VDDA VSS IN1 BIAS1 BIAS2 CAL_A VSS VSS VSS VSS VDDA VREF2 OUT1 cfc" in text
-    assert "xcfc2 VDDA VSS IN2 BIAS2 BIAS2 VSS T0 T1 T2 T3 T4 VDDA OUT2 cfc" in text
-    with pytest.raises(MeasureError):
-        top_copy(tmp_path, "xcfc3")
+    text = cfc_trim.deck([(0.0, 16)], 1e-3, 1e-6, running=("xcfc1",))
+    assert "xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda vref2 out1 cfc" in text
+    assert "xcfc2 vdda 0 i2 bias2 bias2 0 trim0 trim1 trim2 trim3 trim4 vdda out2 cfc" in text
+    assert "v(xcfc1.c1)=0.45" in text and "v(xcfc2.c1)=0.45" not in text
