@@ -15,13 +15,12 @@ from measure import MeasureError, crossings, read_table
 UNTRIMMED = 16
 CODES = range(32)
 COUNT_PERIODS = 1024
-# Expected cal periods: start-up before the first window, then each code's hold; one period is skipped after
-# each change, since the trim lands inside a ramp
+# Expected cal periods: start-up before the first window, then each code's hold, enough for three edges of
+# either ring after the first period, which is skipped since the trim lands inside a ramp
 START_PERIODS = 2
-HOLD_PERIODS = 5
+HOLD_PERIODS = 4.2
 SKIP_PERIODS = 1
-MEASURE_PERIODS = 4
-STEPS_PER_PERIOD = 40
+STEPS_PER_PERIOD = 25
 # Supply charge of one period (three cells with the mid code and the comparators' share), from the
 # oscillator bench at ss, 0 C; it sizes the first run only
 PERIOD_CHARGE = 0.34e-12
@@ -38,15 +37,6 @@ set ngbehavior=hsa
 
 
 # Period measurements
-
-def lone_period(table, name, threshold, skip=SKIP_PERIODS, count=MEASURE_PERIODS, start=0.0):
-    """Mean period of one clock after start, skipping its first periods there."""
-    edges = crossings(table["time"], table[name], threshold)
-    edges = edges[edges > start]
-    if edges.size < skip + count + 1:
-        raise MeasureError(f"{edges.size} {name} edges, {skip + count + 1} needed")
-    return float(np.mean(np.diff(edges[skip:skip + count + 1])))
-
 
 # Code search
 
@@ -125,30 +115,26 @@ def trim_sources(schedule, edge=20e-9):
     return "\n".join(lines)
 
 
-def kick(running):
+def kick():
     """Initial conditions that start each running ring with one token, as the oscillator bench does."""
     nodes = []
-    for ring in running:
+    for ring in RINGS:
         nodes += [f"v({ring}.o1)={{vdd}}", f"v({ring}.c1)=0.45", f"v({ring}.c3)=0.1"]
     return ".ic " + " ".join(nodes)
 
 
-def nodesets(running):
+def nodesets():
     filters = [f"v({ring}.xfilter.r{index})=0.376" for ring in RINGS for index in range(1, 15)]
     return "\n".join([
         ".nodeset v(i1)={vdd-0.87} v(i2)={vdd-0.8} v(bias1)={vdd-0.87} v(bias2)={vdd-0.8}",
         ".nodeset v(xcfc1.nb)=0.3 v(xcfc2.nb)=0.35 v(vref2)=0.376",
-        *(f".nodeset v({ring}.vr)=0.376" for ring in running),
+        *(f".nodeset v({ring}.vr)=0.376" for ring in RINGS),
         *(f".nodeset {node}" for node in filters),
     ])
 
 
-def deck(schedule, stop, step, running=RINGS, transient=True):
-    """Core and both CFCs in cal mode, started from a checked operating point with one cell of each ring kicked.
-
-    A ring left out of running has its VREF2 input on VDDA, so that its comparators never trip.
-    """
-    vref2 = {ring: "vref2" if ring in running else "vdda" for ring in RINGS}
+def deck(schedule, stop, step, transient=True):
+    """Core and both CFCs in cal mode, started from a checked operating point with one cell of each ring kicked."""
     return f"""* cfc trim run
 .include "{os.environ['SIGNOFF_HEADER']}"
 .include "{os.environ['SIGNOFF_NETLIST']}"
@@ -167,8 +153,8 @@ rcal cal_drive cal 1k
 
 * core and converters, CFC1 on CFC2's bias
 xcore vref vdda 0 i1 i2 vref2 sensor_core
-xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda {vref2['xcfc1']} out1 cfc
-xcfc2 vdda 0 i2 bias2 bias2 0 trim0 trim1 trim2 trim3 trim4 {vref2['xcfc2']} out2 cfc
+xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda vref2 out1 cfc
+xcfc2 vdda 0 i2 bias2 bias2 0 trim0 trim1 trim2 trim3 trim4 vref2 out2 cfc
 
 * clock buffers and wire loads as in the top level
 xclk1 out1 0 0 vdda vdda clk1 sky130_fd_sc_hd__buf_2
@@ -189,8 +175,8 @@ cw_trim3 trim3 0 5f
 cw_trim4 trim4 0 5f
 
 * kick one cell of each running ring
-{kick(running)}
-{nodesets(running)}
+{kick()}
+{nodesets()}
 
 .control
 {pocket_resets()}{analysis(stop, step, transient)}.endc
@@ -297,13 +283,13 @@ class Bench:
         self.period = PERIOD_CHARGE / current2
         return vref2, current1, current2
 
-    def run(self, name, codes, running=RINGS, start=START_PERIODS, hold=HOLD_PERIODS):
+    def run(self, name, codes, start=START_PERIODS, hold=HOLD_PERIODS):
         """One transient holding each code for a set number of expected periods after a start-up."""
         schedule, when = [], 0.0
         for index, code in enumerate(codes):
             schedule.append((when, code))
             when += ((start if index == 0 else 0) + hold) * self.period
-        run, _ = simulate(self.folder, name, deck(schedule, when, self.period / STEPS_PER_PERIOD, running))
+        run, _ = simulate(self.folder, name, deck(schedule, when, self.period / STEPS_PER_PERIOD))
         table = read_table(run / "run.dat", TRACES)
         self.extra_edges += extra_clock_edges(table, self.vdd / 2, self.ring_level)
         windows = [(start * self.period if index == 0 else at, code) for index, (at, code) in enumerate(schedule)]
@@ -312,11 +298,6 @@ class Bench:
     def ratios(self, name, codes):
         table, schedule, stop = self.run(name, codes)
         return window_ratios(table, schedule, stop, self.ring_level)
-
-    def alone(self, ring, code):
-        trace = "ring1" if ring == "xcfc1" else "ring2"
-        table, schedule, stop = self.run(f"{ring}_alone", [code], running=(ring,))
-        return lone_period(table, trace, self.ring_level, start=schedule[0][0])
 
 
 def search(bench):
@@ -358,15 +339,11 @@ def main():
         vref2, current1, current2 = bench.operating_point()
         ratios, periods, lsb, best = search(bench)
         codes, counts, steps = count_steps(ratios, best)
-
-        # compare each ring alone with the pair at the best code
-        alone1 = bench.alone("xcfc1", best)
-        alone2 = bench.alone("xcfc2", best)
+        flat = flat_steps(steps, lsb)
     except (MeasureError, OSError, KeyError) as error:
         print(f"cfc_trim: {error}", file=sys.stderr)
         return 1
 
-    beside1, beside2 = periods[best]
     figures = {
         "op_vref2_mv": 1e3 * vref2,
         "op_i1_pa": 1e12 * current1,
@@ -376,14 +353,10 @@ def main():
         "ratio_error_pct": 100.0 * abs(ratios[best] - 1.0),
         "lsb_pct": lsb,
         "range_pct": 31 * lsb,
-        "flat_steps": flat_steps(steps, lsb),
+        "flat_steps": flat,
         "clock_extra_edges": bench.extra_edges,
-        "cfc1_alone_us": 1e6 * alone1,
-        "cfc1_beside_us": 1e6 * beside1,
-        "cfc1_alone_shift_pct": 100.0 * (beside1 / alone1 - 1.0),
-        "cfc2_alone_us": 1e6 * alone2,
-        "cfc2_beside_us": 1e6 * beside2,
-        "cfc2_alone_shift_pct": 100.0 * (beside2 / alone2 - 1.0),
+        "cfc1_period_us": 1e6 * periods[best][0],
+        "cfc2_period_us": 1e6 * periods[best][1],
     }
     for code, count in zip(codes, counts):
         figures[f"count_best{code - best:+d}".replace("+", "_p").replace("-", "_m")] = count

@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import cfc_trim
 from cfc_trim import (best_code, check_operating_point, count_steps, extra_clock_edges, fitted_lsb, flat_steps,
-                      guess_code, lone_period, trim_sources, window_ratios)
+                      guess_code, trim_sources, window_ratios)
 from measure import MeasureError
 
 LSB = 0.004
@@ -57,12 +57,6 @@ def test_short_window_fails():
     with pytest.raises(MeasureError):
         window_ratios(table, [(0.0, 16), (0.12e-3, 20)], 1e-3, LEVEL)
 
-
-def test_lone_period_after_start():
-    time, ring = ramps([(0.0, 30e-6), (0.3e-3, 50e-6)], 1e-3)
-    assert lone_period({"time": time, "ring": ring}, "ring", LEVEL, start=0.3e-3) == pytest.approx(50e-6, rel=1e-3)
-    with pytest.raises(MeasureError):
-        lone_period({"time": time, "ring": ring}, "ring", LEVEL, start=0.9e-3)
 
 
 def test_extra_clock_edges_counts_second_edges():
@@ -166,11 +160,3 @@ def test_decks_reset_pockets_first_and_solve_apart(monkeypatch):
     assert "\ntran " not in operating and "\nop\n" not in transient
 
 
-def test_stopped_ring_moves_only_its_vref2(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    monkeypatch.setenv("PDK_ROOT", "/pdk")
-    text = cfc_trim.deck([(0.0, 16)], 1e-3, 1e-6, running=("xcfc1",))
-    assert "xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda vref2 out1 cfc" in text
-    assert "xcfc2 vdda 0 i2 bias2 bias2 0 trim0 trim1 trim2 trim3 trim4 vdda out2 cfc" in text
-    assert "v(xcfc1.c1)=0.45" in text and "v(xcfc2.c1)=0.45" not in text
