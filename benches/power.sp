@@ -3,10 +3,10 @@
 .include "analog/sultdc_analog.spice"
 
 * conversion and run lengths
-* START is the N = 10 controller's. The divider settles from the power-up ramp in about 10 ms (140 cal periods)
-* at typical; power is then taken over whole ring periods in cal, and in readout after CAL falls.
+* START is the N = 10 controller's. The divider settles from the power-up ramp within about 10 ms at
+* typical; power is then taken over whole ring periods in cal, and in readout after CAL falls.
 .param start_periods=512 step_periods=1026 settle_periods=16 readout_periods=1024
-.param cal_period={vdd < 1.7 ? 450u : vdd < 1.9 ? 78u : 12u}
+.param cal_period={vdd < 1.7 ? 450u : vdd < 1.9 ? 66u : 12u}
 .param t_settle={160*cal_period}
 .param t_cal={t_settle + 14*cal_period}
 .param t_read={t_cal + 4.6*14*cal_period}
@@ -153,6 +153,7 @@ echo cal_supply_over_inputs = $&cal_supply_over_inputs
 echo read_supply_over_inputs = $&read_supply_over_inputs
 echo edge_rise_fj = $&edge_rise_fj
 echo edge_fall_fj = $&edge_fall_fj
-echo conversion_s = $&cal_s + $&read_s
+let conversion_s = cal_s + read_s
+echo conversion_s = $&conversion_s
 echo avg_nw = $&avg_nw
 .endc
