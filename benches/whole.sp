@@ -8,8 +8,8 @@
 * pauses and drains, then SETTLE and the 64-period readout) at a cal period and a readout-to-cal period
 * ratio taken on the slow side of each corner's own runs, with a tenth to spare.
 .param start_periods=256
-.param cal_period={vdd < 1.7 ? 430u : vdd < 1.9 ? 50u : 9u}
-.param read_ratio={vdd < 1.7 ? 4.2 : vdd < 1.9 ? 4.5 : 4.8}
+.param cal_period={vdd < 1.7 ? 430u : vdd < 1.9 ? 62u : 6u}
+.param read_ratio={vdd < 1.7 ? 4.2 : vdd < 1.9 ? 4.3 : 4.8}
 .param cal_periods={2 + start_periods + 6*(16 + 6)}
 .param read_periods={16 + 64 + 6}
 .param stop_time={1.1*(cal_periods + read_ratio*read_periods)*cal_period + 1.2m}
