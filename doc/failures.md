@@ -146,3 +146,36 @@ headroom and static current with it (they printed 13.4 mV, 251 mV and 0.06 × II
 has a bench of its own (cfc_edge), and cfc_cell gives its figures at tt and ff. At ss a measure of its
 delay-share loop still finds no output edge and voids the run, and the lone output stage still does not toggle
 both ways at ss and ff, so its drive must be sized for every corner. This is open.
+
+## KLU failed the operating point of the core with both CFCs
+
+With `klu` set, the operating point of the core and both CFCs in cal mode (the trim search's deck at tt,
+mismatch sample 1) failed gmin and source stepping and fell back to a transient one. The same deck on the
+default solver converged by dynamic gmin stepping in 1.8 s. The trim search therefore checks its operating
+point on the default solver and runs only its transients under KLU, whose own operating point starts from the
+ring kick and converges. KLU is set in each transient deck, not in the configuration, so that no `.noise` run
+inherits it.
+
+## Clock edges do not count ring periods
+
+In the trim search at tt (mismatch sample 1) both clocks carried second edges about 0.3 µs after most edges, 53
+extra rising edges in one sample's runs, so the clock periods gave T1/T2 of 0.90 where the rings ran within
+1 %. The trim search, the supply bench and the power bench now time every ring period on the ring's first
+timing capacitor, which crosses half of VREF2 once a period, and the trim search prints the extra clock edges
+as a figure. The controller in the whole run still counts the clocks, as the logic will.
+
+## Single ring periods jump by several percent
+
+On the same runs single cal periods of CFC1 ranged from 73.5 to 80.5 µs and of CFC2 from 70.8 to 76.0 µs at one
+code, so a ratio over four periods scatters by about 1 %, more than two trim steps. Around the best code T1/T2
+read 1.005, 0.994, 1.005, 0.982 and 0.996 at codes 21 to 25 (tt, sample 1), not a monotonic ladder. The scatter
+belongs to the CFC and is not removed by longer windows within the bench's budget. The trim search's figures
+stay unmet until the rings' single periods repeat.
+
+## The bridges to the co-simulation double the whole run's time steps
+
+The first 2.5 ms of the whole run at tt took 19,195 time steps and 74 s of CPU. The same deck with CAL and
+TRIM driven by sources through 1 kΩ, and without the bridges and the co-simulation, took 8,974 steps and 34 s.
+The cost of a step was the same (3.8 ms), so the bridges and the co-simulation add steps, not work per step.
+Every clock edge is an event that truncates the analog time step, and each ring edge is double. The whole
+run's step limit does not change this.
