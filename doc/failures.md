@@ -177,5 +177,5 @@ stay unmet until the rings' single periods repeat.
 The first 2.5 ms of the whole run at tt took 19,195 time steps and 74 s of CPU. The same deck with CAL and
 TRIM driven by sources through 1 kΩ, and without the bridges and the co-simulation, took 8,974 steps and 34 s.
 The cost of a step was the same (3.8 ms), so the bridges and the co-simulation add steps, not work per step.
-Every clock edge is an event that truncates the analog time step, and each ring edge is double. The whole
-run's step limit does not change this.
+The likely cause is that each clock edge, doubled by the output stage, is an event after which the analog
+time step restarts small. The whole run's step limit does not change this.
