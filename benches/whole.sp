@@ -7,7 +7,7 @@
 * time point. The stop time counts the wrapper's clk1 periods (reset, START, six windows of 16 with their
 * pauses and drains, then SETTLE and the 64-period readout) at a cal period and a readout-to-cal period
 * ratio taken on the slow side of each corner's own runs, with a tenth to spare.
-.param start_periods=256
+.param start_periods=512
 .param cal_period={vdd < 1.7 ? 430u : vdd < 1.9 ? 62u : 6u}
 .param read_ratio={vdd < 1.7 ? 4.2 : vdd < 1.9 ? 4.3 : 4.8}
 .param cal_periods={2 + start_periods + 6*(16 + 6)}
@@ -40,7 +40,10 @@ acontrol [d_pgood d_clk2 d_clk1]
 + [d_done d_sat d_res7 d_res6 d_res5 d_res4 d_res3 d_res2 d_res1 d_res0
 + d_dout15 d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 + d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal] controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl_cosim.vvp"]
+* The logic's outputs follow its clock by 100 ns. With the default 1 ns the co-simulation truncates the
+* analog step whenever its outputs change, and at done (ss_0C_1v62) that truncation failed and stepped the
+* co-simulation back in time.
+.model controller d_cosim simulation="ivlng" delay=100n sim_args=["$ROOT/build/cosim/ctrl_cosim.vvp"]
 
 * logic outputs
 adac [d_done d_sat d_res7 d_res6 d_res5 d_res4 d_res3 d_res2 d_res1 d_res0

@@ -15,13 +15,13 @@ module ctrl_cosim (
     // Bit order, first d_cosim node = MSB: in = {pgood, clk2, clk1}, out = {done, sat, res[7:0], dout[15:0], trim[4:0], cal}
     assign out = {done, sat, res, dout, trim, cal};
 
-    // START covers the divider's settling in the top at tt_27C_1v80, about 215 cal periods to 0.1 %
-    // after pgood (six tail time constants are 156); ss and ff are not yet measured in the top.
+    // START covers the divider's settling in the top, counted in clk1 edges after pgood: 403 to
+    // 0.1 % at ss_0C_1v62 (whole bench), against about 215 at tt_27C_1v80.
     sultdc_ctrl #(
         .STEP_LOG2(4),
         .N_BASE(6),
         .SETTLE(16),
-        .START(256)
+        .START(512)
     ) ctrl (
         .clk1(in[0]),
         .clk2(in[1]),
