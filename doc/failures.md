@@ -179,3 +179,25 @@ TRIM driven by sources through 1 kΩ, and without the bridges and the co-simulat
 The cost of a step was the same (3.8 ms), so the bridges and the co-simulation add steps, not work per step.
 The likely cause is that each clock edge, doubled by the output stage, is an event after which the analog
 time step restarts small. The whole run's step limit does not change this.
+
+## Benches of the core and CFCs now start as the oscillator bench does
+
+The trim search and the supply bench carried the whole top and started from an operating point with kicks,
+which failed there. Both now hold the core, the two CFCs and the clock buffers alone, check the operating point
+with the divider at DC, and start their transients with one cell of each ring kicked. At tt the supply bench
+ran both supplies in 53 CPU s and the trim search ran a sample in 84 CPU s before its budget cuts. The power
+bench, which needs the interface cells, starts the whole top from the 200 µs supply ramp with V_REF rising
+beside VDDA and CAL and TRIM driven through 1 kΩ, waits 10.6 ms for the divider, and read 66.5 nW at tt in 7.3
+CPU minutes (t30 moved 0.002 % across its cal window).
+
+## The co-simulation stepped back in time at done
+
+At ss_0C_1v62 the whole run, now run to a fixed stop time with no stop on done, still reported a time reversal
+in the co-simulation at 279.605 ms, exactly where done rose. The stop was therefore not the cause. The
+co-simulation truncates the analog step when the logic's outputs change more than its output delay (1 ns by
+default) before the analog time point, and at done, with 17 outputs changing, that truncation failed. The
+logic's outputs now follow its clock by 100 ns, which is small against the shortest cal period (about 5 µs
+at ff, 70 °C). The voided run's data, read by the post script, gave a count error of 0.13, but the divider had
+not settled: t30 came within 0.1 % only 403 clk1 edges after power-good (tail time constant 145 edges), while
+START was 256, and the readout drifted 3.0 %, the trim order had 3 reversed pairs and the fit error was 2.0
+codes. START is now 512.
