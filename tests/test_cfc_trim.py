@@ -160,3 +160,15 @@ def test_decks_reset_pockets_first_and_solve_apart(monkeypatch):
     assert "\ntran " not in operating and "\nop\n" not in transient
 
 
+
+
+def test_transient_deck_kicks_both_rings_and_saves_their_capacitors(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    text = cfc_trim.deck([(0.0, 16), (1e-3, 17)], 2e-3, 1e-6)
+    for ring in ("xcfc1", "xcfc2"):
+        assert f"v({ring}.o1)={{vdd}}" in text and f"v({ring}.c1)=0.45" in text and f"v({ring}.c3)=0.1" in text
+    assert "wrdata run.dat v(clk1) v(clk2) v(xcfc1.c1) v(xcfc2.c1)" in text
+    assert "xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda vref2 out1 cfc" in text
+    assert "xcfc2 vdda 0 i2 bias2 bias2 0 trim0 trim1 trim2 trim3 trim4 vref2 out2 cfc" in text
