@@ -201,3 +201,8 @@ at ff, 70 °C). The voided run's data, read by the post script, gave a count err
 not settled: t30 came within 0.1 % only 403 clk1 edges after power-good (tail time constant 145 edges), while
 START was 256, and the readout drifted 3.0 %, the trim order had 3 reversed pairs and the fit error was 2.0
 codes. START is now 512.
+
+With START 512 and the 100 ns output delay, the whole run at ss_0C_1v62 ran to its stop time with no time
+reversal, done rose at 386.6 ms, and the count was 0.17 from 64·f2/f1 (35.7 CPU minutes). t30 came within
+0.1 % 477 clk1 edges after power-good. The search windows still scatter with the CFC's period jumps: 7 reversed
+pairs, a fit error of 15.2 codes and a readout drift of −0.45 %, so those three rows stay open at ss.
