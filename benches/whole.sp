@@ -3,11 +3,16 @@
 .include "analog/sultdc_analog.spice"
 
 * conversion length
-* The wrapper's START and the cal period expected at each corner give the stop time; the run
-* itself stops where done rises, so the stop time only bounds a conversion that hangs.
-.param start_periods=256
-.param cal_period={vdd < 1.7 ? 550u : vdd < 1.9 ? 75u : 8u}
-.param stop_time={3*(start_periods + 6*24 + 4*(16 + 64 + 8))*cal_period + 2m}
+* The run goes to a fixed stop time past done, since a stop inside the co-simulation can hand it an earlier
+* time point. The stop time counts the wrapper's clk1 periods (reset, START, six windows of 16 with their
+* pauses and drains, then SETTLE and the 64-period readout) at a cal period and a readout-to-cal period
+* ratio taken on the slow side of each corner's own runs, with a tenth to spare.
+.param start_periods=512
+.param cal_period={vdd < 1.7 ? 430u : vdd < 1.9 ? 62u : 6u}
+.param read_ratio={vdd < 1.7 ? 4.2 : vdd < 1.9 ? 4.3 : 4.8}
+.param cal_periods={2 + start_periods + 6*(16 + 6)}
+.param read_periods={16 + 64 + 6}
+.param stop_time={1.1*(cal_periods + read_ratio*read_periods)*cal_period + 1.2m}
 .param step_limit={cal_period/100}
 .csparam half_supply={vdd/2}
 .csparam stop_time={stop_time}
@@ -35,7 +40,10 @@ acontrol [d_pgood d_clk2 d_clk1]
 + [d_done d_sat d_res7 d_res6 d_res5 d_res4 d_res3 d_res2 d_res1 d_res0
 + d_dout15 d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 + d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal] controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl_cosim.vvp"]
+* The logic's outputs follow its clock by 100 ns. With the default 1 ns the co-simulation truncates the
+* analog step whenever its outputs change, and at done (ss_0C_1v62) that truncation failed and stepped the
+* co-simulation back in time.
+.model controller d_cosim simulation="ivlng" delay=100n sim_args=["$ROOT/build/cosim/ctrl_cosim.vvp"]
 
 * logic outputs
 adac [d_done d_sat d_res7 d_res6 d_res5 d_res4 d_res3 d_res2 d_res1 d_res0
@@ -58,6 +66,7 @@ rtrim4 trim4_logic trim4 1k
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i] v(xtop.xcore.t30)
 
+.options klu
 .tran {step_limit} {stop_time} 0 {step_limit}
 
 .control
@@ -82,19 +91,10 @@ altermod xtop.xcfc2.xcell1.xpk:diodeint rs=0
 altermod xtop.xcfc2.xcell2.xpk:diodeint rs=0
 altermod xtop.xcfc2.xcell3.xpk:diodeint rs=0
 
-stop when v(done) > $&half_supply
 run
 let last = length(time) - 1
-let done_time = time[last]
-let done_level = v(done)[last]
-* read the word where done rises, without resuming
-* A resume after the stop can hand the co-simulation an earlier time point, which voids the run. The
-* word and done leave the logic on one edge through identical bridges, so they cross together.
-if done_level > $&half_supply
-  echo whole: done rose at $&done_time s
-else
-  echo whole: the run stopped at $&done_time s before done rose
-end
+let stop_at = time[last]
+echo whole: the run ended at $&stop_at s
 wrdata whole.dat v(clk1) v(clk2) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(done) v(sat)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i]

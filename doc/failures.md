@@ -160,3 +160,63 @@ headroom and static current with it (they printed 13.4 mV, 251 mV and 0.06 × II
 has a bench of its own (cfc_edge), and cfc_cell gives its figures at tt and ff. At ss a measure of its
 delay-share loop still finds no output edge and voids the run, and the lone output stage still does not toggle
 both ways at ss and ff, so its drive must be sized for every corner. This is open.
+
+## KLU failed the operating point of the core with both CFCs
+
+With `klu` set, the operating point of the core and both CFCs in cal mode (the trim search's deck at tt,
+mismatch sample 1) failed gmin and source stepping and fell back to a transient one. The same deck on the
+default solver converged by dynamic gmin stepping in 1.8 s. The trim search therefore checks its operating
+point on the default solver and runs only its transients under KLU, whose own operating point starts from the
+ring kick and converges. KLU is set in each transient deck, not in the configuration, so that no `.noise` run
+inherits it.
+
+## Clock edges do not count ring periods
+
+In the trim search at tt (mismatch sample 1) both clocks carried second edges about 0.3 µs after most edges, 53
+extra rising edges in one sample's runs, so the clock periods gave T1/T2 of 0.90 where the rings ran within
+1 %. The trim search, the supply bench and the power bench now time every ring period on the ring's first
+timing capacitor, which crosses half of VREF2 once a period, and the trim search prints the extra clock edges
+as a figure. The controller in the whole run still counts the clocks, as the logic will.
+
+## Single ring periods jump by several percent
+
+On the same runs single cal periods of CFC1 ranged from 73.5 to 80.5 µs and of CFC2 from 70.8 to 76.0 µs at one
+code, so a ratio over four periods scatters by about 1 %, more than two trim steps. Around the best code T1/T2
+read 1.005, 0.994, 1.005, 0.982 and 0.996 at codes 21 to 25 (tt, sample 1), not a monotonic ladder. The scatter
+belongs to the CFC and is not removed by longer windows within the bench's budget. The trim search's figures
+stay unmet until the rings' single periods repeat.
+
+## The bridges to the co-simulation double the whole run's time steps
+
+The first 2.5 ms of the whole run at tt took 19,195 time steps and 74 s of CPU. The same deck with CAL and
+TRIM driven by sources through 1 kΩ, and without the bridges and the co-simulation, took 8,974 steps and 34 s.
+The cost of a step was the same (3.8 ms), so the bridges and the co-simulation add steps, not work per step.
+The likely cause is that each clock edge, doubled by the output stage, is an event after which the analog
+time step restarts small. The whole run's step limit does not change this.
+
+## Benches of the core and CFCs now start as the oscillator bench does
+
+The trim search and the supply bench carried the whole top and started from an operating point with kicks,
+which failed there. Both now hold the core, the two CFCs and the clock buffers alone, check the operating point
+with the divider at DC, and start their transients with one cell of each ring kicked. At tt the supply bench
+ran both supplies in 53 CPU s and the trim search ran a sample in 84 CPU s before its budget cuts. The power
+bench, which needs the interface cells, starts the whole top from the 200 µs supply ramp with V_REF rising
+beside VDDA and CAL and TRIM driven through 1 kΩ, waits 10.6 ms for the divider, and read 66.5 nW at tt in 7.3
+CPU minutes (t30 moved 0.002 % across its cal window).
+
+## The co-simulation stepped back in time at done
+
+At ss_0C_1v62 the whole run, now run to a fixed stop time with no stop on done, still reported a time reversal
+in the co-simulation at 279.605 ms, exactly where done rose. The stop was therefore not the cause. The
+co-simulation truncates the analog step when the logic's outputs change more than its output delay (1 ns by
+default) before the analog time point, and at done, with 17 outputs changing, that truncation failed. The
+logic's outputs now follow its clock by 100 ns, which is small against the shortest cal period (about 5 µs
+at ff, 70 °C). The voided run's data, read by the post script, gave a count error of 0.13, but the divider had
+not settled: t30 came within 0.1 % only 403 clk1 edges after power-good (tail time constant 145 edges), while
+START was 256, and the readout drifted 3.0 %, the trim order had 3 reversed pairs and the fit error was 2.0
+codes. START is now 512.
+
+With START 512 and the 100 ns output delay, the whole run at ss_0C_1v62 ran to its stop time with no time
+reversal, done rose at 386.6 ms, and the count was 0.17 from 64·f2/f1 (35.7 CPU minutes). t30 came within
+0.1 % 477 clk1 edges after power-good. The search windows still scatter with the CFC's period jumps: 7 reversed
+pairs, a fit error of 15.2 codes and a readout drift of −0.45 %, so those three rows stay open at ss.
