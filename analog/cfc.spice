@@ -23,14 +23,50 @@ xothn BIASX CAL PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xothp BIASX CALB PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail reference at IIN/2
-* 14 x 20 um: about half the self-cascoded diode's current, area for matching
-xref NB PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* A self-cascoded copy of the input diode at half its width, so that the tail line follows IIN at every
+* corner; a plain device here sat 33 to 55 mV off the diode's threshold.
+xrefupper r1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=8 ad=2.39 as=2.39 pd=17.08 ps=17.08
+xreflower NB PG r1 VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=1 ad=2.39 as=2.39 pd=17.08 ps=17.08
 * 8.5 x 16 um: master of the tails, W*L >= 130 um2
 xtailref NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=16 ad=2.47 as=2.47 pd=17.58 ps=17.58
 * Decouple the tail line against kicks from the starved switches, since it recovers through 1/gm of
 * a sub-nanoampere diode.
 xdecouple NB VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends cfc_bias
+
+* bias block with the input diode at a quarter of the sources' W/L
+.subckt cfc_bias_k4 VDDA VSS IIN BIAS BIASX CAL PG NB
+* The sources then carry 4 x IIN. Each device keeps the sources' gate area, so that its mismatch stays
+* as small as theirs.
+* upper, 8.25 x 16 um
+xdiodeupper n1 BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=16 ad=2.39 as=2.39 pd=17.08 ps=17.08
+* lower, 8.25 x 2 um
+xdiodelower BIAS BIAS n1 VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=2 ad=2.39 as=2.39 pd=17.08 ps=17.08
+* metal strap closing the diode on the input
+rstrap IIN BIAS sky130_fd_pr__res_generic_m1 w=0.5 l=2
+
+* cal inverter, static level only
+xcalp CALB CAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcaln CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* gate-line select
+* Long channels keep the off gate's leakage into the nanoampere line below 1e-4 of it at 70 C.
+xownn BIAS CALB PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xownp BIAS CAL PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xothn BIASX CAL PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xothp BIASX CALB PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* tail reference at half the sources' current
+* A self-cascoded copy of the input diode at half its width, so that the tail line follows IIN at every
+* corner; a plain device here sat 33 to 55 mV off the diode's threshold.
+xrefupper r1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=8 ad=2.39 as=2.39 pd=17.08 ps=17.08
+xreflower NB PG r1 VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=1 ad=2.39 as=2.39 pd=17.08 ps=17.08
+* 8.5 x 16 um: master of the tails, W*L >= 130 um2
+xtailref NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=16 ad=2.47 as=2.47 pd=17.58 ps=17.58
+* Decouple the tail line against kicks from the starved switches, since it recovers through 1/gm of
+* a sub-nanoampere diode.
+xdecouple NB VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+.ends cfc_bias_k4
 
 * VREF2 filter
 .subckt cfc_filter VDDA VSS VREF2 VR
@@ -74,13 +110,16 @@ xcap VC VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xreset VC IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * comparator pair in its own pocket
-* 10 x 1 um LVT: carries I2/2 with 4 V_T across the tail at ff, 70 C and VREF2 = 352 mV
-* Kept at 10 um2 because its gate-to-pocket capacitance loads CS and sets the delay.
-* Two fingers on a shared drain halve the output node's junction.
-xpairc X VC CS CS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpairr D VR CS CS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* mirror load, 2 x 4 um
-* Its gate node sets the comparator's delay at a tail of IIN/2, so it is kept small at 2 mV of offset sigma.
+* 10 x 1 um LVT: carries I2/2 with 4 V_T across the tail at ff, 70 C
+* Two fingers on a shared drain halve the drain junction.
+xpairc XC VC CS CS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xpairr DC VR CS CS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* cascodes on the pair drains, gates on the diode line
+* They keep the pair's drain and gate-drain capacitance off X, so that X stays a few fF. The diode line
+* sits near VDDA - 0.8 V, which leaves the pair and the tail in saturation at every corner.
+xcascc X PG XC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascr D PG DC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* mirror load, 2 x 4 um, about 2 mV of offset sigma
 xmirrord D D VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirrorx X D VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair pocket to deep n-well, p-well on the common source
@@ -89,8 +128,9 @@ xpk CS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=44 perim=27
 * tail at IIN/2, 8.5 x 16 um like its master
 xtail CS NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=16 ad=2.47 as=2.47 pd=17.58 ps=17.58
 
-* second stage, starved at about IIN from the gate line
-xstarveup u1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* second stage, starved at about 4 x IIN from the gate line
+* It draws current only while its output moves, so the larger share costs no static power.
+xstarveup u1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpullup u2 X u1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsplit OUT IN u2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -151,18 +191,24 @@ xs4 b4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02
 
 * regenerative output stage
 .subckt cfc_regen VDDA VSS IN OUT PG NB
-* starving devices, about 4 x IIN each
-xstarveup pt PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xstarvedown nb NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* starving devices of the main path, about 8 x IIN each
+* They carry current only while the input crosses, and they slew S with its feedback capacitor, so they
+* are sized well above the feedback pair's.
+xstarveup phigh PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xstarvedown nlow NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
+* starving devices of the feedback pair, about 2 x IIN each
+* The feedback devices must not return to the main path's starved rails: there each edge needs one rail's
+* current to beat the other's, and the ratio of the two moves across corners.
+xfeedup fhigh PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfeeddown flow NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=4 ad=2.47 as=2.47 pd=17.58 ps=17.58
 
 * Schmitt inverter
-* The feedback devices return to the starved rails, so that no path from VDDA to VSS bypasses a starving device.
-xschp1 pm IN pt VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschp1 pm IN phigh VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xschp2 S IN pm VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xschp3 nb S pm VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xschn1 nm IN nb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschp3 flow S pm VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschn1 nm IN nlow VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xschn2 S IN nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xschn3 pt S nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschn3 fhigh S nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * regenerative loop: two inverters closed by a capacitor back onto S
 * The first inverter is 1 um long against its crossover while S creeps up to its threshold; once the
@@ -185,7 +231,9 @@ xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias
 xfilter VDDA VSS VREF2 VR cfc_filter
 
 * ring of three cells
-xcell1 VDDA VSS O3 O1 C1 PG NB VR cfc_delay
+* Cell 1 is reset from the output stage's buffered edge, not from O3: its reset and feed-forward kicked O3
+* back across the stage's threshold and gave a second clock edge.
+xcell1 VDDA VSS OUT O1 C1 PG NB VR cfc_delay
 xtrim C1 VSS T0 T1 T2 T3 T4 cfc_trim
 xcell2 VDDA VSS O1 O2 C2 PG NB VR cfc_delay
 xcell3 VDDA VSS O2 O3 C3 PG NB VR cfc_delay
@@ -201,3 +249,26 @@ cw_c1 C1 VSS 5f
 cw_c2 C2 VSS 5f
 cw_c3 C3 VSS 5f
 .ends cfc
+
+* converter for I1 at four times its input current
+.subckt cfc_k4 VDDA VSS IIN BIAS BIASX CAL T0 T1 T2 T3 T4 VREF2 OUT
+xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias_k4
+xfilter VDDA VSS VREF2 VR cfc_filter
+
+* ring of three cells
+xcell1 VDDA VSS OUT O1 C1 PG NB VR cfc_delay
+xtrim C1 VSS T0 T1 T2 T3 T4 cfc_trim
+xcell2 VDDA VSS O1 O2 C2 PG NB VR cfc_delay
+xcell3 VDDA VSS O2 O3 C3 PG NB VR cfc_delay
+
+* output stage
+xregen VDDA VSS O3 OUT PG NB cfc_regen
+
+* estimated wire loads
+cw_o1 O1 VSS 2f
+cw_o2 O2 VSS 2f
+cw_o3 O3 VSS 2f
+cw_c1 C1 VSS 5f
+cw_c2 C2 VSS 5f
+cw_c3 C3 VSS 5f
+.ends cfc_k4

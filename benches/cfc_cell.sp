@@ -66,15 +66,26 @@ foreach cell xcfc.xcell1 xcfc.xcell2 xcfc.xcell3 xcell_alone
   altermod {$cell}.xpk:diodeint rs=0
 end
 
+* read the currents from the kicked state
+* A plain operating point of a ring has only metastable solutions and fails at gmin = 1e-15, so the
+* currents come from a short transient, whose start holds the kicked state.
+save @m.xmring.msky130_fd_pr__nfet_01v8[id] @m.xcfc.xcell2.xtail.msky130_fd_pr__nfet_01v8[id] @m.xcfc.xbias.xtailref.msky130_fd_pr__nfet_01v8[id]
+tran 1n 2n
+let current = abs(@m.xmring.msky130_fd_pr__nfet_01v8[id][0])
+set iin = "$&current"
+
+* tail current over IIN, planned at one half
+let tail_ratio = abs(@m.xcfc.xcell2.xtail.msky130_fd_pr__nfet_01v8[id][0])/current
+let reference_ratio = abs(@m.xcfc.xbias.xtailref.msky130_fd_pr__nfet_01v8[id][0])/current
+print tail_ratio reference_ratio
+
 * size the run to six periods at the ring's own input current
 save v(out) v(xcfc.c2) v(xcfc.o1) v(xcfc.o2) v(xcfc.vr) v(xcfc.xcell2.cs) v(out_alone) v(c_alone) i(vcell)
-op
-let current = abs(@m.xmring.msky130_fd_pr__nfet_01v8[id])
 let stop = 6*0.4e-12/current
 let step = stop/40000
 let limit = stop/8000
 tran $&step $&stop 0 $&limit
-let current = op1.current
+let current = $iin
 
 * low level and tail headroom of ring cell 2 in its third cycle
 meas tran release when v(xcfc.o1)=$&half fall=3
@@ -108,7 +119,6 @@ print cell_static_ratio cell_low_alone_mv
 * Reset reloads the deck, so the temperature and the pocket fix are set again after it.
 * Each share is ring cell 2's decision time, from VC reaching VREF2 to its output rising, over its
 * time from reset release to its output rising, both in the same third cycle.
-save v(xcfc.c2) v(xcfc.o1) v(xcfc.o2) v(xcfc.vr)
 set worst = 0
 foreach celsius 0 30 60 70
   foreach scale_value 1 3.8
@@ -118,8 +128,10 @@ foreach celsius 0 30 60 70
     foreach cell xcfc.xcell1 xcfc.xcell2 xcfc.xcell3 xcell_alone
       altermod {$cell}.xpk:diodeint rs=0
     end
-    op
-    let current = abs(@m.xmring.msky130_fd_pr__nfet_01v8[id])
+    save @m.xmring.msky130_fd_pr__nfet_01v8[id]
+    tran 1n 2n
+    let current = abs(@m.xmring.msky130_fd_pr__nfet_01v8[id][0])
+    save v(xcfc.c2) v(xcfc.o1) v(xcfc.o2) v(xcfc.vr)
     let stop = 4.2*0.4e-12/current
     let step = stop/40000
     let limit = stop/8000

@@ -66,13 +66,16 @@ foreach cell xcfc.xcell1 xcfc.xcell2 xcfc.xcell3 xcell_alone
   altermod {$cell}.xpk:diodeint rs=0
 end
 
-op
-let current = abs(@m.xmring.msky130_fd_pr__nfet_01v8[id])
+* read IIN from the kicked state
+* A plain operating point of the ring fails at gmin = 1e-15, so IIN comes from a short transient.
+save @m.xmring.msky130_fd_pr__nfet_01v8[id]
+tran 1n 2n
+let current = abs(@m.xmring.msky130_fd_pr__nfet_01v8[id][0])
 
 * output edges into buf_2 at a 2 ns step
 * The stage snaps within one step of the ring's run, so its edges are timed on the lone stage alone.
 let tramp = 5e-15*supply_level/current
-let stop = 6*tramp
+let stop = 10*tramp
 let step = 1e-9
 let limit = 2e-9
 save v(out_edge) i(vedge)
