@@ -146,3 +146,68 @@ headroom and static current with it (they printed 13.4 mV, 251 mV and 0.06 × II
 has a bench of its own (cfc_edge), and cfc_cell gives its figures at tt and ff. At ss a measure of its
 delay-share loop still finds no output edge and voids the run, and the lone output stage still does not toggle
 both ways at ss and ff, so its drive must be sized for every corner. This is open.
+
+## The output stage's starving device shorted the tail line
+
+In the output stage the n-side starving device had its drain on a node named `nb` and its gate on the tail
+line `NB`. ngspice folds node names to lower case, so the device was a second diode beside the tail master and
+took most of the reference current. This, with the plain reference device whose threshold sat 33 to 55 mV
+off the input diode's, left the comparator tails at 0.06 to 0.16 × IIN. The stage's internal nodes now have
+names of their own (`nlow`, `phigh`, `flow`, `fhigh`), and the tail reference is a self-cascoded copy of the
+input diode at half its width. The tails run at 0.530 × IIN at tt_27C_1v80 and 0.535 × IIN at ss_0C_1v62
+(cfc_cell, schematic), held by row cfc_tail_share.
+
+## A plain operating point of a ring has no clean solution
+
+With the cascodes and the new reference, `op` on a deck with a ring failed gmin and source stepping at
+gmin = 1e-15 and fell back to a false transient operating point (IIN read 1.96 nA against 1.20 nA). A ring
+in DC has only metastable solutions with every cell at its threshold. The one-cell, edge and oscillator
+benches now read their currents at the start of a short transient, whose operating point holds the kicked
+state given by `.ic` and converges.
+
+## The edge bench ended before the rising edge
+
+cfc_edge sized its run to six ramp times, and at ss and ff the lone stage's input had not yet crossed the
+Schmitt's upper threshold at the stop, so the rising edge was never measured. The run now lasts ten ramp
+times, and both edges into buf_2 take under 1 ns at every corner (cfc_edge, schematic): 0.17 and 0.41 ns at
+tt_27C_1v80, 0.2 and 0.6 ns at ss_0C_1v62, 0.44 and 0.39 ns at ff_70C_1v98 for the rise and the fall.
+
+## The comparator's decision still takes 15 to 18 % of the ramp
+
+With the tails at IIN/2 and a cascode on each pair drain, the decision (VC at VREF2 to the cell output at
+half the supply) fell from 30 to 41 % to 17.8 % at tt_27C_1v80 and 15.0 % at ss_0C_1v62 (cfc_cell, cell 2
+of the ring, schematic), against a target well under 5 %. Almost all of it is in the comparator output X:
+it reaches half the supply 0.1 % of the ramp before the cell output does. Two limits remain. The pair needs
+about 2nV_T (some 70 mV) of overdrive to steer its whole tail, and the ramp takes 16 to 18 % of its length to
+cover that, since the ramp spans only VREF2 = 376 mV. And X, about 3.5 fF, must fall some 0.5 V before the
+second stage's pull-up conducts, which at IIN/2 takes about 7 % of the ramp even with the tail fully steered.
+Meeting the target needs either gain ahead of X or a far smaller swing at X, not another device size. The
+share's difference between IIN and 3.8 × IIN grows with temperature: 1.4, 2.3, 8.9 and 17.5 % at 0, 30, 60
+and 70 °C (cfc_cell at tt), so cfc_delay_share_match stays open.
+
+| Attempt | Change | tt_27C_1v80 | ss_0C_1v62 |
+|---|---|---|---|
+| 1 | second cut: mirror 2 × 4 µm, no cascode, tails at 0.06 to 0.16 × IIN | 30 to 41 % | run void |
+| 2 | tails at IIN/2 from a self-cascoded half copy, LVT cascodes on the diode line, second stage at about 4 × IIN | 17.8 % | 15.0 % |
+
+## Single periods spread with the time-step limit
+
+On the oscillator bench at a step limit of 1/200 of a clk1 period, single periods inside a ten-period window
+spread by 1 to 4 % at tt_27C_1v80. At 1/800 of a period the same run at 20 °C gave 0.57 % (clk1) and
+0.21 % (clk2), so most of the spread was numerical. The bench now runs at the finer limit.
+
+## CFC1 at four times I1
+
+CFC1 can run at 4 × I1 in readout with its input diode at a quarter of its sources' W/L (cell `cfc_k4`,
+the same ports as `cfc`), so that both rings run near one current. The oscillator bench measured both
+variants at tt_27C_1v80 with the same windows and step (schematic):
+
+| CFC1 | f2/f1 tracking error | extra clock edges | worst single-period spread | CPU |
+|---|---|---|---|---|
+| `cfc`, at I1 | 19.9 °C (-19.9, -16.9, +16.7 °C at 20, 40, 70 °C) | 2 (clk2 at 0 °C) | 174 % (clk2 at 0 °C), clk1 under 0.11 % | 10.6 min |
+| `cfc_k4`, at 4 × I1 | 4.3 °C (-2.1, -3.2, +4.3 °C) | 0 | 1.9 % (clk1 at 70 °C) | 3.4 min |
+
+The variant is kept because it helps the tracking row and brings the bench within its CPU budget, but the row
+is still far from its 0.3 °C. With both rings within a few percent of one frequency they can pull each other.
+At ss_0C_1v62 f2/f1 read 1.025 at 0 °C, clk1's single periods spread by up to 6.9 % and the tracking error
+reached 44.9 °C. The lock bench has to settle how much of that is coupling.
