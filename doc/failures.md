@@ -169,8 +169,9 @@ state given by `.ic` and converges.
 
 cfc_edge sized its run to six ramp times, and at ss and ff the lone stage's input had not yet crossed the
 Schmitt's upper threshold at the stop, so the rising edge was never measured. The run now lasts ten ramp
-times, and both edges into buf_2 take under 1 ns at every corner (cfc_edge, schematic): 0.17 and 0.41 ns at
-tt_27C_1v80, 0.2 and 0.6 ns at ss_0C_1v62, 0.44 and 0.39 ns at ff_70C_1v98 for the rise and the fall.
+times, and both edges into buf_2 take under 1 ns at every corner (cfc_edge, schematic): 0.17 and 0.10 ns at
+tt_27C_1v80, 0.20 and 0.15 ns at ss_0C_1v62, 0.13 and 0.39 ns at ff_70C_1v98 for the rise and the fall. The
+bench's 1 ns step limits how finely these are resolved.
 
 ## The comparator's decision still takes 15 to 18 % of the ramp
 
