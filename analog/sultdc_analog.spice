@@ -12,8 +12,8 @@ xcore VREF VDDA VSS I1 I2 VREF2 sensor_core
 rsense1 IN1 I1 sky130_fd_pr__res_generic_m1 w=0.5 l=2
 rsense2 IN2 I2 sky130_fd_pr__res_generic_m1 w=0.5 l=2
 
-* CFC1 on I1, runs from CFC2's bias in cal
-xcfc1 VDDA VSS IN1 BIAS1 BIAS2 CAL_A VSS VSS VSS VSS VDDA VREF2 OUT1 cfc
+* CFC1 at four times I1 in readout, on CFC2's bias in cal
+xcfc1 VDDA VSS IN1 BIAS1 BIAS2 CAL_A VSS VSS VSS VSS VDDA VREF2 OUT1 cfc_k4
 
 * CFC2 on I2, trimmed
 xcfc2 VDDA VSS IN2 BIAS2 BIAS2 VSS TRIM_A0 TRIM_A1 TRIM_A2 TRIM_A3 TRIM_A4 VREF2 OUT2 cfc

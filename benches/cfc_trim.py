@@ -153,7 +153,7 @@ rcal cal_drive cal 1k
 
 * core and converters, CFC1 on CFC2's bias
 xcore vref vdda 0 i1 i2 vref2 sensor_core
-xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda vref2 out1 cfc
+xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda vref2 out1 cfc_k4
 xcfc2 vdda 0 i2 bias2 bias2 0 trim0 trim1 trim2 trim3 trim4 vref2 out2 cfc
 
 * clock buffers and wire loads as in the top level

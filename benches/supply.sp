@@ -9,7 +9,7 @@ rreference reference vref 10k
 
 * core and converters in readout, CFC1 on its own bias, CFC2 at the mid code
 xcore vref vdda 0 i1 i2 vref2 sensor_core
-xcfc1 vdda 0 i1 bias1 bias2 0 0 0 0 0 vdda vref2 out1 cfc
+xcfc1 vdda 0 i1 bias1 bias2 0 0 0 0 0 vdda vref2 out1 cfc_k4
 xcfc2 vdda 0 i2 bias2 bias2 0 0 0 0 0 vdda vref2 out2 cfc
 
 * clock buffers and wire loads as in the top level
