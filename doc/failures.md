@@ -286,3 +286,11 @@ The variant is kept because it helps the tracking row and brings the bench withi
 is still far from its 0.3 °C. With both rings within a few percent of one frequency they can pull each other.
 At ss_0C_1v62 f2/f1 read 1.025 at 0 °C, clk1's single periods spread by up to 6.9 % and the tracking error
 reached 44.9 °C. The lock bench has to settle how much of that is coupling.
+
+## CFC1's quarter-size diode moves the I1 node
+
+With CFC1 as cfc_k4, its input diode needs a larger V_SG for the same I1, so the I1 node sits about 70 mV lower
+(0.97 V at tt_27C_1v80, 0.81 V at ss_0C_1v62 on the ratio bench) and the top stack device sees less V_DS. The
+ratio bench now loads I1 with a copy of the quarter-size diode. temp_error reads 0.56, 0.81 and 0.40 °C and the
+slope 0.00933, 0.00942 and 0.00926 /°C at tt, ss and ff (ratio bench, schematic), against 0.59, 0.85 and 0.42 °C
+and 0.00930, 0.00940 and 0.00923 /°C with the full-size load.
