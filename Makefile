@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
 
-.PHONY: all test unit signoff convert cosim clean
+.PHONY: all test unit signoff convert cosim lock-corners clean
 
 all: unit
 
@@ -27,6 +27,13 @@ test: unit signoff
 
 convert: cosim
 	signoff sim signoff/sultdc.toml whole --corner tt_27C_1v80
+
+# lock bench at the corners that CI leaves out, one after the other
+lock-corners:
+	@for corner in ss_0C_1v62 ff_70C_1v98; do \
+	  echo "== lock at $$corner"; \
+	  signoff sim signoff/sultdc.toml lock --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build/cosim build/signoff

@@ -115,11 +115,17 @@ def trim_sources(schedule, edge=20e-9):
     return "\n".join(lines)
 
 
-def kick():
-    """Initial conditions that start each running ring with one token, as the oscillator bench does."""
+def kick(states=None):
+    """Initial conditions that start each ring with one token, as the oscillator bench does.
+
+    states maps a ring to (charging cell, its capacitor voltage); the cell after it in the ring is the tripped
+    one. Left out, each ring starts with cell 3 charging from 0.1 V and cell 1 tripped.
+    """
+    states = states or {ring: (3, 0.1) for ring in RINGS}
     nodes = []
-    for ring in RINGS:
-        nodes += [f"v({ring}.o1)={{vdd}}", f"v({ring}.c1)=0.45", f"v({ring}.c3)=0.1"]
+    for ring, (cell, volts) in states.items():
+        tripped = cell % 3 + 1
+        nodes += [f"v({ring}.o{tripped})={{vdd}}", f"v({ring}.c{tripped})=0.45", f"v({ring}.c{cell})={volts:.4g}"]
     return ".ic " + " ".join(nodes)
 
 
@@ -133,8 +139,14 @@ def nodesets():
     ])
 
 
-def deck(schedule, stop, step, transient=True):
-    """Core and both CFCs in cal mode, started from a checked operating point with one cell of each ring kicked."""
+def deck(schedule, stop, step, transient=True, states=None, cal=True, stopped=(), control=""):
+    """Core and both CFCs, in cal mode unless told, started from a checked operating point with one cell of each
+    ring kicked.
+
+    A stopped ring has its VREF2 input on VDDA, so that its comparators never trip. control holds .control lines
+    run before the analysis.
+    """
+    vref2 = {ring: "vdda" if ring in stopped else "vref2" for ring in RINGS}
     return f"""* cfc trim run
 .include "{os.environ['SIGNOFF_HEADER']}"
 .include "{os.environ['SIGNOFF_NETLIST']}"
@@ -145,16 +157,16 @@ def deck(schedule, stop, step, transient=True):
 vsupply vdda 0 {{vdd}}
 vreference reference 0 {{vref}}
 rreference reference vref 10k
-vcal cal_drive 0 {{vdd}}
+vcal cal_drive 0 {{vdd*{int(cal)}}}
 rcal cal_drive cal 1k
 
 * trim code through the logic's output impedance
 {trim_sources(schedule)}
 
-* core and converters, CFC1 on CFC2's bias
+* core and converters, CFC1 on CFC2's bias in cal
 xcore vref vdda 0 i1 i2 vref2 sensor_core
-xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda vref2 out1 cfc_k4
-xcfc2 vdda 0 i2 bias2 bias2 0 trim0 trim1 trim2 trim3 trim4 vref2 out2 cfc
+xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda {vref2['xcfc1']} out1 cfc_k4
+xcfc2 vdda 0 i2 bias2 bias2 0 trim0 trim1 trim2 trim3 trim4 {vref2['xcfc2']} out2 cfc
 
 * clock buffers and wire loads as in the top level
 xclk1 out1 0 0 vdda vdda clk1 sky130_fd_sc_hd__buf_2
@@ -175,11 +187,11 @@ cw_trim3 trim3 0 5f
 cw_trim4 trim4 0 5f
 
 * kick one cell of each running ring
-{kick()}
+{kick(states)}
 {nodesets()}
 
 .control
-{pocket_resets()}{analysis(stop, step, transient)}.endc
+{pocket_resets()}{control}{analysis(stop, step, transient)}.endc
 .end
 """
 
@@ -191,9 +203,14 @@ def solver(transient):
 
 def analysis(stop, step, transient):
     if not transient:
-        return ("* check the operating point with the divider at DC\nop\n"
-                "print v(vref2) @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"
-                " @m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]\n")
+        # A plain operating point of the rings has only metastable solutions and fails at gmin = 1e-15, so the
+        # start of a short transient from the kicked state, with the divider at DC, stands in for it.
+        probes = {"v(vref2)": "v(vref2)"}
+        probes.update({f"@m.{ring}.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]": f"op_{ring}" for ring in RINGS})
+        lines = ["* check the operating point with the divider at DC", f"save {' '.join(probes)}", "tran 1n 2n"]
+        for index, probe in enumerate(probes):
+            lines += [f"let start{index} = {probe}[0]", f"echo {probe} = $&start{index}"]
+        return "\n".join(lines) + "\n"
     saved = "v(clk1) v(clk2) v(xcfc1.c1) v(xcfc2.c1)"
     return f"save {saved}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata run.dat {saved}\n"
 

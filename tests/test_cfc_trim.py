@@ -157,7 +157,8 @@ def test_decks_reset_pockets_first_and_solve_apart(monkeypatch):
         assert body.count("altermod") == 73
     # KLU fails the operating point, so only the transients use it
     assert ".options klu" not in operating and ".options klu" in transient
-    assert "\ntran " not in operating and "\nop\n" not in transient
+    # the operating point is read from the start of a 2 ns transient from the kicked state
+    assert "\ntran 1n 2n\n" in operating and "\nop\n" not in transient
 
 
 

@@ -1,0 +1,186 @@
+"""Injection lock between the two CFCs"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, read_table
+import cfc_trim as trim
+
+PHASES = 8
+START_PERIODS = 2
+HOLD_PERIODS = 5
+# A finer step than the trim search takes: single periods scatter by 1 to 4 % at 40 steps a period
+STEPS_PER_PERIOD = 400
+# Slope of I2/I1 a degree on the core (ratio bench), which places the readout run only
+RATIO_SLOPE = 0.0093
+READOUT_GAIN = 4
+# Charging cells in ring order: cell 3, then 2, then 1
+SEGMENTS = (3, 2, 1)
+REFERENCE_STATE = (3, 0.1)
+
+
+# Relative phases
+
+def position(cell, volts, vref2):
+    """Place of a ring state within its period, in charging segments (0 to 3)."""
+    return SEGMENTS.index(cell) + volts / vref2
+
+
+def phase_state(phase, vref2, reference=REFERENCE_STATE):
+    """State of CFC2 that starts it phase periods (0 to 1) ahead of CFC1's reference state.
+
+    The capacitor voltage stays under 95 % of VREF2, so that no cell starts tripped.
+    """
+    if not 0 <= phase < 1:
+        raise MeasureError(f"phase {phase} lies outside one period")
+    place = (position(*reference, vref2) + 3 * phase) % 3
+    segment = int(place)
+    return SEGMENTS[segment], 0.95 * vref2 * (place - segment)
+
+
+def readout_temperature(ratio, temperature, gain=READOUT_GAIN, slope=RATIO_SLOPE, low=0.0, high=70.0):
+    """Temperature within the range at which I2/(gain I1) comes nearest a whole number, from I2/I1 at one point."""
+    if not ratio > 0:
+        raise MeasureError(f"I2/I1 = {ratio} is not positive")
+    readout = ratio / gain
+    edges = [(low, readout + slope / gain * (low - temperature)), (high, readout + slope / gain * (high - temperature))]
+    targets = range(max(1, math.floor(min(value for _, value in edges))), math.ceil(max(value for _, value in edges)) + 1)
+    best = None
+    for target in targets:
+        place = min(max(temperature + (target - readout) * gain / slope, low), high)
+        distance = abs(readout + slope / gain * (place - temperature) - target)
+        if best is None or distance < best[0]:
+            best = (distance, place, target)
+    return best[1], best[2]
+
+
+def spread_pct(ratios):
+    """Largest difference between the period ratios of the phases, in % of their mean."""
+    values = [float(value) for value in ratios]
+    if len(values) < 2 or any(not value > 0 for value in values):
+        raise MeasureError("fewer than two phases, or a ratio that is not positive")
+    return 100.0 * (max(values) - min(values)) / (sum(values) / len(values))
+
+
+# Runs
+
+class Lock(trim.Bench):
+    def transient(self, name, codes, states=None, cal=True, stopped=(), control=""):
+        """One run holding each code for HOLD_PERIODS after the start; T1/T2 and both periods for each code."""
+        schedule, when = [], 0.0
+        for index, code in enumerate(codes):
+            schedule.append((when, code))
+            when += ((START_PERIODS if index == 0 else 0) + HOLD_PERIODS) * self.period
+        text = trim.deck(schedule, when, self.period / STEPS_PER_PERIOD, states=states, cal=cal,
+                         stopped=stopped, control=control)
+        run, _ = trim.simulate(self.folder, name, text)
+        table = read_table(run / "run.dat", trim.TRACES)
+        if not stopped:
+            self.extra_edges += trim.extra_clock_edges(table, self.vdd / 2, self.ring_level)
+        windows = [(START_PERIODS * self.period if index == 0 else at, code) for index, (at, code) in enumerate(schedule)]
+        return table, windows, when
+
+    def currents_at(self, temperature):
+        """I1 and I2 at the operating point at another temperature."""
+        text = trim.deck([(0.0, trim.UNTRIMMED)], 0, 0, transient=False, control=f"option temp={temperature:.4g}\n")
+        _, log = trim.simulate(self.folder, "op_readout", text)
+        return tuple(abs(trim.printed(log, f"@m.{ring}.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
+                     for ring in trim.RINGS)
+
+    def ratios(self, name, codes, **options):
+        table, windows, stop = self.transient(name, codes, **options)
+        return trim.window_ratios(table, windows, stop, self.ring_level)
+
+    def lone_period(self, name, code, ring):
+        """Period of one ring while the other is stopped."""
+        other = [each for each in trim.RINGS if each != ring]
+        table, windows, stop = self.transient(name, [code], stopped=tuple(other))
+        trace = "ring1" if ring == "xcfc1" else "ring2"
+        edges = trim.crossings(table["time"], table[trace], self.ring_level)
+        return trim.window_period(edges, windows[0][0], stop, trim.SKIP_PERIODS, name)
+
+
+def phase_runs(bench, label, code, vref2, **options):
+    ratios = []
+    for index in range(PHASES):
+        state = phase_state(index / PHASES, vref2)
+        found = bench.ratios(f"{label}_phase{index}", [code], states={"xcfc1": REFERENCE_STATE, "xcfc2": state},
+                             **options)
+        ratios.append(found[code][0])
+        print(f"lock: {label} phase {index}/{PHASES}  T1/T2 = {ratios[-1]:.5f}", file=sys.stderr, flush=True)
+    return ratios
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ.get("SIGNOFF_VREF", "0.4"))
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    bench = Lock(folder, vdd, vref)
+    try:
+        vref2, current1, current2 = bench.operating_point()
+
+        # find the best code in cal
+        untrimmed = bench.ratios("untrimmed", [trim.UNTRIMMED])
+        bench.period = max(untrimmed[trim.UNTRIMMED][1:])
+        guess = trim.guess_code(untrimmed[trim.UNTRIMMED][0])
+        around = bench.ratios("around_guess", trim.neighbourhood(guess)[1:4])
+        around = {code: found[0] for code, found in around.items()}
+        best = trim.best_code(around)
+        codes = sorted(around)
+        lsb = 100.0 * (math.exp((math.log(around[codes[0]]) - math.log(around[codes[-1]]))
+                                / (codes[-1] - codes[0])) - 1.0)
+        if not lsb > 0:
+            raise MeasureError(f"the trim step is {lsb:.4g} % a code")
+
+        # cal at the best code from eight relative phases
+        cal = phase_runs(bench, "cal", best, vref2)
+
+        # each ring alone against beside the other
+        alone1 = bench.lone_period("cfc1_alone", best, "xcfc1")
+        alone2 = bench.lone_period("cfc2_alone", best, "xcfc2")
+        beside = bench.ratios("beside", [best], states={"xcfc1": REFERENCE_STATE, "xcfc2": phase_state(0, vref2)})
+        _, beside1, beside2 = beside[best]
+
+        # one cal run at a tighter tolerance, to tell numerical error from coupling
+        tight = bench.ratios("cal_reltol", [best], states={"xcfc1": REFERENCE_STATE, "xcfc2": phase_state(0, vref2)},
+                             control="option reltol=1e-5\n")[best][0]
+
+        # readout where f2/f1 comes nearest a whole number
+        place, target = readout_temperature(current2 / current1, temperature)
+        cal_period = bench.period
+        bench.period = cal_period * current2 / bench.currents_at(place)[1]
+        readout = phase_runs(bench, "readout", best, vref2, cal=False, control=f"option temp={place:.3g}\n")
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"lock: {error}", file=sys.stderr)
+        return 1
+
+    half = lsb / 2
+    figures = {
+        "best_code": best,
+        "lsb_pct": lsb,
+        "cal_phase_spread_pct": spread_pct(cal),
+        "cal_phase_spread_half_lsb": spread_pct(cal) / half,
+        "readout_temp_c": place,
+        "readout_target": target,
+        "readout_ratio": sum(readout) / len(readout),
+        "readout_phase_spread_pct": spread_pct(readout),
+        "readout_phase_spread_half_lsb": spread_pct(readout) / half,
+        "reltol_shift_pct": 100.0 * (tight / cal[0] - 1.0),
+        "reltol_shift_half_lsb": 100.0 * abs(tight / cal[0] - 1.0) / half,
+        "cfc1_alone_shift_pct": 100.0 * (beside1 / alone1 - 1.0),
+        "cfc2_alone_shift_pct": 100.0 * (beside2 / alone2 - 1.0),
+        "clock_extra_edges": bench.extra_edges,
+    }
+    figures["phase_change_half_lsb"] = max(figures["cal_phase_spread_half_lsb"],
+                                           figures["readout_phase_spread_half_lsb"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
