@@ -57,57 +57,57 @@ XMD49 T49 T49 T48 T48 sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.6 as=0.6 pd=3.2 p
 XMD50 VREF VREF T49 T49 sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * pocket junctions to deep n-well
-* Each stage sits in its own DRC-minimum pocket of 7.7 um2 and 12 um of edge, p-well on the stage's source.
-Xpk1 VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk2 T1 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk3 T2 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk4 T3 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk5 T4 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk6 T5 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk7 T6 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk8 T7 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk9 T8 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk10 T9 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk11 T10 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk12 T11 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk13 T12 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk14 T13 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk15 T14 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk16 T15 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk17 T16 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk18 T17 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk19 T18 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk20 T19 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk21 T20 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk22 T21 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk23 T22 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk24 T23 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk25 T24 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk26 T25 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk27 T26 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk28 T27 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk29 T28 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk30 T29 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk31 T30 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk32 T31 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk33 T32 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk34 T33 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk35 T34 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk36 T35 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk37 T36 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk38 T37 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk39 T38 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk40 T39 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk41 T40 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk42 T41 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk43 T42 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk44 T43 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk45 T44 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk46 T45 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk47 T46 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk48 T47 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk49 T48 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
-Xpk50 T49 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=7.7 perim=12
+* Each stage sits in its own drawn pocket of 10.06 um2 and 13.26 um of edge, p-well on the stage's source.
+Xpk1 VSS VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk2 T1 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk3 T2 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk4 T3 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk5 T4 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk6 T5 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk7 T6 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk8 T7 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk9 T8 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk10 T9 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk11 T10 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk12 T11 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk13 T12 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk14 T13 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk15 T14 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk16 T15 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk17 T16 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk18 T17 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk19 T18 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk20 T19 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk21 T20 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk22 T21 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk23 T22 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk24 T23 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk25 T24 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk26 T25 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk27 T26 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk28 T27 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk29 T28 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk30 T29 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk31 T30 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk32 T31 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk33 T32 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk34 T33 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk35 T34 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk36 T35 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk37 T36 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk38 T37 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk39 T38 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk40 T39 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk41 T40 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk42 T41 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk43 T42 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk44 T43 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk45 T44 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk46 T45 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk47 T46 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk48 T47 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk49 T48 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
+Xpk50 T49 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10.058 perim=13.26
 
 * start the operating point on the ideal taps
 * Sub-nA stages with gmin at 1e-15 give Newton no path from zero, so every tap starts at k*VREF/50.

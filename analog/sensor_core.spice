@@ -19,26 +19,4 @@ xatv T30 VREF I2 VSS VDDA atv_gen
 XDUM1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDUM2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-* t30 runs along the 420 pair fingers, about 270 um; each stack tap about 55 um.
-cw_t30 T30 VSS 30f
-cw_t31 T31 VSS 5f
-cw_t32 T32 VSS 5f
-cw_t33 T33 VSS 5f
-cw_t34 T34 VSS 5f
-cw_t35 T35 VSS 5f
-cw_t36 T36 VSS 5f
-cw_t37 T37 VSS 5f
-cw_t38 T38 VSS 5f
-cw_t39 T39 VSS 5f
-cw_t40 T40 VSS 5f
-cw_t41 T41 VSS 5f
-cw_t42 T42 VSS 5f
-cw_t43 T43 VSS 5f
-cw_t44 T44 VSS 5f
-cw_t45 T45 VSS 5f
-cw_t46 T46 VSS 5f
-cw_vref2 VREF2 VSS 5f
-cw_i1 I1 VSS 5f
-cw_i2 I2 VSS 5f
 .ends sensor_core

@@ -27,23 +27,24 @@ XMS15 S16 G15 S15 S15 sky130_fd_pr__nfet_01v8 w=210 l=1 nf=210 ad=60.9 as=60.9 p
 XMS16 I1 G16 S16 S16 sky130_fd_pr__nfet_01v8 w=35 l=1 nf=35 ad=10.15 as=10.15 pd=90.3 ps=90.3
 
 * stack pockets to deep n-well
-* Each stack device is folded 7 rows deep in its own DRC-minimum pocket, p-well on the device's source.
-Xpk1 S1 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk2 S2 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk3 S3 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk4 S4 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk5 S5 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk6 S6 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk7 S7 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk8 S8 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk9 S9 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk10 S10 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk11 S11 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk12 S12 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk13 S13 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk14 S14 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk15 S15 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=386.8 perim=100.0
-Xpk16 S16 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=80.6 perim=36.0
+* Each stack device is folded into rows of at most 30 fingers in its own drawn pocket, p-well on the device's source,
+* with a body tap under every pair of rows.
+Xpk1 S1 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk2 S2 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk3 S3 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk4 S4 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk5 S5 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk6 S6 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk7 S7 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk8 S8 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk9 S9 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk10 S10 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk11 S11 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk12 S12 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk13 S13 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk14 S14 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk15 S15 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
+Xpk16 S16 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=102.03 perim=57.18
 
 * start the operating point on the ideal stack nodes
 * The stack's nodes carry sub-nA currents, so each starts at k*VREF/50 as the divider's taps do.

@@ -124,11 +124,8 @@ def pocket(x1, y1, x2, y2):
 # a device folded into rows inside its own pocket, body on its source
 # A tap strip under each pair of rows keeps every n-diffusion within the latch-up distance of a p-tap.
 def pocket_device(x0, y0, fingers):
-    rows = []
-    left = fingers
-    while left > 0:
-        rows.append(min(FINGERS_PER_ROW, left))
-        left -= rows[-1]
+    count = -(-fingers // FINGERS_PER_ROW)
+    rows = [fingers // count + (1 if index < fingers % count else 0) for index in range(count)]
     width = rows[0] * PITCH + 0.29
     top_y = y0
     diff_top = y0
@@ -269,24 +266,25 @@ rect("met1", row_left, -0.9, row_right, -0.6)
 # stack and MB2, one pocket a device, in one deep n-well
 stack_y = 14.0
 fingers = [210] * 15 + [top_stack_fingers()]
-width = FINGERS_PER_ROW * PITCH + 0.29
 mb2_x = 4.0
-stack_x = [mb2_x + width + 3.4 + 4.0]
-for index in range(1, 16):
-    stack_x.append(stack_x[-1] + width + 3.4)
 tallest = 0.0
-gate_y = None
 shapes = []
-for x0, count in [(mb2_x, 210)] + list(zip(stack_x, fingers)):
+x0 = mb2_x
+stack_x = []
+for count in [210] + fingers:
     w, top_y, diff_top = pocket_device(x0, stack_y, count)
     shapes.append((x0, w, diff_top))
     tallest = max(tallest, top_y)
+    x0 += w + 3.4 + (4.0 if not stack_x and len(shapes) == 1 else 0.0)
+    stack_x.append(x0)
+stack_x = stack_x[:16]
+width = shapes[1][1]
 gate_y = tallest + 1.5
 for x0, w, top_y in shapes:
     stack_spines(x0, stack_y, w, top_y, gate_y + 0.2)
 stack_holes = pockets[:]
 stack_left = mb2_x - 2.6 - 4.5
-stack_right = stack_x[-1] + width + WELL_GAP + 1.1
+stack_right = stack_x[-1] + shapes[-1][1] + WELL_GAP + 1.1
 ntap_strip(stack_left + 0.7, stack_right - 0.7, stack_y - 3.2)
 deep_well(stack_left, stack_y - 3.9, stack_right, tallest + WELL_GAP + 1.1, stack_holes)
 
@@ -336,12 +334,20 @@ route((stack_left + 1.0, stack_y - 3.03, 1), (divider_left + 1.0, divider_y + 3.
 route((pair_end + 2.7, 0.63, 2), (stack_x[0] - 2.2, stack_y + 0.2, 2), 5.0)
 route((pair_x - 3.6, 1.03, 2), (mb2_x - 2.2, stack_y + 0.2, 2), 6.0)
 
+# inner nets that benches probe and that the pocket extraction traces
+for k in range(1, 50):
+    if k != 47:
+        label("T%d" % k, "met1", tap_point(k)[0] - 0.6, divider_y + 0.505)
+for index, x0 in enumerate(stack_x):
+    label("xstv_S%d" % (index + 1), "met2", x0 - 2.2, stack_y + 0.5)
+label("xatv_D2", "met2", mb2_x - 2.2, stack_y + 0.5)
+
 # ports
 label("VSS", "met1", row_left + 1.0, -0.75)
 label("VDDA", "met1", stack_left + 2.0, stack_y - 3.03)
 label("VREF", "met1", last_drain + 1.5, divider_y + 0.505)
 label("VREF2", "met1", tap_point(47)[0], divider_y + 0.505)
-label("I1", "met2", stack_x[-1] + width + 1.2, stack_y + 0.5)
+label("I1", "met2", stack_x[-1] + shapes[-1][1] + 1.2, stack_y + 0.5)
 label("I2", "met2", mb2_x + width + 1.2, stack_y + 0.5)
 
 # met3 verticals of different nets must keep apart
