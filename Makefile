@@ -1,10 +1,11 @@
 # sultdc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
 
-.PHONY: all test unit signoff convert cosim clean
+.PHONY: all test unit signoff convert cosim layout clean
 
 all: unit
 
@@ -13,10 +14,15 @@ $(COSIM): sim/ctrl_cosim.sv rtl/sultdc_ctrl.sv scripts/build_cosim.sh
 
 cosim: $(COSIM)
 
+# sensor_core drawn, then Magic's extraction with the pocket diodes
+layout:
+	$(PYTHON_EXE) layout/sensor_core.py
+	$(PYTHON_EXE) layout/pockets.py
+
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -29,4 +35,4 @@ convert: cosim
 	signoff sim signoff/sultdc.toml whole --corner tt_27C_1v80
 
 clean:
-	rm -rf build/cosim build/signoff
+	rm -rf build/cosim build/signoff build/layout build/pockets build/extracted

@@ -10,10 +10,8 @@ SCHEMATIC = ["sensor_core", "divider", "stv_gen", "atv_gen"]
 DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 TOLERANCE = 0.01
 
-# sensor_core instance of each block that holds pockets, and the subcircuit written for them
-GROUPS = [("xdiv", "divider", "sensor_core_divider_pockets"),
-          ("xstv", "stv_gen", "sensor_core_stack_pockets"),
-          ("xatv", "atv_gen", "sensor_core_cascode_pockets")]
+# sensor_core instance of each block that holds pockets
+GROUPS = [("xdiv", "divider", None), ("xstv", "stv_gen", None), ("xatv", "atv_gen", None)]
 
 
 def read_spice(text):
@@ -67,7 +65,8 @@ def schematic_diodes(texts):
             if len(words) > 3 and words[3].lower() == DIODE:
                 local = words[1].lower()
                 net = ports.get(local, "%s_%s" % (instance, local))
-                diodes[instance].append((net, parameter(words, "area"), parameter(words, "perim")))
+                diodes[instance].append((net, parameter(words, "area"), parameter(words, "perim"),
+                                         "%s_%s" % (instance, words[0].lower())))
     return diodes
 
 
@@ -123,7 +122,7 @@ def compare(diodes, pockets):
         drawn.setdefault(net, []).append((area, perimeter))
     wanted = {}
     for group in diodes.values():
-        for net, area, perimeter in group:
+        for net, area, perimeter, _ in group:
             wanted.setdefault(net, []).append((area, perimeter))
     problems = []
     for net in sorted(set(drawn) | set(wanted)):
@@ -140,35 +139,78 @@ def compare(diodes, pockets):
     return problems
 
 
-# Magic's netlist with one subcircuit of drawn pocket diodes for each block
-def with_pockets(magic, diodes, pockets):
+# one device for each set of parallel fingers
+# The kit's binned models cost ngspice about 1 MB and much parse time a finger, so 3,800 fingers one by one
+# do not simulate; nf carries the finger count as in the schematic.
+def merge_fingers(magic):
+    kept = []
+    merged = {}
+    order = []
+    for line in magic.splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or "=" in words[5]:
+            kept.append(line)
+            continue
+        drain, gate, source, body, model = words[1:6]
+        sizes = dict(word.split("=", 1) for word in words[6:])
+        key = (model, sizes.get("l"), gate, body, tuple(sorted((drain, source))))
+        if key not in merged:
+            merged[key] = {"name": words[0], "nodes": (drain, gate, source, body), "nf": 0,
+                           "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "l": sizes["l"]}
+            order.append(key)
+        device = merged[key]
+        device["nf"] += int(float(sizes.get("nf", "1")))
+        for name in ("w", "ad", "as", "pd", "ps"):
+            device[name] += float(sizes[name])
+    devices = []
+    for key in order:
+        device = merged[key]
+        devices.append("%s %s %s ad=%.4g pd=%.4g as=%.4g ps=%.4g w=%.4g l=%s nf=%d" % (
+            device["name"], " ".join(device["nodes"]), key[0], device["ad"], device["pd"],
+            device["as"], device["ps"], device["w"], device["l"], device["nf"]))
+    ends = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends sensor_core"))
+    return "\n".join(kept[:ends] + devices + kept[ends:]) + "\n"
+
+
+# the blocks' operating-point guesses on the flat nets
+# Sub-nA nodes at gmin = 1e-15 give Newton no path from zero, so the extraction keeps the schematic's.
+def nodesets(texts):
+    cells = {}
+    for text in texts:
+        cells.update(subcircuits(text))
+    instances = {words[0].lower(): words for words in cells["sensor_core"]["lines"]}
+    found = []
+    for instance, cell, _ in GROUPS:
+        outer = [w.lower() for w in instances[instance][1:1 + len(cells[cell]["ports"])]]
+        ports = dict(zip(cells[cell]["ports"], outer))
+        for words in cells[cell]["lines"]:
+            if words[0].lower() == ".nodeset":
+                line = " ".join(words)
+                found.append(re.sub(r"v\((\w+)\)", lambda m: "v(%s)" % ports.get(
+                    m.group(1).lower(), "%s_%s" % (instance, m.group(1).lower())), line, flags=re.I))
+    return found
+
+
+# Magic's netlist with each drawn pocket's diode under the schematic diode's flat name
+def with_pockets(magic, diodes, pockets, guesses=()):
     drawn = {}
     for net, area, perimeter in pockets:
         drawn.setdefault(net, []).append((area, perimeter))
-    calls = []
-    cells = []
-    for instance, _, cell in GROUPS:
-        nets = []
-        for net, _, _ in diodes[instance]:
-            if net not in nets:
-                nets.append(net)
-        ports = ["p%d" % (index + 1) for index in range(len(nets))]
-        body = [".subckt %s %s dnw" % (cell, " ".join(ports))]
-        count = 0
-        for port, net in zip(ports, nets):
-            for area, perimeter in drawn.pop(net, []):
-                count += 1
-                body.append("Xpk%d %s dnw %s area=%.4f perim=%.4f" % (count, port, DIODE, area, perimeter))
-        body.append(".ends %s" % cell)
-        cells.append("\n".join(body))
-        calls.append("%s %s VDDA %s" % (instance, " ".join(nets), cell))
-    if drawn:
-        raise ValueError("pockets on nets with no schematic diode: %s" % ", ".join(sorted(drawn)))
+    lines = []
+    for instance, _, _ in GROUPS:
+        for net, _, _, name in diodes[instance]:
+            if not drawn.get(net):
+                raise ValueError("%s: no drawn pocket on %s" % (name, net))
+            area, perimeter = drawn[net].pop(0)
+            lines.append("%s %s VDDA %s area=%.4f perim=%.4f" % (name, net, DIODE, area, perimeter))
+    left = sorted(net for net, rest in drawn.items() if rest)
+    if left:
+        raise ValueError("pockets on nets with no schematic diode: %s" % ", ".join(left))
     ends = re.search(r"^\.ends sensor_core\s*$", magic, re.M | re.I)
     if not ends:
         raise ValueError("Magic's netlist has no .ends sensor_core")
-    return (magic[:ends.start()] + "* drawn pocket diodes\n" + "\n".join(calls) + "\n"
-            + magic[ends.start():ends.end()] + "\n\n" + "\n\n".join(cells) + "\n" + magic[ends.end():])
+    return (magic[:ends.start()] + "* drawn pocket diodes\n" + "\n".join(lines) + "\n"
+            + "".join(line + "\n" for line in guesses) + magic[ends.start():])
 
 
 def schematic_texts():
@@ -209,7 +251,7 @@ def main(arguments):
             print("pockets: " + problem)
         print("pockets: %s" % ("drawn pockets match the schematic" if not problems else "%d mismatches" % len(problems)))
         return 1 if problems else 0
-    netlist = with_pockets(magic_netlist(gds), diodes, pockets)
+    netlist = with_pockets(merge_fingers(magic_netlist(gds)), diodes, pockets, nodesets(schematic_texts()))
     output = os.path.join("build", "extracted", "sensor_core_pockets.spice")
     with open(output, "w") as out:
         out.write(netlist)
