@@ -302,9 +302,11 @@ last_drain = divider_x + 49 * DIVIDER_PITCH + 2.435
 rect("met1", last_drain, divider_y + 0.36, last_drain + 2.6, divider_y + 0.65)
 divider_left = divider_x - 1.25 - 1.1 - 3.0
 divider_right = last_drain + 0.6 + WELL_GAP + 1.1 + 2.0
-rect("hvi", divider_left - 1.0, divider_y - 2.6, divider_right + 1.0, divider_y + 5.5)
-ntap_strip(divider_left + 0.7, divider_right - 0.7, divider_y + 3.4)
-deep_well(divider_left, divider_y - 1.6, divider_right, divider_y + 4.5, divider_holes)
+divider_top = max(hole.top for hole in divider_holes) * layout.dbu
+ntap_y = divider_top + 1.5
+rect("hvi", divider_left - 1.0, divider_y - 2.6, divider_right + 1.0, ntap_y + 2.1)
+ntap_strip(divider_left + 0.7, divider_right - 0.7, ntap_y)
+deep_well(divider_left, divider_y - 1.6, divider_right, ntap_y + 1.1, divider_holes)
 
 
 def tap_point(k):
@@ -330,7 +332,7 @@ track += 0.8
 tx, ty = tap_point(0)
 route((stack_x[3] + 20.0, -0.75, 1), (tx, ty, 1), track)
 track += 0.8
-route((stack_left + 1.0, stack_y - 3.03, 1), (divider_left + 1.0, divider_y + 3.57, 1), track)
+route((stack_left + 1.0, stack_y - 3.03, 1), (divider_left + 1.0, ntap_y + 0.17, 1), track)
 route((pair_end + 2.7, 0.63, 2), (stack_x[0] - 2.2, stack_y + 0.2, 2), 5.0)
 route((pair_x - 3.6, 1.03, 2), (mb2_x - 2.2, stack_y + 0.2, 2), 6.0)
 
