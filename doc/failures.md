@@ -146,3 +146,27 @@ headroom and static current with it (they printed 13.4 mV, 251 mV and 0.06 × II
 has a bench of its own (cfc_edge), and cfc_cell gives its figures at tt and ff. At ss a measure of its
 delay-share loop still finds no output edge and voids the run, and the lone output stage still does not toggle
 both ways at ss and ff, so its drive must be sized for every corner. This is open.
+
+## The drawn core: extraction and pocket measurement
+
+Magic's netlist of the drawn core held each of its 3,817 fingers as a separate instance, and the divider bench
+on it ran for ten minutes at 3 GB without an operating point. The pocket extraction (`make layout`) now merges
+parallel fingers into one instance with nf, as the schematic writes them, and carries the schematic's
+`.nodeset` guesses onto the flat nets. The operating point then takes a fraction of a second.
+
+Signoff renames inner instances on the extraction (xcore.xdiv.xpk1 becomes xcore.xdiv_xpk1) in `altermod`
+lines and probes, but not in `@device[id]` references, so the divider bench could not read its pocket diodes
+one by one. The bench now reads the core's VDDA current, which only the pocket junctions draw, and switches the
+stack and cascode junctions off with `altermod` (js and jsw at 1e-40) for the divider's share. About 14 % of the
+stack junctions' current remains after that (tt, 70 °C), so leakage_pct reads high by about 0.12 % of I_D
+(0.218 % against 0.095 % summed diode by diode on the schematic), which errs on the safe side of its limit.
+
+The DRC-minimum pockets of the plan (7.7 µm² for a divider stage, 386.8 µm² for a stack device) could not be
+drawn. A stage's pocket holds the native device, its body tap and 0.45 µm to the n-well, 10.06 µm² and
+13.26 µm of edge. A stack device needs a body tap strip under every pair of rows (latch-up rule LU.2.1), which
+gives 530.1 µm² and 106.4 µm, and 102.0 µm² for the 35-finger top device. The schematic's pocket diodes carry
+these drawn sizes. At 70 °C the stack pockets take 0.28 % of I1 at tt and 0.44 % at ss (extracted layout,
+divider bench), against 0.4 % in the plan's budget.
+
+The estimated wire loads of sensor_core were removed from its schematic: signoff's LVS refuses ideal elements,
+and the extraction now carries the drawn wiring (5.7 pF in all).
