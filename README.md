@@ -65,6 +65,8 @@ prints.
 | Command | What it does |
 |---|---|
 | `make convert` | builds the co-simulated controller and runs the whole-circuit conversion at typical, printing its trim code, res, sat, readout and the 64·f2/f1 it is judged against |
+| `make layout` | draws sensor_core into build/layout/sensor_core.gds and writes its extraction with the drawn pocket diodes to build/extracted/sensor_core_pockets.spice |
+| `$PYTHON_EXE layout/picture.py` | draws doc/sensor_core_layout.png from the built GDS |
 | `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/, and prints the pending list (this is what CI runs) |
 
 Python packages: numpy, scipy, pytest and matplotlib, from PyPI.
@@ -76,9 +78,26 @@ Python packages: numpy, scipy, pytest and matplotlib, from PyPI.
 | analog/ | one SPICE subcircuit a block (divider, stv_gen, atv_gen, sensor_core, cfc) and the top level sultdc_analog.spice |
 | benches/ | one ngspice deck a bench, named as in the rows, with the post scripts and the shared clock measurements |
 | rtl/, sim/ | the controller and its d_cosim wrapper |
-| signoff/ | the configuration, the copied limits and the pending list |
+| layout/ | the sensor_core drawing script, its pocket extraction and its picture |
+| signoff/ | the configurations, the copied limits and the pending list |
 | doc/ | the design review table and the design failures |
 | tests/ | pytest tests of the measurements and the smoke test; cases/ and faults/ hold inputs written here |
+
+## The drawn core
+
+sensor_core is drawn flat by layout/sensor_core.py (klayout.db). M1 and M2 share one row of 420 fingers in
+ABBA order with a dummy finger at each end, over a substrate tap on VSS. MB2 and the 16 stack devices sit to
+one side in a deep n-well, each folded into rows of at most 30 fingers in its own pocket, with a body tap
+strip under every pair of rows. The 50 native divider stages form one row of pockets in a second deep n-well
+under a thick-oxide marker. Routes between the groups run on metal 3 (vertical) and metal 4 (horizontal).
+
+Magic's sky130 deck extracts no p-well to deep n-well junction, so layout/pockets.py measures every drawn
+pocket (area and perimeter of each hole in the n-well inside deep n-well), traces its tap to a labelled net,
+and appends its pw2dn diode to Magic's netlist under the schematic diode's name. `signoff run
+signoff/sensor_core.toml` checks the block alone, and `$PYTHON_EXE layout/pockets.py --check` compares the
+drawn pockets with the schematic's diodes.
+
+![sensor_core layout](doc/sensor_core_layout.png)
 
 ## Simulation notes
 
