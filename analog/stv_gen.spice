@@ -22,10 +22,11 @@ XMS12 S13 G12 S12 S12 sky130_fd_pr__nfet_01v8 w=210 l=1 nf=210 ad=60.9 as=60.9 p
 XMS13 S14 G13 S13 S13 sky130_fd_pr__nfet_01v8 w=210 l=1 nf=210 ad=60.9 as=60.9 pd=541.8 ps=541.8
 XMS14 S15 G14 S14 S14 sky130_fd_pr__nfet_01v8 w=210 l=1 nf=210 ad=60.9 as=60.9 pd=541.8 ps=541.8
 XMS15 S16 G15 S15 S15 sky130_fd_pr__nfet_01v8 w=210 l=1 nf=210 ad=60.9 as=60.9 pd=541.8 ps=541.8
-* Top device narrowed to 30 fingers, well under M1's width over I2/I1 (about 52), so that V_DS1 falls
-* about 0.4 % from 0 to 70 C. The two-point trim takes that linear drift as gain, and the slope of I2/I1
-* rises to 0.0092 at every corner. At 35 fingers V_DS1 held flat and the slope missed 0.009 at ff.
-XMS16 I1 G16 S16 S16 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4
+* Top device narrowed to 32 fingers, well under M1's width over I2/I1 (about 52), so that V_DS1 falls
+* about 0.2 % from 0 to 70 C. The two-point trim takes that linear drift as gain, and the slope of I2/I1
+* rises to 0.0091 or more at every corner. Fewer fingers raise the slope further but cost temp_error at ss,
+* where the drawn stack pockets already take most of its margin.
+XMS16 I1 G16 S16 S16 sky130_fd_pr__nfet_01v8 w=32 l=1 nf=32 ad=9.28 as=9.28 pd=82.56 ps=82.56
 
 * stack pockets to deep n-well
 * Each stack device is folded into rows of at most 30 fingers in its own drawn pocket, p-well on the device's source,
@@ -45,7 +46,7 @@ Xpk12 S12 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106
 Xpk13 S13 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
 Xpk14 S14 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
 Xpk15 S15 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=530.14 perim=106.36
-Xpk16 S16 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=102.03 perim=57.18
+Xpk16 S16 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=91.25 perim=52.02
 
 * start the operating point on the ideal stack nodes
 * The stack's nodes carry sub-nA currents, so each starts at k*VREF/50 as the divider's taps do.

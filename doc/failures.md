@@ -73,8 +73,22 @@ curvature. The fourth attempt's sweep of the top device (ratio bench at the thre
 | 28 | 0.00937 (ff) | 0.88 °C (ss) | 0.57 % |
 | 24 | 0.00970 (ff) | 0.95 °C (ss) | 1.08 % |
 
-30 fingers holds 2.6 % of margin on the slope and 15 % on temp_error, so it stays. The V_DS1 error that
-vds1_tracking reads grows from 0.67 to 1.38 % at ss, well inside its 3 %.
+On the schematic with the plan's pocket sizes, 30 fingers held 2.6 % of margin on the slope and 15 % on
+temp_error. The drawn stack pockets are larger than the plan's (530 against 387 µm², for the latch-up taps),
+and on the extracted layout 30 fingers left temp_error at 0.98 °C at ss_0C_1v62 and 1.01 °C on the schematic
+at the ss crossing with low passives. The top device therefore has 32 fingers. On the extracted layout (ratio
+bench) it gives:
+
+| Corner | Slope | temp_error | V_DS1 error |
+|---|---|---|---|
+| tt_27C_1v80 | 0.00922 /°C | 0.64 °C | 0.98 % |
+| ss_0C_1v62 | 0.00932 /°C | 0.95 °C | 1.12 % |
+| ff_70C_1v98 | 0.00915 /°C | 0.44 °C | 0.85 % |
+
+Both rows hold with little margin (1.7 % on the slope at ff, 5 % on temp_error at ss). The stack pockets'
+leakage, which bypasses CFC1 and grows about 1.7 times every 10 °C, sets temp_error at ss. A junction that
+sinks the same current from the I1 node would remove most of it, at the cost of a deep n-well island on the
+I1 node whose own junction to the substrate must be sized in with it. It is not drawn yet.
 
 A junction that sinks the stack pockets' leakage from the I1 node (a pw2dn pocket and its deep n-well to the
 substrate) brought temp_error to 0.05 to 0.07 °C in a trial, but lowered the slope to 0.00897 at tt and 0.00892
