@@ -97,8 +97,9 @@ Findings
    * - 16
      - The slope of I2/I1 stays below 0.009 /°C on the kit's BSIM4
      - Slope row fails
-     - Slope maximised with 1 um fingers and a narrowed top stack device; three attempts recorded
-     - ratio slope_per_c at each corner; the attempts in the design failures
+     - Slope maximised with 1 um fingers and a top stack device of 32 fingers, which lets V_DS1 fall slightly and
+       linearly with temperature; four attempts recorded
+     - ratio slope_per_c at each corner on the extracted layout; the attempts in the design failures
    * - 17
      - ngspice's default gmin and abstol swamp the sensing currents
      - Makes every sensing row wrong
@@ -154,9 +155,70 @@ Cases on the whole circuit, locking and temperature
      - rows whole_trim_order, whole_trim_step, whole_trim_fit, whole_cal_match, whole_ratio_vs_current
    * - W2
      - One short cal run at one relative phase cannot see the rings pulling into lock
-     - The rings started at eight relative phases, in cal and in readout where f2/f1 is nearest 4
-     - not built yet (pending)
+     - The rings started at eight relative phases, in cal at the best code and in readout where f2/f1 is nearest
+       a whole number (1, with CFC1 at 4 x I1), with a repeat at a tighter tolerance and each ring alone
+     - lock bench, row lock_phase (tt in CI, ss and ff by make lock-corners)
    * - W3
      - No row checks on transistors that f2/f1 follows I2/I1 over temperature, which cal cannot remove
-     - The model takes (f2/f1)/(I2/I1) against temperature from transistor runs at its corner
-     - not built yet (pending, with the model)
+     - f2/f1 and I2/I1 from the same runs at 0, 20, 40, 60 and 70 °C, each read as temperature after the two-point
+       trim; the model is to take the same data
+     - tracking bench, row f2f1_tracking; the model's use of it is not built yet
+
+Third round: the landed converter
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - A CFC's f/I depends on its current, which cal cannot remove
+     - Sinks inaccuracy and temp_error through the CFCs
+     - Cascoded comparator with a small output node, tails at IIN/2, CFC1 at 4 x I1 in readout (cfc_k4) so that
+       both rings run near one current
+     - cfc_cell decision_share and delay_share rows; tracking bench, row f2f1_tracking at every corner
+   * - 25
+     - The comparator tails ran at 0.06 to 0.16 x IIN
+     - Slows and skews every cell
+     - The output stage's inner node nb was the tail line NB, since ngspice ignores case in node names; renamed.
+       The tail reference is a self-cascoded copy of the input diode at half its width
+     - cfc_cell tail_share (row cfc_tail_share) at every corner
+   * - 26
+     - The output stage switches one way only at ss and ff and gives double edges in the ring
+     - Wrong counts
+     - Schmitt feedback devices with their own starving devices; cell 1 reset from the buffered output
+     - cfc_edge both edges at every corner; oscillator and tracking extra_edges rows
+   * - 27
+     - power, cfc_ratio_error and supply had no figure, since their operating point failed on the whole top
+     - Two binding rows unmeasured
+     - Benches of the core and two CFCs start from the kicked state; power starts the whole top from the supply
+       ramp and measures after the divider settles
+     - power (tt), cfc_trim (10 samples at every corner), supply at every corner
+   * - 28
+     - The whole run at ss was void through a co-simulation time reversal
+     - Blocks convert_corners
+     - The run goes to a stop time past done; the logic's outputs leave the co-simulation 100 ns after their
+       clock, so that no output cuts the analog step back
+     - whole at every corner, rows convert_corners and whole_*
+   * - 29
+     - CI did not fit its machine
+     - The project stops landing
+     - The divider's settling measured by its own bench (settle) and held against START; the whole run presets
+       the divider and starts with a short START; KLU in the transients; lock at tt in CI
+     - CPU minutes of the full CI run, stated in the README
+   * - 30
+     - The slope row was not shown out of reach
+     - A binding row left unmet
+     - Fourth attempt: top stack device narrowed to 32 fingers
+     - ratio slope_per_c and temp_error_c at every corner, schematic and extracted layout
+   * - 31
+     - The two rings disturb each other and start irregularly
+     - Puts cfc_ratio_error and the search at risk
+     - Clean rings first (one edge a period); coupling measured by the lock bench
+     - oscillator and tracking extra_edges and period_spread rows; lock bench alone-against-beside periods and
+       its reltol repeat
