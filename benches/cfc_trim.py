@@ -301,7 +301,7 @@ class Bench:
 
 
 def search(bench):
-    """Untrimmed code first, then the five codes around the estimate, then around the best if it moved."""
+    """Untrimmed code first, then the five codes around the estimate, then around the best for as long as it moves."""
     ratios, periods = {}, {}
 
     def record(found):
@@ -313,11 +313,14 @@ def search(bench):
     bench.period = max(periods[UNTRIMMED])
     guess = guess_code(ratios[UNTRIMMED])
     record(bench.ratios("around_guess", neighbourhood(guess)))
-    best = best_code(ratios)
-    missing = [code for code in neighbourhood(best) if code not in ratios]
-    if missing:
-        record(bench.ratios("around_best", missing))
-    best = best_code(ratios)
+    # run further windows until every neighbour of the best code has run
+    # Each window adds at least one code, so the loop ends within the bank.
+    for window in range(1, len(CODES) + 1):
+        best = best_code(ratios)
+        missing = [code for code in neighbourhood(best) if code not in ratios]
+        if not missing:
+            break
+        record(bench.ratios(f"around_best{window}", missing))
     return ratios, periods, fitted_lsb(ratios, best), best
 
 

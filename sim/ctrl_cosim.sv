@@ -15,8 +15,9 @@ module ctrl_cosim (
     // Bit order, first d_cosim node = MSB: in = {pgood, clk2, clk1}, out = {done, sat, res[7:0], dout[15:0], trim[4:0], cal}
     assign out = {done, sat, res, dout, trim, cal};
 
-    // START covers the divider's settling in the top, counted in clk1 edges after pgood: 403 to
-    // 0.1 % at ss_0C_1v62 (whole bench), against about 215 at tt_27C_1v80.
+    // START covers the divider's settling to 0.1 % in the top, counted in clk1 edges after pgood:
+    // 477 at ss_0C_1v62 and about 215 at tt_27C_1v80 (whole bench). It is below the product's
+    // default, which also covers six tail time constants (settle bench).
     sultdc_ctrl #(
         .STEP_LOG2(4),
         .N_BASE(6),

@@ -172,3 +172,24 @@ def test_transient_deck_kicks_both_rings_and_saves_their_capacitors(monkeypatch)
     assert "wrdata run.dat v(clk1) v(clk2) v(xcfc1.c1) v(xcfc2.c1)" in text
     assert "xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda vref2 out1 cfc" in text
     assert "xcfc2 vdda 0 i2 bias2 bias2 0 trim0 trim1 trim2 trim3 trim4 vref2 out2 cfc" in text
+
+
+class MovingBench:
+    """A bench whose T1/T2 reaches 1 at code 15, far from a first guess of 6."""
+
+    def __init__(self):
+        self.period = 1e-3
+        self.windows = []
+
+    def ratios(self, name, codes):
+        self.windows.append(list(codes))
+        return {code: (ratio_at(code, best=15.2), 1.1e-3, 1.1e-3 / ratio_at(code, best=15.2)) for code in codes}
+
+
+def test_search_follows_a_moving_best_code(monkeypatch):
+    monkeypatch.setattr(cfc_trim, "guess_code", lambda ratio, lsb=LSB: 6)
+    bench = MovingBench()
+    ratios, periods, lsb, best = cfc_trim.search(bench)
+    assert best == 15
+    assert all(code in ratios for code in range(13, 18))
+    assert bench.windows == [[cfc_trim.UNTRIMMED], [4, 5, 6, 7, 8], [14, 15, 17, 18], [13]]
