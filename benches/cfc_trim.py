@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -333,6 +334,12 @@ def fitted_lsb(ratios, best):
     return 100.0 * (math.exp(-slope) - 1.0)
 
 
+def child_cpu():
+    """CPU seconds of the ngspice runs so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -360,6 +367,7 @@ def main():
         "clock_extra_edges": bench.extra_edges,
         "cfc1_period_us": 1e6 * periods[best][0],
         "cfc2_period_us": 1e6 * periods[best][1],
+        "cpu_s": child_cpu(),
     }
     for code, count in zip(codes, counts):
         figures[f"count_best{code - best:+d}".replace("+", "_p").replace("-", "_m")] = count

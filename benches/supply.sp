@@ -39,6 +39,11 @@ cw_i2 i2 0 10f
 .csparam ratio_slope={ratio_slope}
 .csparam reference={vref}
 
+* KLU for every analysis
+* At ss_0C_1v62 and 1.98 V the kicked start's operating point failed gmin and source stepping under the
+* default solver and fell back to a transient one, which left the rings stalled. KLU converges there.
+.options klu
+
 .control
 set num_threads=1
 

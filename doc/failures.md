@@ -220,3 +220,35 @@ With START 512 and the 100 ns output delay, the whole run at ss_0C_1v62 ran to i
 reversal, done rose at 386.6 ms, and the count was 0.17 from 64·f2/f1 (35.7 CPU minutes). t30 came within
 0.1 % 477 clk1 edges after power-good. The search windows still scatter with the CFC's period jumps: 7 reversed
 pairs, a fit error of 15.2 codes and a readout drift of −0.45 %, so those three rows stay open at ss.
+
+## The divider's settling gets its own bench
+
+The settle bench ramps the supply and V_REF from zero over 200 µs, as the whole bench does, with the core
+loaded by both CFCs' input diodes, gate-line select, VREF2 filters, cells and output stages, every cell held in
+reset by its input so that no ring runs. It times t30 from power-good (1 ms) into 0.1 % of its DC level and
+takes the tail time constant from the last exits of the 1 % and 0.1 % bands. A short run of the kicked rings in
+cal at the untrimmed code gives the cal period, timed on CFC1's first timing capacitor.
+
+| Corner | 0.1 % after power-good | Tail time constant | Cal period | 0.1 % | Six time constants | CPU |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 8.54 ms | 1.00 ms | 60.3 µs | 142 periods | 99 periods | 15 s |
+| ss_0C_1v62 | 164 ms | 54.4 ms | 462 µs | 356 periods | 707 periods | 17 s |
+| ff_70C_1v98 | 0.686 ms | 0.163 ms | 6.33 µs | 108 periods | 154 periods | 12 s |
+
+Six time constants at ss need 707 cal periods, more than the RTL's START of 512, so the RTL's default START is
+now 1024 and the bench's start_margin row holds it (317 periods to spare at ss). The whole top settles more
+slowly than this bench at ff: its first runs counted 502 clk1 edges to 0.1 % and a tail of 198 edges at ff,
+against 108 and 26 periods here. Those counts were taken on clk1, whose output stage gives double edges, and
+the running rings are left out here, so the difference is not yet explained. The whole bench keeps its own
+START of 512 in the co-simulation wrapper.
+
+## Presetting the divider taps does not shorten the whole run
+
+The plan was to start the whole run with the divider taps at k V_REF/50 by initial condition while the supply
+still ramps from zero, and to cut the wrapper's START to what the bias lines need. On the settle bench at
+tt_27C_1v80 the ramp kicked the preset taps up through their pockets' junctions to the deep n-well, which sit on
+VDDA: t30 rose to 329 mV (37 % high) at 200 µs and was still 6 % high at power-good, against 13 % low without
+the preset. The taps then relax with the divider's own tail, so the preset saves almost nothing, and the run
+with the preset slowed to more than 100 CPU s for the first 10 ms against 1 s without it. The whole bench
+therefore still waits for the divider with START 512, and its CPU time stays over its 20-minute share at ss
+and ff.
