@@ -1,10 +1,11 @@
 # sultdc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
 
-.PHONY: all test unit signoff convert cosim clean
+.PHONY: all test unit signoff convert cosim layout lock-corners clean
 
 all: unit
 
@@ -13,10 +14,15 @@ $(COSIM): sim/ctrl_cosim.sv rtl/sultdc_ctrl.sv scripts/build_cosim.sh
 
 cosim: $(COSIM)
 
+# sensor_core drawn, then Magic's extraction with the pocket diodes
+layout:
+	$(PYTHON_EXE) layout/sensor_core.py
+	$(PYTHON_EXE) layout/pockets.py
+
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -28,5 +34,12 @@ test: unit signoff
 convert: cosim
 	signoff sim signoff/sultdc.toml whole --corner tt_27C_1v80
 
+# lock bench at the corners that CI leaves out, one after the other
+lock-corners:
+	@for corner in ss_0C_1v62 ff_70C_1v98; do \
+	  echo "== lock at $$corner"; \
+	  signoff sim signoff/sultdc.toml lock --corner $$corner || exit 1; \
+	done
+
 clean:
-	rm -rf build/cosim build/signoff
+	rm -rf build/cosim build/signoff build/layout build/pockets build/extracted

@@ -73,8 +73,22 @@ curvature. The fourth attempt's sweep of the top device (ratio bench at the thre
 | 28 | 0.00937 (ff) | 0.88 °C (ss) | 0.57 % |
 | 24 | 0.00970 (ff) | 0.95 °C (ss) | 1.08 % |
 
-30 fingers holds 2.6 % of margin on the slope and 15 % on temp_error, so it stays. The V_DS1 error that
-vds1_tracking reads grows from 0.67 to 1.38 % at ss, well inside its 3 %.
+On the schematic with the plan's pocket sizes, 30 fingers held 2.6 % of margin on the slope and 15 % on
+temp_error. The drawn stack pockets are larger than the plan's (530 against 387 µm², for the latch-up taps),
+and on the extracted layout 30 fingers left temp_error at 0.98 °C at ss_0C_1v62 and 1.01 °C on the schematic
+at the ss crossing with low passives. The top device therefore has 32 fingers. On the extracted layout (ratio
+bench) it gives:
+
+| Corner | Slope | temp_error | V_DS1 error |
+|---|---|---|---|
+| tt_27C_1v80 | 0.00922 /°C | 0.64 °C | 0.98 % |
+| ss_0C_1v62 | 0.00932 /°C | 0.95 °C | 1.12 % |
+| ff_70C_1v98 | 0.00915 /°C | 0.44 °C | 0.85 % |
+
+Both rows hold with little margin (1.7 % on the slope at ff, 5 % on temp_error at ss). The stack pockets'
+leakage, which bypasses CFC1 and grows about 1.7 times every 10 °C, sets temp_error at ss. A junction that
+sinks the same current from the I1 node would remove most of it, at the cost of a deep n-well island on the
+I1 node whose own junction to the substrate must be sized in with it. It is not drawn yet.
 
 A junction that sinks the stack pockets' leakage from the I1 node (a pw2dn pocket and its deep n-well to the
 substrate) brought temp_error to 0.05 to 0.07 °C in a trial, but lowered the slope to 0.00897 at tt and 0.00892
@@ -220,6 +234,104 @@ With START 512 and the 100 ns output delay, the whole run at ss_0C_1v62 ran to i
 reversal, done rose at 386.6 ms, and the count was 0.17 from 64·f2/f1 (35.7 CPU minutes). t30 came within
 0.1 % 477 clk1 edges after power-good. The search windows still scatter with the CFC's period jumps: 7 reversed
 pairs, a fit error of 15.2 codes and a readout drift of −0.45 %, so those three rows stay open at ss.
+
+## The output stage's starving device shorted the tail line
+
+In the output stage the n-side starving device had its drain on a node named `nb` and its gate on the tail
+line `NB`. ngspice folds node names to lower case, so the device was a second diode beside the tail master and
+took most of the reference current. This, with the plain reference device whose threshold sat 33 to 55 mV
+off the input diode's, left the comparator tails at 0.06 to 0.16 × IIN. The stage's internal nodes now have
+names of their own (`nlow`, `phigh`, `flow`, `fhigh`), and the tail reference is a self-cascoded copy of the
+input diode at half its width. The tails run at 0.530 × IIN at tt_27C_1v80 and 0.535 × IIN at ss_0C_1v62
+(cfc_cell, schematic), held by row cfc_tail_share.
+
+## A plain operating point of a ring has no clean solution
+
+With the cascodes and the new reference, `op` on a deck with a ring failed gmin and source stepping at
+gmin = 1e-15 and fell back to a false transient operating point (IIN read 1.96 nA against 1.20 nA). A ring
+in DC has only metastable solutions with every cell at its threshold. The one-cell, edge and oscillator
+benches now read their currents at the start of a short transient, whose operating point holds the kicked
+state given by `.ic` and converges.
+
+## The edge bench ended before the rising edge
+
+cfc_edge sized its run to six ramp times, and at ss and ff the lone stage's input had not yet crossed the
+Schmitt's upper threshold at the stop, so the rising edge was never measured. The run now lasts ten ramp
+times, and both edges into buf_2 take under 1 ns at every corner (cfc_edge, schematic): 0.17 and 0.10 ns at
+tt_27C_1v80, 0.20 and 0.15 ns at ss_0C_1v62, 0.13 and 0.39 ns at ff_70C_1v98 for the rise and the fall. The
+bench's 1 ns step limits how finely these are resolved.
+
+## The comparator's decision still takes 15 to 18 % of the ramp
+
+With the tails at IIN/2 and a cascode on each pair drain, the decision (VC at VREF2 to the cell output at
+half the supply) fell from 30 to 41 % to 17.8 % at tt_27C_1v80 and 15.0 % at ss_0C_1v62 (cfc_cell, cell 2
+of the ring, schematic), against a target well under 5 %. Almost all of it is in the comparator output X:
+it reaches half the supply 0.1 % of the ramp before the cell output does. Two limits remain. The pair needs
+about 2nV_T (some 70 mV) of overdrive to steer its whole tail, and the ramp takes 16 to 18 % of its length to
+cover that, since the ramp spans only VREF2 = 376 mV. And X, about 3.5 fF, must fall some 0.5 V before the
+second stage's pull-up conducts, which at IIN/2 takes about 7 % of the ramp even with the tail fully steered.
+Meeting the target needs either gain ahead of X or a far smaller swing at X, not another device size. The
+share's difference between IIN and 3.8 × IIN grows with temperature: 1.4, 2.3, 8.9 and 17.5 % at 0, 30, 60
+and 70 °C (cfc_cell at tt), so cfc_delay_share_match stays open.
+
+| Attempt | Change | tt_27C_1v80 | ss_0C_1v62 |
+|---|---|---|---|
+| 1 | second cut: mirror 2 × 4 µm, no cascode, tails at 0.06 to 0.16 × IIN | 30 to 41 % | run void |
+| 2 | tails at IIN/2 from a self-cascoded half copy, LVT cascodes on the diode line, second stage at about 4 × IIN | 17.8 % | 15.0 % |
+
+## Single periods spread with the time-step limit
+
+On the oscillator bench at a step limit of 1/200 of a clk1 period, single periods inside a ten-period window
+spread by 1 to 4 % at tt_27C_1v80. At 1/800 of a period the same run at 20 °C gave 0.57 % (clk1) and
+0.21 % (clk2), so most of the spread was numerical. The bench now runs at the finer limit.
+
+## CFC1 at four times I1
+
+CFC1 can run at 4 × I1 in readout with its input diode at a quarter of its sources' W/L (cell `cfc_k4`,
+the same ports as `cfc`), so that both rings run near one current. The oscillator bench measured both
+variants at tt_27C_1v80 with the same windows and step (schematic):
+
+| CFC1 | f2/f1 tracking error | extra clock edges | worst single-period spread | CPU |
+|---|---|---|---|---|
+| `cfc`, at I1 | 19.9 °C (-19.9, -16.9, +16.7 °C at 20, 40, 70 °C) | 2 (clk2 at 0 °C) | 174 % (clk2 at 0 °C), clk1 under 0.11 % | 10.6 min |
+| `cfc_k4`, at 4 × I1 | 4.3 °C (-2.1, -3.2, +4.3 °C) | 0 | 1.9 % (clk1 at 70 °C) | 3.4 min |
+
+The variant is kept because it helps the tracking row and brings the bench within its CPU budget, but the row
+is still far from its 0.3 °C. With both rings within a few percent of one frequency they can pull each other.
+At ss_0C_1v62 f2/f1 read 1.025 at 0 °C, clk1's single periods spread by up to 6.9 % and the tracking error
+reached 44.9 °C. The lock bench has to settle how much of that is coupling.
+
+## CFC1's quarter-size diode moves the I1 node
+
+With CFC1 as cfc_k4, its input diode needs a larger V_SG for the same I1, so the I1 node sits about 70 mV lower
+(0.97 V at tt_27C_1v80, 0.81 V at ss_0C_1v62 on the ratio bench) and the top stack device sees less V_DS. The
+ratio bench now loads I1 with a copy of the quarter-size diode. temp_error reads 0.56, 0.81 and 0.40 °C and the
+slope 0.00933, 0.00942 and 0.00926 /°C at tt, ss and ff (ratio bench, schematic), against 0.59, 0.85 and 0.42 °C
+and 0.00930, 0.00940 and 0.00923 /°C with the full-size load.
+
+## The drawn core: extraction and pocket measurement
+
+Magic's netlist of the drawn core held each of its 3,817 fingers as a separate instance, and the divider bench
+on it ran for ten minutes at 3 GB without an operating point. The pocket extraction (`make layout`) now merges
+parallel fingers into one instance with nf, as the schematic writes them, and carries the schematic's
+`.nodeset` guesses onto the flat nets. The operating point then takes a fraction of a second.
+
+Signoff renames inner instances on the extraction (xcore.xdiv.xpk1 becomes xcore.xdiv_xpk1) in `altermod`
+lines and probes, but not in `@device[id]` references, so the divider bench could not read its pocket diodes
+one by one. The bench now reads the core's VDDA current, which only the pocket junctions draw, and switches the
+stack and cascode junctions off with `altermod` (js and jsw at 1e-40) for the divider's share. About 14 % of the
+stack junctions' current remains after that (tt, 70 °C), so leakage_pct reads high by about 0.12 % of I_D
+(0.218 % against 0.095 % summed diode by diode on the schematic), which errs on the safe side of its limit.
+
+The DRC-minimum pockets of the plan (7.7 µm² for a divider stage, 386.8 µm² for a stack device) could not be
+drawn. A stage's pocket holds the native device, its body tap and 0.45 µm to the n-well, 10.06 µm² and
+13.26 µm of edge. A stack device needs a body tap strip under every pair of rows (latch-up rule LU.2.1), which
+gives 530.1 µm² and 106.4 µm, and 102.0 µm² for the 35-finger top device. The schematic's pocket diodes carry
+these drawn sizes. At 70 °C the stack pockets take 0.28 % of I1 at tt and 0.44 % at ss (extracted layout,
+divider bench), against 0.4 % in the plan's budget.
+
+The estimated wire loads of sensor_core were removed from its schematic: signoff's LVS refuses ideal elements,
+and the extraction now carries the drawn wiring (5.7 pF in all).
 
 ## The divider's settling gets its own bench
 
