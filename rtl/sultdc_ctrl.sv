@@ -4,7 +4,7 @@ module sultdc_ctrl #(
     parameter int STEP_LOG2 = 10,
     parameter int N_BASE    = 10,
     parameter int SETTLE    = 16,
-    parameter int START     = 1024
+    parameter int START     = 1536
 ) (
     input  logic        clk1,
     input  logic        clk2,

@@ -339,20 +339,22 @@ The settle bench ramps the supply and V_REF from zero over 200 µs, as the whole
 loaded by both CFCs' input diodes, gate-line select, VREF2 filters, cells and output stages, every cell held in
 reset by its input so that no ring runs. It times t30 from power-good (1 ms) into 0.1 % of its DC level and
 takes the tail time constant from the last exits of the 1 % and 0.1 % bands. A short run of the kicked rings in
-cal at the untrimmed code gives the cal period, timed on CFC1's first timing capacitor.
+cal at the untrimmed code gives the cal period, timed on CFC1's first timing capacitor. On the CFC's third cut
+(CFC1 as cfc_k4) it gave, on the schematic:
 
 | Corner | 0.1 % after power-good | Tail time constant | Cal period | 0.1 % | Six time constants | CPU |
 |---|---|---|---|---|---|---|
-| tt_27C_1v80 | 8.54 ms | 1.00 ms | 60.3 µs | 142 periods | 99 periods | 15 s |
-| ss_0C_1v62 | 164 ms | 54.4 ms | 462 µs | 356 periods | 707 periods | 17 s |
-| ff_70C_1v98 | 0.686 ms | 0.163 ms | 6.33 µs | 108 periods | 154 periods | 12 s |
+| tt_27C_1v80 | 8.56 ms | 0.987 ms | 35.4 µs | 242 periods | 167 periods | 31 s |
+| ss_0C_1v62 | 162 ms | 53.7 ms | 297 µs | 546 periods | 1083 periods | 30 s |
+| ff_70C_1v98 | 0.749 ms | 0.162 ms | 2.84 µs | 263 periods | 342 periods | 24 s |
 
-Six time constants at ss need 707 cal periods, more than the RTL's START of 512, so the RTL's default START is
-now 1024 and the bench's start_margin row holds it (317 periods to spare at ss). The whole top settles more
-slowly than this bench at ff: its first runs counted 502 clk1 edges to 0.1 % and a tail of 198 edges at ff,
-against 108 and 26 periods here. Those counts were taken on clk1, whose output stage gives double edges, and
+Six time constants at ss need 1083 cal periods, more than the RTL's START of 512 (and of 1024, which the
+second cut's longer cal period had asked for), so the RTL's default START is now 1536 and the bench's
+start_margin row holds it, with 453 periods to spare at ss. The whole top settled more slowly than this bench
+at ff in its first runs (502 clk1 edges to 0.1 % and a tail of 198 edges on the second cut, against 108 and 26
+periods here on the same cut). Those counts were taken on clk1, whose output stage then gave double edges, and
 the running rings are left out here, so the difference is not yet explained. The whole bench keeps its own
-START of 512 in the co-simulation wrapper.
+START of 512 in the co-simulation wrapper and was not rerun on the third cut.
 
 ## Presetting the divider taps does not shorten the whole run
 
