@@ -29,7 +29,7 @@ cw_i2 i2 0 10f
 .ic v(xcfc1.o1)={vdd} v(xcfc2.o1)={vdd} v(xcfc1.c1)=0.45 v(xcfc2.c1)=0.45 v(xcfc1.c3)=0.1 v(xcfc2.c3)=0.1
 
 * guide the operating point to the bias levels
-.nodeset v(i1)={vdd-0.87} v(i2)={vdd-0.8} v(bias1)={vdd-0.87} v(bias2)={vdd-0.8}
+.nodeset v(i1)={vdd-0.92} v(i2)={vdd-0.8} v(bias1)={vdd-0.92} v(bias2)={vdd-0.8}
 .nodeset v(xcfc1.nb)=0.3 v(xcfc2.nb)=0.35 v(xcfc1.vr)=0.376 v(xcfc2.vr)=0.376 v(vref2)=0.376
 .nodeset v(xcfc1.xfilter.r1)=0.376 v(xcfc1.xfilter.r2)=0.376 v(xcfc1.xfilter.r3)=0.376 v(xcfc1.xfilter.r4)=0.376 v(xcfc1.xfilter.r5)=0.376 v(xcfc1.xfilter.r6)=0.376 v(xcfc1.xfilter.r7)=0.376 v(xcfc1.xfilter.r8)=0.376 v(xcfc1.xfilter.r9)=0.376 v(xcfc1.xfilter.r10)=0.376 v(xcfc1.xfilter.r11)=0.376 v(xcfc1.xfilter.r12)=0.376 v(xcfc1.xfilter.r13)=0.376 v(xcfc1.xfilter.r14)=0.376
 .nodeset v(xcfc2.xfilter.r1)=0.376 v(xcfc2.xfilter.r2)=0.376 v(xcfc2.xfilter.r3)=0.376 v(xcfc2.xfilter.r4)=0.376 v(xcfc2.xfilter.r5)=0.376 v(xcfc2.xfilter.r6)=0.376 v(xcfc2.xfilter.r7)=0.376 v(xcfc2.xfilter.r8)=0.376 v(xcfc2.xfilter.r9)=0.376 v(xcfc2.xfilter.r10)=0.376 v(xcfc2.xfilter.r11)=0.376 v(xcfc2.xfilter.r12)=0.376 v(xcfc2.xfilter.r13)=0.376 v(xcfc2.xfilter.r14)=0.376
@@ -38,11 +38,6 @@ cw_i2 i2 0 10f
 .param ratio_slope=0.009
 .csparam ratio_slope={ratio_slope}
 .csparam reference={vref}
-
-* KLU for every analysis
-* At ss_0C_1v62 and 1.98 V the kicked start's operating point failed gmin and source stepping under the
-* default solver and fell back to a transient one, which left the rings stalled. KLU converges there.
-.options klu
 
 .control
 set num_threads=1
@@ -65,25 +60,29 @@ foreach converter xcfc1 xcfc2
 end
 echo supply: running at 1.62 V
 
-* check the operating point with the divider at DC
-op
-let i1_pa = abs(@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id])*1e12
-let i2_pa = abs(@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id])*1e12
-let vref2_mv = v(vref2)*1000
+* read I1 from the kicked state, as the oscillator bench does
+* A plain operating point of the rings fails at ss_0C_1v62, so the start of a short transient stands in.
+save @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] @m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] v(vref2)
+tran 1n 2n
+let i1_pa = abs(@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])*1e12
+let i2_pa = abs(@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])*1e12
+let vref2_mv = v(vref2)[0]*1000
 print vref2_mv i1_pa i2_pa
 
-* eight periods of f1 at 0.4 pC a period, timed on each ring's first capacitor
+* sixteen periods of f1 at 0.3 pC a period and 4 x I1, timed on each ring's second capacitor
 * The clock outputs may carry second edges; a ring's timing capacitor crosses half of VREF2 once a period.
-save v(xcfc1.c1) v(xcfc2.c1)
-let stop = 8*0.4e-12/(i1_pa*1e-12)
-let limit = stop/2000
-tran $&limit $&stop 0 $&limit
+* The step limit of the oscillator bench, about 1/800 of a period, holds single periods near 0.2 %.
+save v(xcfc1.c2) v(xcfc2.c2)
+let stop = 16*0.3e-12/(4*i1_pa*1e-12)
+let step = stop/64000
+let limit = stop/12800
+tran $&step $&stop 0 $&limit
 let half_vref2 = $&reference*47/50/2
-meas tran ring1_a when v(xcfc1.c1)=$&half_vref2 rise=2
-meas tran ring1_b when v(xcfc1.c1)=$&half_vref2 rise=7
-meas tran ring2_a when v(xcfc2.c1)=$&half_vref2 rise=1 from=$&ring1_a
-meas tran ring2_b when v(xcfc2.c1)=$&half_vref2 rise=17 from=$&ring1_a
-let ratio = ((ring1_b - ring1_a)/5)/((ring2_b - ring2_a)/16)
+meas tran ring1_a when v(xcfc1.c2)=$&half_vref2 rise=4
+meas tran ring1_b when v(xcfc1.c2)=$&half_vref2 rise=14
+meas tran ring2_a when v(xcfc2.c2)=$&half_vref2 rise=1 from=$&ring1_a
+meas tran ring2_b when v(xcfc2.c2)=$&half_vref2 rise=11 from=$&ring1_a
+let ratio = ((ring1_b - ring1_a)/10)/((ring2_b - ring2_a)/10)
 set ratio_low = "$&ratio"
 echo supply: f2/f1 = $&ratio at 1.62 V
 
@@ -105,25 +104,29 @@ foreach converter xcfc1 xcfc2
 end
 echo supply: running at 1.98 V
 
-* check the operating point with the divider at DC
-op
-let i1_pa = abs(@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id])*1e12
-let i2_pa = abs(@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id])*1e12
-let vref2_mv = v(vref2)*1000
+* read I1 from the kicked state, as the oscillator bench does
+* A plain operating point of the rings fails at ss_0C_1v62, so the start of a short transient stands in.
+save @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] @m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] v(vref2)
+tran 1n 2n
+let i1_pa = abs(@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])*1e12
+let i2_pa = abs(@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])*1e12
+let vref2_mv = v(vref2)[0]*1000
 print vref2_mv i1_pa i2_pa
 
-* eight periods of f1 at 0.4 pC a period, timed on each ring's first capacitor
+* sixteen periods of f1 at 0.3 pC a period and 4 x I1, timed on each ring's second capacitor
 * The clock outputs may carry second edges; a ring's timing capacitor crosses half of VREF2 once a period.
-save v(xcfc1.c1) v(xcfc2.c1)
-let stop = 8*0.4e-12/(i1_pa*1e-12)
-let limit = stop/2000
-tran $&limit $&stop 0 $&limit
+* The step limit of the oscillator bench, about 1/800 of a period, holds single periods near 0.2 %.
+save v(xcfc1.c2) v(xcfc2.c2)
+let stop = 16*0.3e-12/(4*i1_pa*1e-12)
+let step = stop/64000
+let limit = stop/12800
+tran $&step $&stop 0 $&limit
 let half_vref2 = $&reference*47/50/2
-meas tran ring1_a when v(xcfc1.c1)=$&half_vref2 rise=2
-meas tran ring1_b when v(xcfc1.c1)=$&half_vref2 rise=7
-meas tran ring2_a when v(xcfc2.c1)=$&half_vref2 rise=1 from=$&ring1_a
-meas tran ring2_b when v(xcfc2.c1)=$&half_vref2 rise=17 from=$&ring1_a
-let ratio = ((ring1_b - ring1_a)/5)/((ring2_b - ring2_a)/16)
+meas tran ring1_a when v(xcfc1.c2)=$&half_vref2 rise=4
+meas tran ring1_b when v(xcfc1.c2)=$&half_vref2 rise=14
+meas tran ring2_a when v(xcfc2.c2)=$&half_vref2 rise=1 from=$&ring1_a
+meas tran ring2_b when v(xcfc2.c2)=$&half_vref2 rise=11 from=$&ring1_a
+let ratio = ((ring1_b - ring1_a)/10)/((ring2_b - ring2_a)/10)
 set ratio_high = "$&ratio"
 echo supply: f2/f1 = $&ratio at 1.98 V
 
