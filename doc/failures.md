@@ -366,3 +366,22 @@ the preset. The taps then relax with the divider's own tail, so the preset saves
 with the preset slowed to more than 100 CPU s for the first 10 ms against 1 s without it. The whole bench
 therefore still waits for the divider with START 512, and its CPU time stays over its 20-minute share at ss
 and ff.
+
+## The trim search left the best code's neighbours unrun
+
+The search ran a second window of codes only once, so at ss_0C_1v62 a best code that moved again left its
+neighbours unrun and the sample failed. It now runs further windows until every code within two of the best
+has run, which ends within the bank since each window adds a code. On the second cut both ss samples then
+finished (0.22 and 0.82 %, 75 and 118 CPU s). On the third cut at ss one window of code 16 read T1/T2 0.993 and
+another 1.075, so sample 2's fitted LSB came out negative and the sample fails, while sample 1 read 0.354 % at
+96 CPU s. Those figures are the rings' period scatter, not the search's, and the cost per sample stays above
+its 40 s share since a cal period costs about 3.3 CPU s at ss.
+
+## The supply bench failed to start at ss
+
+The supply bench checked a DC operating point of the kicked rings at each supply. At ss_0C_1v62 on the CFC's
+third cut that operating point failed gmin and source stepping at 1.62 V and the transient then stopped at its
+first time point. KLU converged there on the second cut but stopped the transient at tt on the third. The
+bench now starts as the oscillator bench does: I1 comes from a 2 ns transient of the kicked state, and each
+supply runs sixteen periods of f1 at 1/800 of a period, timed over ten periods on each ring's second timing
+capacitor. At ss it gave f2/f1 of 1.0258 at 1.62 V and 1.0252 at 1.98 V (0.19 °C/V, 85 CPU s, schematic).
