@@ -384,4 +384,10 @@ third cut that operating point failed gmin and source stepping at 1.62 V and the
 first time point. KLU converged there on the second cut but stopped the transient at tt on the third. The
 bench now starts as the oscillator bench does: I1 comes from a 2 ns transient of the kicked state, and each
 supply runs sixteen periods of f1 at 1/800 of a period, timed over ten periods on each ring's second timing
-capacitor. At ss it gave f2/f1 of 1.0258 at 1.62 V and 1.0252 at 1.98 V (0.19 °C/V, 85 CPU s, schematic).
+capacitor. With this start the bench met its row at every corner (schematic, third cut):
+
+| Corner | f2/f1 at 1.62 V | f2/f1 at 1.98 V | Sensitivity | CPU |
+|---|---|---|---|---|
+| tt_27C_1v80 | 1.0875 | 1.0819 | 1.74 °C/V | 83 s |
+| ss_0C_1v62 | 1.0258 | 1.0252 | 0.19 °C/V | 85 s |
+| ff_70C_1v98 | 1.2068 | 1.1961 | 3.33 °C/V | 97 s |
