@@ -21,7 +21,9 @@ COUNT_PERIODS = 1024
 START_PERIODS = 2
 HOLD_PERIODS = 4.2
 SKIP_PERIODS = 1
-STEPS_PER_PERIOD = 25
+# Step limit of the oscillator bench. At 1/25 of a period single periods scattered by 1 to 4 % and the
+# runs took longer, since the solver rejected more steps at each edge.
+STEPS_PER_PERIOD = 800
 # Supply charge of one period (three cells with the mid code and the comparators' share), from the
 # oscillator bench at ss, 0 C; it sizes the first run only
 PERIOD_CHARGE = 0.34e-12

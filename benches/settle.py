@@ -96,7 +96,7 @@ def held_cells():
 
 
 def deck(stop):
-    """Core from the supply ramp, loaded by both CFCs' input diodes and VREF2 filters."""
+    """Core from the supply ramp, loaded by both CFCs with their rings held."""
     step = stop / POINTS
     return f"""* divider settling run
 .include "{os.environ['SIGNOFF_HEADER']}"
@@ -123,7 +123,7 @@ cw_bias2 bias2 0 20f
 cw_vref2 vref2 0 20f
 cw_i1 i1 0 10f
 cw_i2 i2 0 10f
-.nodeset v(i1)={{vdd-0.87}} v(i2)={{vdd-0.8}} v(bias1)={{vdd-0.87}} v(bias2)={{vdd-0.8}}
+.nodeset v(i1)={{vdd-0.92}} v(i2)={{vdd-0.8}} v(bias1)={{vdd-0.92}} v(bias2)={{vdd-0.8}}
 
 .options klu
 .control
