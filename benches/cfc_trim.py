@@ -21,8 +21,8 @@ COUNT_PERIODS = 1024
 START_PERIODS = 2
 HOLD_PERIODS = 4.2
 SKIP_PERIODS = 1
-# Step limit of the oscillator bench. At 1/25 of a period single periods scattered by 1 to 4 % and the
-# runs took longer, since the solver rejected more steps at each edge.
+# Step limit of the oscillator bench. At 1/25 of a period single periods scattered by 1 to 4 %, and a
+# sample at tt cost more CPU time, not less.
 STEPS_PER_PERIOD = 800
 # Supply charge of one period (three cells with the mid code and the comparators' share), from the
 # oscillator bench at ss, 0 C; it sizes the first run only
