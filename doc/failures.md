@@ -375,13 +375,14 @@ has run, which ends within the bank since each window adds a code. On the second
 finished (0.22 and 0.82 %, 75 and 118 CPU s). On the third cut at ss one window of code 16 read T1/T2 0.993 and
 another 1.075, so sample 2's fitted LSB came out negative and the sample fails, while sample 1 read 0.354 % at
 96 CPU s. The trim runs then held a step limit of 1/25 of a period, where the oscillator bench holds 1/800 to keep
-single periods near 0.2 %. At 1/800 the codes fell in order at tt and the samples met the row at tt and ss, at
-no more CPU time (schematic, third cut, two samples a corner):
+single periods near 0.2 %. At 1/800 the codes fell in order at tt and the samples met the row at every corner,
+at no more CPU time (schematic, third cut, two samples a corner):
 
 | Corner | Ratio error | Untrimmed | LSB | Steps outside 0.5 to 1.5 LSB | CPU |
 |---|---|---|---|---|---|
 | tt_27C_1v80 | 0.083, 0.107 % | 1.17, 0.11 % | 0.61, 0.66 % | 0, 1 | 72, 80 s |
 | ss_0C_1v62 | 0.058, 0.225 % | 1.64, 0.66 % | 0.75, 0.83 % | 3, 4 | 88, 100 s |
+| ff_70C_1v98 | 0.005, 0.194 % | 1.79, 0.46 % | 0.30, 0.43 % | 0, 3 | 65, 85 s |
 
 At ss code 14 reads above code 13 in both samples, a step that the trim bank itself must explain. A sample
 still costs about twice its 40 s share, since the untrimmed run and one window of five codes take 29 cal
