@@ -402,3 +402,11 @@ capacitor. With this start the bench met its row at every corner (schematic, thi
 | tt_27C_1v80 | 1.0875 | 1.0819 | 1.74 °C/V | 83 s |
 | ss_0C_1v62 | 1.0258 | 1.0252 | 0.19 °C/V | 85 s |
 | ff_70C_1v98 | 1.2068 | 1.1961 | 3.33 °C/V | 97 s |
+
+## The whole run costs five times more steps on the third cut
+
+The first 2.5 ms of the whole run at tt_27C_1v80 (schematic, step limit 1/100 of the deck's cal period) took
+102,329 accepted and 38,974 rejected time steps and 425 CPU s on the CFC's third cut, against 19,195 steps and
+74 s on the second. That is about 1,500 steps for each cal period of 35 µs, so a whole conversion at any corner
+is far beyond its 20-minute share, whatever START the wrapper holds. The deck's stop time still uses the second
+cut's cal periods (430, 62 and 6 µs against 297, 35 and 2.8 µs now), so it runs past done at every corner.
