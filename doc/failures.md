@@ -410,3 +410,5 @@ The first 2.5 ms of the whole run at tt_27C_1v80 (schematic, step limit 1/100 of
 74 s on the second. That is about 1,500 steps for each cal period of 35 µs, so a whole conversion at any corner
 is far beyond its 20-minute share, whatever START the wrapper holds. The deck's stop time still uses the second
 cut's cal periods (430, 62 and 6 µs against 297, 35 and 2.8 µs now), so it runs past done at every corner.
+At a step limit of 1/800 of the deck's cal period the same 2.5 ms took 110,587 accepted and 35,369 rejected
+steps and 405 CPU s, so the step limit does not set the cost. The rings' edges do.
