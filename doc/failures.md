@@ -411,4 +411,4 @@ The first 2.5 ms of the whole run at tt_27C_1v80 (schematic, step limit 1/100 of
 is far beyond its 20-minute share, whatever START the wrapper holds. The deck's stop time still uses the second
 cut's cal periods (430, 62 and 6 µs against 297, 35 and 2.8 µs now), so it runs past done at every corner.
 At a step limit of 1/800 of the deck's cal period the same 2.5 ms took 110,587 accepted and 35,369 rejected
-steps and 405 CPU s, so the step limit does not set the cost. The rings' edges do.
+steps and 405 CPU s, so the step limit does not set the cost.
