@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +21,9 @@ COUNT_PERIODS = 1024
 START_PERIODS = 2
 HOLD_PERIODS = 4.2
 SKIP_PERIODS = 1
-STEPS_PER_PERIOD = 25
+# Step limit of the oscillator bench. At 1/25 of a period single periods scattered by 1 to 4 %, and a
+# sample at tt cost more CPU time, not less.
+STEPS_PER_PERIOD = 800
 # Supply charge of one period (three cells with the mid code and the comparators' share), from the
 # oscillator bench at ss, 0 C; it sizes the first run only
 PERIOD_CHARGE = 0.34e-12
@@ -318,7 +321,7 @@ class Bench:
 
 
 def search(bench):
-    """Untrimmed code first, then the five codes around the estimate, then around the best if it moved."""
+    """Untrimmed code first, then the five codes around the estimate, then around the best for as long as it moves."""
     ratios, periods = {}, {}
 
     def record(found):
@@ -330,11 +333,14 @@ def search(bench):
     bench.period = max(periods[UNTRIMMED])
     guess = guess_code(ratios[UNTRIMMED])
     record(bench.ratios("around_guess", neighbourhood(guess)))
-    best = best_code(ratios)
-    missing = [code for code in neighbourhood(best) if code not in ratios]
-    if missing:
-        record(bench.ratios("around_best", missing))
-    best = best_code(ratios)
+    # run further windows until every neighbour of the best code has run
+    # Each window adds at least one code, so the loop ends within the bank.
+    for window in range(1, len(CODES) + 1):
+        best = best_code(ratios)
+        missing = [code for code in neighbourhood(best) if code not in ratios]
+        if not missing:
+            break
+        record(bench.ratios(f"around_best{window}", missing))
     return ratios, periods, fitted_lsb(ratios, best), best
 
 
@@ -345,6 +351,12 @@ def fitted_lsb(ratios, best):
         raise MeasureError("fewer than three codes around the best were run")
     slope = np.polyfit(codes, [math.log(ratios[code]) for code in codes], 1)[0]
     return 100.0 * (math.exp(-slope) - 1.0)
+
+
+def child_cpu():
+    """CPU seconds of the ngspice runs so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -374,6 +386,7 @@ def main():
         "clock_extra_edges": bench.extra_edges,
         "cfc1_period_us": 1e6 * periods[best][0],
         "cfc2_period_us": 1e6 * periods[best][1],
+        "cpu_s": child_cpu(),
     }
     for code, count in zip(codes, counts):
         figures[f"count_best{code - best:+d}".replace("+", "_p").replace("-", "_m")] = count

@@ -332,3 +332,83 @@ divider bench), against 0.4 % in the plan's budget.
 
 The estimated wire loads of sensor_core were removed from its schematic: signoff's LVS refuses ideal elements,
 and the extraction now carries the drawn wiring (5.7 pF in all).
+
+## The divider's settling gets its own bench
+
+The settle bench ramps the supply and V_REF from zero over 200 µs, as the whole bench does, with the core
+loaded by both CFCs' input diodes, gate-line select, VREF2 filters, cells and output stages, every cell held in
+reset by its input so that no ring runs. It times t30 from power-good (1 ms) into 0.1 % of its DC level and
+takes the tail time constant from the last exits of the 1 % and 0.1 % bands. A short run of the kicked rings in
+cal at the untrimmed code gives the cal period, timed on CFC1's first timing capacitor. On the CFC's third cut
+(CFC1 as cfc_k4) it gave, on the schematic:
+
+| Corner | 0.1 % after power-good | Tail time constant | Cal period | 0.1 % | Six time constants | CPU |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 8.56 ms | 0.987 ms | 35.4 µs | 242 periods | 167 periods | 31 s |
+| ss_0C_1v62 | 162 ms | 53.7 ms | 297 µs | 546 periods | 1083 periods | 30 s |
+| ff_70C_1v98 | 0.749 ms | 0.162 ms | 2.84 µs | 263 periods | 342 periods | 24 s |
+
+Six time constants at ss need 1083 cal periods, more than the RTL's START of 512 (and of 1024, which the
+second cut's longer cal period had asked for), so the RTL's default START is now 1536 and the bench's
+start_margin row holds it, with 453 periods to spare at ss. The whole top settled more slowly than this bench
+at ff in its first runs (502 clk1 edges to 0.1 % and a tail of 198 edges on the second cut, against 108 and 26
+periods here on the same cut). Those counts were taken on clk1, whose output stage then gave double edges, and
+the running rings are left out here, so the difference is not yet explained. The whole bench keeps its own
+START of 512 in the co-simulation wrapper and was not rerun on the third cut.
+
+## Presetting the divider taps does not shorten the whole run
+
+The plan was to start the whole run with the divider taps at k V_REF/50 by initial condition while the supply
+still ramps from zero, and to cut the wrapper's START to what the bias lines need. On the settle bench at
+tt_27C_1v80 the ramp kicked the preset taps up through their pockets' junctions to the deep n-well, which sit on
+VDDA: t30 rose to 329 mV (37 % high) at 200 µs and was still 6 % high at power-good, against 13 % low without
+the preset. The taps then relax with the divider's own tail, so the preset saves almost nothing, and the run
+with the preset slowed to more than 100 CPU s for the first 10 ms against 1 s without it. The whole bench
+therefore still waits for the divider with START 512, and its CPU time stays over its 20-minute share at ss
+and ff.
+
+## The trim search left the best code's neighbours unrun
+
+The search ran a second window of codes only once, so at ss_0C_1v62 a best code that moved again left its
+neighbours unrun and the sample failed. It now runs further windows until every code within two of the best
+has run, which ends within the bank since each window adds a code. On the second cut both ss samples then
+finished (0.22 and 0.82 %, 75 and 118 CPU s). On the third cut at ss one window of code 16 read T1/T2 0.993 and
+another 1.075, so sample 2's fitted LSB came out negative and the sample fails, while sample 1 read 0.354 % at
+96 CPU s. The trim runs then held a step limit of 1/25 of a period, where the oscillator bench holds 1/800 to keep
+single periods near 0.2 %. At 1/800 the codes fell in order at tt and the samples met the row at every corner,
+at no more CPU time (schematic, third cut, two samples a corner):
+
+| Corner | Ratio error | Untrimmed | LSB | Steps outside 0.5 to 1.5 LSB | CPU |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 0.083, 0.107 % | 1.17, 0.11 % | 0.61, 0.66 % | 0, 1 | 72, 80 s |
+| ss_0C_1v62 | 0.058, 0.225 % | 1.64, 0.66 % | 0.75, 0.83 % | 3, 4 | 88, 100 s |
+| ff_70C_1v98 | 0.005, 0.194 % | 1.79, 0.46 % | 0.30, 0.43 % | 0, 3 | 65, 85 s |
+
+At ss code 14 reads above code 13 in both samples, a step that the trim bank itself must explain. A sample
+still costs about twice its 40 s share, since the untrimmed run and one window of five codes take 29 cal
+periods.
+
+## The supply bench failed to start at ss
+
+The supply bench checked a DC operating point of the kicked rings at each supply. At ss_0C_1v62 on the CFC's
+third cut that operating point failed gmin and source stepping at 1.62 V and the transient then stopped at its
+first time point. KLU converged there on the second cut but stopped the transient at tt on the third. The
+bench now starts as the oscillator bench does: I1 comes from a 2 ns transient of the kicked state, and each
+supply runs sixteen periods of f1 at 1/800 of a period, timed over ten periods on each ring's second timing
+capacitor. With this start the bench met its row at every corner (schematic, third cut):
+
+| Corner | f2/f1 at 1.62 V | f2/f1 at 1.98 V | Sensitivity | CPU |
+|---|---|---|---|---|
+| tt_27C_1v80 | 1.0875 | 1.0819 | 1.74 °C/V | 83 s |
+| ss_0C_1v62 | 1.0258 | 1.0252 | 0.19 °C/V | 85 s |
+| ff_70C_1v98 | 1.2068 | 1.1961 | 3.33 °C/V | 97 s |
+
+## The whole run costs five times more steps on the third cut
+
+The first 2.5 ms of the whole run at tt_27C_1v80 (schematic, step limit 1/100 of the deck's cal period) took
+102,329 accepted and 38,974 rejected time steps and 425 CPU s on the CFC's third cut, against 19,195 steps and
+74 s on the second. That is about 1,500 steps for each cal period of 35 µs, so a whole conversion at any corner
+is far beyond its 20-minute share, whatever START the wrapper holds. The deck's stop time still uses the second
+cut's cal periods (430, 62 and 6 µs against 297, 35 and 2.8 µs now), so it runs past done at every corner.
+At a step limit of 1/800 of the deck's cal period the same 2.5 ms took 110,587 accepted and 35,369 rejected
+steps and 405 CPU s, so the step limit does not set the cost.
