@@ -1,13 +1,13 @@
 * cfc relaxation-oscillator current-to-frequency converter
 
-* input diodes, gate-line select and tail reference
-.subckt cfc_bias VDDA VSS IIN BIAS BIASX CAL PG NB
+* input diode, gate-line select and tail reference
+.subckt cfc_bias VDDA VSS IIN BIAS BIASX CAL PG NB diode_w=16.5 diode_l=8
 * Each source is a self-cascoded pair of one gate: the wide lower device holds the upper one's
 * V_SD near 3 V_T, so the copy needs neither a cascode line nor the headroom of a stacked diode.
-* upper, 16.5 x 8 um: W*L >= 130 um2 for 0.5 mV sigma
-xdiodeupper n1 BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=8 ad=4.79 as=4.79 pd=33.58 ps=33.58
-* lower, 16.5 x 1 um: eight times the upper W/L
-xdiodelower BIAS BIAS n1 VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
+* The lower device has eight times the upper one's W/L. At the sources' size, 16.5 x 8 um, W*L >= 130 um2
+* gives 0.5 mV sigma.
+xdiodeupper n1 BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w={diode_w} l={diode_l} ad={0.29*diode_w} as={0.29*diode_w} pd={2*diode_w+0.58} ps={2*diode_w+0.58}
+xdiodelower BIAS BIAS n1 VDDA sky130_fd_pr__pfet_01v8 w={diode_w} l={diode_l/8} ad={0.29*diode_w} as={0.29*diode_w} pd={2*diode_w+0.58} ps={2*diode_w+0.58}
 * metal strap closing the diode on the input
 rstrap IIN BIAS sky130_fd_pr__res_generic_m1 w=0.5 l=2
 
@@ -33,40 +33,6 @@ xtailref NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=16 ad=2.47 as=2.47 pd=17.
 * a sub-nanoampere diode.
 xdecouple NB VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends cfc_bias
-
-* bias block with the input diode at a quarter of the sources' W/L
-.subckt cfc_bias_k4 VDDA VSS IIN BIAS BIASX CAL PG NB
-* The sources then carry 4 x IIN. Each device keeps the sources' gate area, so that its mismatch stays
-* as small as theirs.
-* upper, 8.25 x 16 um
-xdiodeupper n1 BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=16 ad=2.39 as=2.39 pd=17.08 ps=17.08
-* lower, 8.25 x 2 um
-xdiodelower BIAS BIAS n1 VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=2 ad=2.39 as=2.39 pd=17.08 ps=17.08
-* metal strap closing the diode on the input
-rstrap IIN BIAS sky130_fd_pr__res_generic_m1 w=0.5 l=2
-
-* cal inverter, static level only
-xcalp CALB CAL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xcaln CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* gate-line select
-* Long channels keep the off gate's leakage into the nanoampere line below 1e-4 of it at 70 C.
-xownn BIAS CALB PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xownp BIAS CAL PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xothn BIASX CAL PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xothp BIASX CALB PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* tail reference at half the sources' current
-* A self-cascoded copy of the input diode at half its width, so that the tail line follows IIN at every
-* corner; a plain device here sat 33 to 55 mV off the diode's threshold.
-xrefupper r1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=8 ad=2.39 as=2.39 pd=17.08 ps=17.08
-xreflower NB PG r1 VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=1 ad=2.39 as=2.39 pd=17.08 ps=17.08
-* 8.5 x 16 um: master of the tails, W*L >= 130 um2
-xtailref NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=16 ad=2.47 as=2.47 pd=17.58 ps=17.58
-* Decouple the tail line against kicks from the starved switches, since it recovers through 1/gm of
-* a sub-nanoampere diode.
-xdecouple NB VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-.ends cfc_bias_k4
 
 * VREF2 filter
 .subckt cfc_filter VDDA VSS VREF2 VR
@@ -191,11 +157,13 @@ xs4 b4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02
 
 * regenerative output stage
 .subckt cfc_regen VDDA VSS IN OUT PG NB
-* starving devices of the main path, about 8 x IIN each
-* They carry current only while the input crosses, and they slew S with its feedback capacitor, so they
-* are sized well above the feedback pair's.
-xstarveup phigh PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xstarvedown nlow NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
+* starving devices of the main path, about 8 x IIN each, next to S
+* The input's switches sit at the rails behind them. With the switches next to S, the charge that the
+* wide starving devices' drains held at the rails poured onto S while the input crossed: S fired and
+* came back within 10 ns (an extra clock edge at ss), and S's swing kicked the slow input back across
+* its threshold through the switches' gates (a short period at ff).
+xstarveup S PG phigh VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xstarvedown S NB nlow VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
 * starving devices of the feedback pair, about 2 x IIN each
 * The feedback devices must not return to the main path's starved rails: there each edge needs one rail's
 * current to beat the other's, and the ratio of the two moves across corners.
@@ -203,11 +171,11 @@ xfeedup fhigh PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xfeeddown flow NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=4 ad=2.47 as=2.47 pd=17.58 ps=17.58
 
 * Schmitt inverter
-xschp1 pm IN phigh VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xschp2 S IN pm VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschp1 pm IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschp2 phigh IN pm VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xschp3 flow S pm VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xschn1 nm IN nlow VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xschn2 S IN nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschn1 nm IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xschn2 nlow IN nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xschn3 fhigh S nm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * regenerative loop: two inverters closed by a capacitor back onto S
@@ -225,12 +193,8 @@ xdrivep OUT Q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xdriven OUT Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cfc_regen
 
-* converter
-.subckt cfc VDDA VSS IIN BIAS BIASX CAL T0 T1 T2 T3 T4 VREF2 OUT
-xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias
-xfilter VDDA VSS VREF2 VR cfc_filter
-
-* ring of three cells
+* ring of three cells and its output stage
+.subckt cfc_ring VDDA VSS VR T0 T1 T2 T3 T4 PG NB O1 O2 O3 C1 C2 C3 OUT
 * Cell 1 is reset from the output stage's buffered edge, not from O3: its reset and feed-forward kicked O3
 * back across the stage's threshold and gave a second clock edge.
 xcell1 VDDA VSS OUT O1 C1 PG NB VR cfc_delay
@@ -248,27 +212,20 @@ cw_o3 O3 VSS 2f
 cw_c1 C1 VSS 5f
 cw_c2 C2 VSS 5f
 cw_c3 C3 VSS 5f
+.ends cfc_ring
+
+* converter
+.subckt cfc VDDA VSS IIN BIAS BIASX CAL T0 T1 T2 T3 T4 VREF2 OUT
+xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias
+xfilter VDDA VSS VREF2 VR cfc_filter
+xring VDDA VSS VR T0 T1 T2 T3 T4 PG NB O1 O2 O3 C1 C2 C3 OUT cfc_ring
 .ends cfc
 
 * converter for I1 at four times its input current
 .subckt cfc_k4 VDDA VSS IIN BIAS BIASX CAL T0 T1 T2 T3 T4 VREF2 OUT
-xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias_k4
+* The input diode is at a quarter of the sources' W/L, so the sources carry 4 x IIN. It keeps their gate
+* area, so that its mismatch stays as small as theirs.
+xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias diode_w=8.25 diode_l=16
 xfilter VDDA VSS VREF2 VR cfc_filter
-
-* ring of three cells
-xcell1 VDDA VSS OUT O1 C1 PG NB VR cfc_delay
-xtrim C1 VSS T0 T1 T2 T3 T4 cfc_trim
-xcell2 VDDA VSS O1 O2 C2 PG NB VR cfc_delay
-xcell3 VDDA VSS O2 O3 C3 PG NB VR cfc_delay
-
-* output stage
-xregen VDDA VSS O3 OUT PG NB cfc_regen
-
-* estimated wire loads
-cw_o1 O1 VSS 2f
-cw_o2 O2 VSS 2f
-cw_o3 O3 VSS 2f
-cw_c1 C1 VSS 5f
-cw_c2 C2 VSS 5f
-cw_c3 C3 VSS 5f
+xring VDDA VSS VR T0 T1 T2 T3 T4 PG NB O1 O2 O3 C1 C2 C3 OUT cfc_ring
 .ends cfc_k4

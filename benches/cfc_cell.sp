@@ -62,25 +62,25 @@ let high_edge = 0.9*supply_level
 
 * zero the pocket diodes' series resistance
 * The kit's rs of about 1e-10 ohm swamps every sub-nA node in double precision; without it nothing physical changes.
-foreach cell xcfc.xcell1 xcfc.xcell2 xcfc.xcell3 xcell_alone
+foreach cell xcfc.xring.xcell1 xcfc.xring.xcell2 xcfc.xring.xcell3 xcell_alone
   altermod {$cell}.xpk:diodeint rs=0
 end
 
 * read the currents from the kicked state
 * A plain operating point of a ring has only metastable solutions and fails at gmin = 1e-15, so the
 * currents come from a short transient, whose start holds the kicked state.
-save @m.xmring.msky130_fd_pr__nfet_01v8[id] @m.xcfc.xcell2.xtail.msky130_fd_pr__nfet_01v8[id] @m.xcfc.xbias.xtailref.msky130_fd_pr__nfet_01v8[id]
+save @m.xmring.msky130_fd_pr__nfet_01v8[id] @m.xcfc.xring.xcell2.xtail.msky130_fd_pr__nfet_01v8[id] @m.xcfc.xbias.xtailref.msky130_fd_pr__nfet_01v8[id]
 tran 1n 2n
 let current = abs(@m.xmring.msky130_fd_pr__nfet_01v8[id][0])
 set iin = "$&current"
 
 * tail current over IIN, planned at one half
-let tail_ratio = abs(@m.xcfc.xcell2.xtail.msky130_fd_pr__nfet_01v8[id][0])/current
+let tail_ratio = abs(@m.xcfc.xring.xcell2.xtail.msky130_fd_pr__nfet_01v8[id][0])/current
 let reference_ratio = abs(@m.xcfc.xbias.xtailref.msky130_fd_pr__nfet_01v8[id][0])/current
 print tail_ratio reference_ratio
 
 * size the run to six periods at the ring's own input current
-save v(out) v(xcfc.c2) v(xcfc.o1) v(xcfc.o2) v(xcfc.vr) v(xcfc.xcell2.cs) v(out_alone) v(c_alone) i(vcell)
+save v(out) v(xcfc.c2) v(xcfc.o1) v(xcfc.o2) v(xcfc.vr) v(xcfc.xring.xcell2.cs) v(out_alone) v(c_alone) i(vcell)
 let stop = 6*0.4e-12/current
 let step = stop/40000
 let limit = stop/8000
@@ -92,7 +92,7 @@ meas tran release when v(xcfc.o1)=$&half fall=3
 meas tran trip when v(xcfc.c2)=v(xcfc.vr) rise=1 from=release
 meas tran high when v(xcfc.o2)=$&half rise=1 from=trip
 meas tran out_low max v(xcfc.o2) from=release to=trip
-meas tran tail_vds min v(xcfc.xcell2.cs) from=release to=high
+meas tran tail_vds min v(xcfc.xring.xcell2.cs) from=release to=high
 let cell_low_mv = out_low*1000
 let tail_vds_mv = tail_vds*1000
 let delay_share_pct = 100*(high-trip)/(high-release)
@@ -125,7 +125,7 @@ foreach celsius 0 30 60 70
     alterparam scale=$scale_value
     reset
     option temp=$celsius
-    foreach cell xcfc.xcell1 xcfc.xcell2 xcfc.xcell3 xcell_alone
+    foreach cell xcfc.xring.xcell1 xcfc.xring.xcell2 xcfc.xring.xcell3 xcell_alone
       altermod {$cell}.xpk:diodeint rs=0
     end
     save @m.xmring.msky130_fd_pr__nfet_01v8[id]

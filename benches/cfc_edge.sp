@@ -62,7 +62,7 @@ let high_edge = 0.9*supply_level
 
 * zero the pocket diodes' series resistance
 * The kit's rs of about 1e-10 ohm swamps every sub-nA node in double precision; without it nothing physical changes.
-foreach cell xcfc.xcell1 xcfc.xcell2 xcfc.xcell3 xcell_alone
+foreach cell xcfc.xring.xcell1 xcfc.xring.xcell2 xcfc.xring.xcell3 xcell_alone
   altermod {$cell}.xpk:diodeint rs=0
 end
 
