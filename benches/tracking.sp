@@ -74,20 +74,23 @@ foreach celsius 0 20 40 60 70
   echo vref2_t{$celsius}_mv = $&vref2_mv
   echo t30_t{$celsius}_mv = $&t30_mv
 
-  * size the run to three start-up periods and a window of ten periods of f1
-  * The stop assumes 0.3 pC a period at 4 x I1, above the charge measured with the mid code. The step limit
-  * of about 1/800 of a period is what holds the numerical spread of single periods near 0.2 %: at four times
-  * the limit they spread by 1 to 4 %.
-  let stop = 16*0.3e-12/(4*i1_start)
-  let step = stop/64000
-  let limit = stop/12800
+  * size the run to six start-up periods and a window of ten periods of f1
+  * The gate lines and I1 settle by about 2 % over the first six periods after the kick, so the window
+  * opens at the seventh edge. The stop assumes 0.3 pC a period at 4 x I1, above the charge measured
+  * with the mid code. A step limit of about 1/800 of a period with Gear integration holds the numerical
+  * spread of single periods near 0.2 %: at twice the limit they spread by 0.5 %, and trapezoidal
+  * ringing on the output stage's nanosecond edges tripped it early now and then.
+  option method=gear
+  let stop = 20*0.3e-12/(4*i1_start)
+  let step = stop/80000
+  let limit = stop/16000
   save v(clk1) v(clk2) v(xcfc1.c2) v(xcfc2.c2) @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] @m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]
   tran $&step $&stop 0 $&limit
   let half = supply_level/2
 
-  * window of ten clk1 periods from its fourth rising edge
-  meas tran window_start when v(clk1)=$&half rise=4
-  meas tran window_end when v(clk1)=$&half rise=14
+  * window of ten clk1 periods from its seventh rising edge
+  meas tran window_start when v(clk1)=$&half rise=7
+  meas tran window_end when v(clk1)=$&half rise=17
   let f1_hz = 10/(window_end-window_start)
   let window_open = window_start-0.025*(window_end-window_start)
 

@@ -294,3 +294,34 @@ With CFC1 as cfc_k4, its input diode needs a larger V_SG for the same I1, so the
 ratio bench now loads I1 with a copy of the quarter-size diode. temp_error reads 0.56, 0.81 and 0.40 °C and the
 slope 0.00933, 0.00942 and 0.00926 /°C at tt, ss and ff (ratio bench, schematic), against 0.59, 0.85 and 0.42 °C
 and 0.00930, 0.00940 and 0.00923 /°C with the full-size load.
+
+## The output stage fired twice on a slow input
+
+The extra clk2 edge at ss_0C_1v62 and the short clk1 period at ff_70C_1v98 both came from the output stage,
+not from the rings' cells. In the Schmitt inverter the input's switches sat next to S and the wide starving
+devices sat at the rails, so each starving device's drain held a reservoir of charge at its rail. At ss, 30 °C
+(oscillator run with internal nodes saved, schematic) O3 rose through mid-supply in 0.2 µs. The n-side
+reservoir pulled S down through the half-open switches, the loop fired and OUT rose, and 10 ns later the
+p-side reservoir pulled S back up: a 10 ns pulse on OUT that reset cell 1, then the real edge 3.4 µs later.
+At ff, 0 °C cell 3's reset pulled O3 down over 1 µs, S switched and kicked O3 back up by 0.29 V through the
+switches' gates, and OUT fell, rose and fell again (periods of 26 and 62 µs for one of 88 µs).
+
+The starving devices now sit next to S and the switches at the rails. A reservoir behind a starving device
+can only leave at the starved current, and S's swing no longer reaches the input through a switch's gate.
+Both conditions then ran with exactly one clock edge per ring period. The starving devices keep their
+sizes. Smaller ones of 4 × 0.5 µm (p) and 2 × 0.5 µm (n), tried first to keep S's swing off the bias lines,
+carried far less than their W/L suggests at that length, and the stage took 20 µs (26 % of the period) to
+fire at ss, 30 °C. At 16 × 1 µm and 8.5 × 1 µm
+the stage fires 5.3 µs (8.5 % of the period) after O3 at ss, 30 °C and 8.5 µs (10 %) at ff, 0 °C, since S
+now slews its feedback capacitor and the starving devices' drains at 8 × IIN.
+
+## Single-period spread at the start and from the integration
+
+With the output stage repaired, single periods still spread by up to 1.8 % at ff, 0 °C. Two causes were found
+(oscillator bench with saved nodes, schematic). The trapezoidal rule rang on the stage's nanosecond edges and
+now and then tripped S early, which shortened one period in ten by 1.5 %; with Gear integration these jumps
+went away and the period did not move (63.19 µs against 63.19 µs at ss, 30 °C). And CFC1's input current
+settles by about 2 % over the first six periods after the kick, as its gate line takes up the average of
+the kicks it receives, so a window from the fourth edge carried that drift. The oscillator and tracking benches
+now integrate with Gear and open their ten-period window at the seventh clk1 edge. A step limit of 1/800 of
+a period then gives spreads of 0.13 to 0.23 %, and twice that limit gives 0.36 to 0.50 %.
