@@ -325,3 +325,30 @@ settles by about 2 % over the first six periods after the kick, as its gate line
 the kicks it receives, so a window from the fourth edge carried that drift. The oscillator and tracking benches
 now integrate with Gear and open their ten-period window at the seventh clk1 edge. A step limit of 1/800 of
 a period then gives spreads of 0.13 to 0.23 %, and twice that limit gives 0.36 to 0.50 %.
+
+## f2/f1 does not yet follow I2/I1
+
+With exactly one edge per ring period at every corner and temperature, the tracking error (f2/f1 against
+I2/I1, both read as temperature after the two-point trim at 0 and 60 °C) is a smooth bow rather than the
+scatter of the earlier runs. It comes from the share of each ramp that the comparator decision and the output
+stage take. That share moves with current and temperature, and the currents of CFC1 (4 × I1) and CFC2 (I2)
+differ by up to 13 % over 0 to 70 °C (I2/I1 from 3.87 to 4.54), so the shares do not cancel.
+
+| Attempt | Change | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
+|---|---|---|---|---|
+| 1 | CFC1 as `cfc` at I1 | 19.9 °C | not run | not run |
+| 2 | CFC1 as `cfc_k4` at 4 × I1 | 4.31 °C | 44.9 °C (extra clk2 edge) | 15.0 °C (short clk1 period) |
+| 3 | output stage with its starving devices next to S, Gear, window from the seventh edge | 4.49 °C | 2.94 °C | 2.67 °C |
+
+Attempt 3 is from the tracking bench (schematic). The errors at 20, 40 and 70 °C read −1.72, −2.45 and +4.49 °C
+at tt, −2.02, −2.94 and +0.66 °C at ss and −1.19, −2.62 and +2.67 °C at ff. The row stays open. A decision that
+takes a fixed share of the ramp needs gain ahead of the comparator output X or a far smaller swing at X, and the
+output stage's own share (8.5 to 10 % of the period, set by S slewing its feedback capacitor at 8 × IIN) has
+to shrink with it.
+
+## The cell low level at ss
+
+Ring cell 2's output rose to 70.4 mV during its ramp at ss_0C_1v62 on the third cut. With the output stage's
+starving devices moved next to S it stays at 16.8 mV at ss, 14.3 mV at tt and 14.8 mV at ff (cfc_cell,
+schematic), against 50 mV. The cell itself did not change, so the level was probably disturbed by the output
+stage's extra firing through cell 1, but this was not traced further.
