@@ -157,17 +157,18 @@ xs4 b4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02
 
 * regenerative output stage
 .subckt cfc_regen VDDA VSS IN OUT PG NB
-* starving devices of the main path, about 8 x IIN each, next to S
+* starving devices of the main path, about 16 x IIN each, next to S
 * The input's switches sit at the rails behind them. With the switches next to S, the charge that the
 * wide starving devices' drains held at the rails poured onto S while the input crossed: S fired and
 * came back within 10 ns (an extra clock edge at ss), and S's swing kicked the slow input back across
-* its threshold through the switches' gates (a short period at ff).
-xstarveup S PG phigh VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xstarvedown S NB nlow VSS sky130_fd_pr__nfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
-* starving devices of the feedback pair, about 2 x IIN each
+* its threshold through the switches' gates (a short period at ff). Four fingers keep their drains small,
+* since S now slews them, and the first inverter and the feedback pair conduct for as long as it slews.
+xstarveup S PG phigh VDDA sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
+xstarvedown S NB nlow VSS sky130_fd_pr__nfet_01v8 w=17 l=1 nf=4 ad=2.47 as=3.7 pd=9.16 ps=13.74
+* starving devices of the feedback pair, about IIN each
 * The feedback devices must not return to the main path's starved rails: there each edge needs one rail's
 * current to beat the other's, and the ratio of the two moves across corners.
-xfeedup fhigh PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfeedup fhigh PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfeeddown flow NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=4 ad=2.47 as=2.47 pd=17.58 ps=17.58
 
 * Schmitt inverter
