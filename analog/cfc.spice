@@ -165,7 +165,7 @@ xs4 b4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02
 * since S now slews them, and the first inverter and the feedback pair conduct for as long as it slews.
 xstarveup S PG phigh VDDA sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
 xstarvedown S NB nlow VSS sky130_fd_pr__nfet_01v8 w=17 l=1 nf=4 ad=2.47 as=3.7 pd=9.16 ps=13.74
-* starving devices of the feedback pair, about IIN each
+* starving devices of the feedback pair, about IIN (p) and 2 x IIN (n)
 * The feedback devices must not return to the main path's starved rails: there each edge needs one rail's
 * current to beat the other's, and the ratio of the two moves across corners.
 xfeedup fhigh PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
