@@ -308,12 +308,16 @@ switches' gates, and OUT fell, rose and fell again (periods of 26 and 62 µs for
 
 The starving devices now sit next to S and the switches at the rails. A reservoir behind a starving device
 can only leave at the starved current, and S's swing no longer reaches the input through a switch's gate.
-Both conditions then ran with exactly one clock edge per ring period. The starving devices keep their
-sizes. Smaller ones of 4 × 0.5 µm (p) and 2 × 0.5 µm (n), tried first to keep S's swing off the bias lines,
-carried far less than their W/L suggests at that length, and the stage took 20 µs (26 % of the period) to
-fire at ss, 30 °C. At 16 × 1 µm and 8.5 × 1 µm
-the stage fires 5.3 µs (8.5 % of the period) after O3 at ss, 30 °C and 8.5 µs (10 %) at ff, 0 °C, since S
-now slews its feedback capacitor and the starving devices' drains at 8 × IIN.
+Both conditions then ran with exactly one clock edge per ring period. Smaller starving devices of 4 × 0.5 µm
+(p) and 2 × 0.5 µm (n), tried first to keep S's swing off the bias lines, carried far less than their W/L
+suggests at that length, and the stage took 20 µs (26 % of the period) to fire at ss, 30 °C. With the third
+cut's 16 × 1 µm and 8.5 × 1 µm it fired 5.3 µs (8.5 %) after O3 at ss, 30 °C, but S's slow slew cost power.
+The stage's first inverter (216 fC a period) and the feedback pull-up (111 fC, 28 nA while S slewed) conducted
+for the whole slew, and the supply of the core, both CFCs and the clock buffers rose from 61.5 to 70.8 nA
+(oscillator deck at tt_27C_1v80, 27 °C, ten clk1 periods, schematic). The starving devices now carry about
+16 × IIN in four fingers (32 × 1 µm and 17 × 1 µm), so that their drains add little to S, and the feedback
+pull-up is 1 × 4 µm. The same run then drew 62.8 nA, 1.3 nA above the third cut, and the stage fires 3.5 µs
+(5.7 % of the period) after O3 at ss, 30 °C.
 
 ## Single-period spread at the start and from the integration
 
@@ -338,10 +342,12 @@ differ by up to 13 % over 0 to 70 °C (I2/I1 from 3.87 to 4.54), so the shares d
 |---|---|---|---|---|
 | 1 | CFC1 as `cfc` at I1 | 19.9 °C | not run | not run |
 | 2 | CFC1 as `cfc_k4` at 4 × I1 | 4.31 °C | 44.9 °C (extra clk2 edge) | 15.0 °C (short clk1 period) |
-| 3 | output stage with its starving devices next to S, Gear, window from the seventh edge | 4.49 °C | 2.94 °C | 2.67 °C |
+| 3 | output stage with its starving devices next to S at 8 × IIN, Gear, window from the seventh edge | 4.49 °C | 2.94 °C | 2.67 °C |
+| 4 | starving devices at 16 × IIN in four fingers, feedback pull-up 1 × 4 µm | 4.24 °C | 2.37 °C | 3.11 °C |
 
-Attempt 3 is from the tracking bench (schematic). The errors at 20, 40 and 70 °C read −1.72, −2.45 and +4.49 °C
-at tt, −2.02, −2.94 and +0.66 °C at ss and −1.19, −2.62 and +2.67 °C at ff. The row stays open. A decision that
+Attempts 3 and 4 are from the tracking bench (schematic). In attempt 4 the errors at 20, 40 and 70 °C read
+−1.31, −2.61 and +4.24 °C at tt, −2.33, −2.37 and +0.11 °C at ss and −0.63, −2.24 and +3.11 °C at ff. Attempt 4 is kept for its
+supply current. The row stays open. A decision that
 takes a fixed share of the ramp needs gain ahead of the comparator output X or a far smaller swing at X, and the
 output stage's own share (8.5 to 10 % of the period, set by S slewing its feedback capacitor at 8 × IIN) has
 to shrink with it.
@@ -352,3 +358,19 @@ Ring cell 2's output rose to 70.4 mV during its ramp at ss_0C_1v62 on the third 
 starving devices moved next to S it stays at 16.8 mV at ss, 14.3 mV at tt and 14.8 mV at ff (cfc_cell,
 schematic), against 50 mV. The cell itself did not change, so the level was probably disturbed by the output
 stage's extra firing through cell 1, but this was not traced further.
+
+## The kicked state failed its operating point at ss with the faster output stage
+
+With the output stage's starving devices at 16 × IIN the operating point of the kicked state at ss_0C_1v62,
+0 °C failed gmin and source stepping, and the transient stopped at its first time point. Pinning S and QB
+with `.ic` failed the same way. Nodesets on S (high) and QB (low), the state of a low OUT, let true gmin
+stepping converge, and the oscillator and tracking benches carry them.
+
+## Single periods drift after the kick
+
+Within the tracking bench's ten-period window clk1's periods do not scatter but drift in one direction:
+6.038 to 6.124 µs at 70 °C and 158.42 to 158.68 µs at 0 °C (tt_27C_1v80, schematic), while clk2 stays within
+0.12 to 0.39 %. CFC1's input current falls by 4.6 % over the first 13 periods at 70 °C as its gate line takes up
+the average of the kicks from the rings' edges. A window that opens later would cost ten or more periods at
+every temperature, beyond the bench's CPU budget, so row oscillator_period_spread stays open with the drift
+as its cause.
