@@ -355,7 +355,7 @@ to shrink with it.
 ## The cell low level at ss
 
 Ring cell 2's output rose to 70.4 mV during its ramp at ss_0C_1v62 on the third cut. With the output stage's
-starving devices moved next to S it stays at 16.8 mV at ss, 14.3 mV at tt and 14.8 mV at ff (cfc_cell,
+starving devices moved next to S it stays at 8.0 mV at ss, 15.3 mV at tt and 19.2 mV at ff (cfc_cell,
 schematic), against 50 mV. The cell itself did not change, so the level was probably disturbed by the output
 stage's extra firing through cell 1, but this was not traced further.
 
