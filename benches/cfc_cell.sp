@@ -107,7 +107,10 @@ let f_cell_hz = 1/(period_end-period_start)
 print iin_pa charge_per_period_fc f_cell_hz
 
 * lone cell: its current while tripped, against IIN
-meas tran alone_trip when v(out_alone)=$&half rise=2
+* Take the trip after the second reset release: the lone output falls slowly under reset, and at ss its
+* numerical ripple crossed half the supply upward several times there.
+meas tran alone_release when v(out)=$&half fall=2
+meas tran alone_trip when v(out_alone)=$&half rise=1 from=alone_release
 meas tran alone_reset when v(out)=$&half rise=1 from=alone_trip
 meas tran alone_low find v(out_alone) when v(c_alone)=0.3 rise=2
 meas tran tripped_current avg i(vcell) from=alone_trip to=alone_reset

@@ -374,3 +374,12 @@ Within the tracking bench's ten-period window clk1's periods do not scatter but 
 the average of the kicks from the rings' edges. A window that opens later would cost ten or more periods at
 every temperature, beyond the bench's CPU budget, so row oscillator_period_spread stays open with the drift
 as its cause.
+
+## The static current at ss was measured over a whole cycle
+
+The one-cell bench read 0.86 × IIN for the lone cell's current while tripped at ss_0C_1v62, against 0.75. Under
+reset the lone cell's output falls slowly, and at ss its numerical ripple crossed half the supply upward several
+times on the way down. The measure took the second upward crossing as the trip, so its window ran from a reset
+through a whole ramp to the next reset and averaged the ramp's currents in. The trip is now taken as the first
+rise after the second reset release. The lone cell then draws 0.593 × IIN while tripped at ss and 0.583 × IIN
+at tt (cfc_cell, schematic).
