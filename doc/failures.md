@@ -381,5 +381,5 @@ The one-cell bench read 0.86 × IIN for the lone cell's current while tripped at
 reset the lone cell's output falls slowly, and at ss its numerical ripple crossed half the supply upward several
 times on the way down. The measure took the second upward crossing as the trip, so its window ran from a reset
 through a whole ramp to the next reset and averaged the ramp's currents in. The trip is now taken as the first
-rise after the second reset release. The lone cell then draws 0.593 × IIN while tripped at ss and 0.583 × IIN
-at tt (cfc_cell, schematic).
+rise after the second reset release. The lone cell then draws 0.593 × IIN while tripped at ss, 0.583 × IIN
+at tt and 0.677 × IIN at ff (cfc_cell, schematic).
