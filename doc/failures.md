@@ -325,8 +325,8 @@ With the output stage repaired, single periods still spread by up to 1.8 % at ff
 (oscillator bench with saved nodes, schematic). The trapezoidal rule rang on the stage's nanosecond edges and
 now and then tripped S early, which shortened one period in ten by 1.5 %; with Gear integration these jumps
 went away and the period did not move (63.19 µs against 63.19 µs at ss, 30 °C). And CFC1's input current
-settles by about 2 % over the first six periods after the kick, as its gate line takes up the average of
-the kicks it receives, so a window from the fourth edge carried that drift. The oscillator and tracking benches
+settles by about 2 % over the first six periods after the kick, probably as its gate line takes up the
+average of the kicks it receives, so a window from the fourth edge carried that drift. The oscillator and tracking benches
 now integrate with Gear and open their ten-period window at the seventh clk1 edge. A step limit of 1/800 of
 a period then gives spreads of 0.13 to 0.23 %, and twice that limit gives 0.36 to 0.50 %.
 
@@ -370,8 +370,10 @@ stepping converge, and the oscillator and tracking benches carry them.
 
 Within the tracking bench's ten-period window clk1's periods do not scatter but drift in one direction:
 6.038 to 6.124 µs at 70 °C and 158.42 to 158.68 µs at 0 °C (tt_27C_1v80, schematic), while clk2 stays within
-0.12 to 0.39 %. CFC1's input current falls by 4.6 % over the first 13 periods at 70 °C as its gate line takes up
-the average of the kicks from the rings' edges. A window that opens later would cost ten or more periods at
+0.12 to 0.39 %. CFC1's input current falls by 4.6 % over the first 13 periods at 70 °C (measured at 8 × IIN
+in the output stage's first repair, where the gate line moved by 3 mV). The likely cause is that the gate line
+takes up the average of the kicks from the rings' edges through the starving devices' gates, which would also
+move I1 itself, but this was not isolated. A window that opens later would cost ten or more periods at
 every temperature, beyond the bench's CPU budget, so row oscillator_period_spread stays open with the drift
 as its cause.
 
