@@ -412,3 +412,94 @@ is far beyond its 20-minute share, whatever START the wrapper holds. The deck's 
 cut's cal periods (430, 62 and 6 µs against 297, 35 and 2.8 µs now), so it runs past done at every corner.
 At a step limit of 1/800 of the deck's cal period the same 2.5 ms took 110,587 accepted and 35,369 rejected
 steps and 405 CPU s, so the step limit does not set the cost.
+
+## The output stage fired twice on a slow input
+
+The extra clk2 edge at ss_0C_1v62 and the short clk1 period at ff_70C_1v98 both came from the output stage,
+not from the rings' cells. In the Schmitt inverter the input's switches sat next to S and the wide starving
+devices sat at the rails, so each starving device's drain held a reservoir of charge at its rail. At ss, 30 °C
+(oscillator run with internal nodes saved, schematic) O3 rose through mid-supply in 0.2 µs. The n-side
+reservoir pulled S down through the half-open switches, the loop fired and OUT rose, and 10 ns later the
+p-side reservoir pulled S back up: a 10 ns pulse on OUT that reset cell 1, then the real edge 3.4 µs later.
+At ff, 0 °C cell 3's reset pulled O3 down over 1 µs, S switched and kicked O3 back up by 0.29 V through the
+switches' gates, and OUT fell, rose and fell again (periods of 26 and 62 µs for one of 88 µs).
+
+The starving devices now sit next to S and the switches at the rails. A reservoir behind a starving device
+can only leave at the starved current, and S's swing no longer reaches the input through a switch's gate.
+Both conditions then ran with exactly one clock edge per ring period. Smaller starving devices of 4 × 0.5 µm
+(p) and 2 × 0.5 µm (n), tried first to keep S's swing off the bias lines, carried far less than their W/L
+suggests at that length, and the stage took 20 µs (26 % of the period) to fire at ss, 30 °C. With the third
+cut's 16 × 1 µm and 8.5 × 1 µm it fired 5.3 µs (8.5 %) after O3 at ss, 30 °C, but S's slow slew cost power.
+The stage's first inverter (216 fC a period) and the feedback pull-up (111 fC, 28 nA while S slewed) conducted
+for the whole slew, and the supply of the core, both CFCs and the clock buffers rose from 61.5 to 70.8 nA
+(oscillator deck at tt_27C_1v80, 27 °C, ten clk1 periods, schematic). The starving devices now carry about
+16 × IIN in four fingers (32 × 1 µm and 17 × 1 µm), so that their drains add little to S, and the feedback
+pull-up is 1 × 4 µm. The same run then drew 62.8 nA, 1.3 nA above the third cut, and the stage fires 3.5 µs
+(5.7 % of the period) after O3 at ss, 30 °C.
+
+## Single-period spread at the start and from the integration
+
+With the output stage repaired, single periods still spread by up to 1.8 % at ff, 0 °C. Two causes were found
+(oscillator bench with saved nodes, schematic). The trapezoidal rule rang on the stage's nanosecond edges and
+now and then tripped S early, which shortened one period in ten by 1.5 %; with Gear integration these jumps
+went away and the period did not move (63.19 µs against 63.19 µs at ss, 30 °C). And CFC1's input current
+settles by about 2 % over the first six periods after the kick, probably as its gate line takes up the
+average of the kicks it receives, so a window from the fourth edge carried that drift. The oscillator and tracking benches
+now integrate with Gear and open their ten-period window at the seventh clk1 edge. A step limit of 1/800 of
+a period then gives spreads of 0.13 to 0.23 %, and twice that limit gives 0.36 to 0.50 %.
+
+## f2/f1 does not yet follow I2/I1
+
+With exactly one edge per ring period at every corner and temperature, the tracking error (f2/f1 against
+I2/I1, both read as temperature after the two-point trim at 0 and 60 °C) is a smooth bow rather than the
+scatter of the earlier runs. It comes from the share of each ramp that the comparator decision and the output
+stage take. That share moves with current and temperature, and the currents of CFC1 (4 × I1) and CFC2 (I2)
+differ by up to 13 % over 0 to 70 °C (I2/I1 from 3.87 to 4.54), so the shares do not cancel.
+
+| Attempt | Change | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
+|---|---|---|---|---|
+| 1 | CFC1 as `cfc` at I1 | 19.9 °C | not run | not run |
+| 2 | CFC1 as `cfc_k4` at 4 × I1 | 4.31 °C | 44.9 °C (extra clk2 edge) | 15.0 °C (short clk1 period) |
+| 3 | output stage with its starving devices next to S at 8 × IIN, Gear, window from the seventh edge | 4.49 °C | 2.94 °C | 2.67 °C |
+| 4 | starving devices at 16 × IIN in four fingers, feedback pull-up 1 × 4 µm | 4.24 °C | 2.37 °C | 3.11 °C |
+
+Attempts 3 and 4 are from the tracking bench (schematic). In attempt 4 the errors at 20, 40 and 70 °C read
+−1.31, −2.61 and +4.24 °C at tt, −2.33, −2.37 and +0.11 °C at ss and −0.63, −2.24 and +3.11 °C at ff. Attempt 4 is kept for its
+supply current. The row stays open. A decision that
+takes a fixed share of the ramp needs gain ahead of the comparator output X or a far smaller swing at X, and the
+output stage's own share (8.5 to 10 % of the period, set by S slewing its feedback capacitor at 8 × IIN) has
+to shrink with it.
+
+## The cell low level at ss
+
+Ring cell 2's output rose to 70.4 mV during its ramp at ss_0C_1v62 on the third cut. With the output stage's
+starving devices moved next to S it stays at 8.0 mV at ss, 15.3 mV at tt and 19.2 mV at ff (cfc_cell,
+schematic), against 50 mV. The cell itself did not change, so the level was probably disturbed by the output
+stage's extra firing through cell 1, but this was not traced further.
+
+## The kicked state failed its operating point at ss with the faster output stage
+
+With the output stage's starving devices at 16 × IIN the operating point of the kicked state at ss_0C_1v62,
+0 °C failed gmin and source stepping, and the transient stopped at its first time point. Pinning S and QB
+with `.ic` failed the same way. Nodesets on S (high) and QB (low), the state of a low OUT, let true gmin
+stepping converge, and the oscillator and tracking benches carry them.
+
+## Single periods drift after the kick
+
+Within the tracking bench's ten-period window clk1's periods do not scatter but drift in one direction:
+6.038 to 6.124 µs at 70 °C and 158.42 to 158.68 µs at 0 °C (tt_27C_1v80, schematic), while clk2 stays within
+0.12 to 0.39 %. CFC1's input current falls by 4.6 % over the first 13 periods at 70 °C (measured at 8 × IIN
+in the output stage's first repair, where the gate line moved by 3 mV). The likely cause is that the gate line
+takes up the average of the kicks from the rings' edges through the starving devices' gates, which would also
+move I1 itself, but this was not isolated. A window that opens later would cost ten or more periods at
+every temperature, beyond the bench's CPU budget, so row oscillator_period_spread stays open with the drift
+as its cause.
+
+## The static current at ss was measured over a whole cycle
+
+The one-cell bench read 0.86 × IIN for the lone cell's current while tripped at ss_0C_1v62, against 0.75. Under
+reset the lone cell's output falls slowly, and at ss its numerical ripple crossed half the supply upward several
+times on the way down. The measure took the second upward crossing as the trip, so its window ran from a reset
+through a whole ramp to the next reset and averaged the ramp's currents in. The trip is now taken as the first
+rise after the second reset release. The lone cell then draws 0.593 × IIN while tripped at ss, 0.583 × IIN
+at tt and 0.677 × IIN at ff (cfc_cell, schematic).
