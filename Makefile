@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
 
-.PHONY: all test unit signoff convert cosim layout lock-corners clean
+.PHONY: all test unit signoff convert cosim layout lock-corners crossings-cfc clean
 
 all: unit
 
@@ -40,6 +40,10 @@ lock-corners:
 	  echo "== lock at $$corner"; \
 	  signoff sim signoff/sultdc.toml lock --corner $$corner || exit 1; \
 	done
+
+# CFC benches at the crossings of the specification's ranges, outside CI
+crossings-cfc:
+	signoff run signoff/extra/crossings_cfc.toml
 
 clean:
 	rm -rf build/cosim build/signoff build/layout build/pockets build/extracted

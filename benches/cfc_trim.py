@@ -85,18 +85,35 @@ def flat_steps(steps, lsb_pct):
 # Pocket diodes of the core, as (subcircuit path, count)
 POCKETS = [("xcore.xdiv", 50), ("xcore.xstv", 16), ("xcore.xatv", 1)]
 # Comparator pockets, one unnumbered pocket a delay cell
-CELL_POCKETS = [f"xcfc{ring}.xcell{cell}.xpk" for ring in (1, 2) for cell in (1, 2, 3)]
+CELL_POCKETS = [f"xcfc{ring}.xring.xcell{cell}.xpk" for ring in (1, 2) for cell in (1, 2, 3)]
 RINGS = ("xcfc1", "xcfc2")
 
 
-def pocket_resets(pockets=POCKETS, cell_pockets=CELL_POCKETS):
+def core_separator(netlist=None):
+    """How the core's inner instances are named in the netlist that signoff supplies.
+
+    The extraction is flat, so a pocket that the schematic calls xdiv.xpk1 is xdiv_xpk1 there. signoff renames
+    such paths in plain decks, but not in the decks that a command writes.
+    """
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return "."
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error}") from None
+    return "_" if re.search(r"^xdiv_xpk1\s", text, re.MULTILINE | re.IGNORECASE) else "."
+
+
+def pocket_resets(pockets=POCKETS, cell_pockets=CELL_POCKETS, separator=None):
     """altermod lines that zero each pocket diode's series resistance.
 
     The kit gives each pocket junction about 1e-10 ohm in series, whose 1e10 S swamps every sub-nanoampere
     node; zero resistance changes nothing physical. The lines must run in the deck's own .control.
     """
-    paths = [f"{path}.xpk{index}" for path, count in pockets for index in range(1, count + 1)] + cell_pockets
-    return "".join(f"altermod {path}:diodeint rs=0\n" for path in paths)
+    separator = separator or core_separator()
+    paths = [f"{path}{separator}xpk{index}" for path, count in pockets for index in range(1, count + 1)]
+    return "".join(f"altermod {path}:diodeint rs=0\n" for path in paths + cell_pockets)
 
 
 def trim_sources(schedule, edge=20e-9):
@@ -138,6 +155,7 @@ def nodesets():
         ".nodeset v(i1)={vdd-0.87} v(i2)={vdd-0.8} v(bias1)={vdd-0.87} v(bias2)={vdd-0.8}",
         ".nodeset v(xcfc1.nb)=0.3 v(xcfc2.nb)=0.35 v(vref2)=0.376",
         *(f".nodeset v({ring}.vr)=0.376" for ring in RINGS),
+        *(f".nodeset v({ring}.xring.xregen.s)={{vdd}} v({ring}.xring.xregen.qb)=0" for ring in RINGS),
         *(f".nodeset {node}" for node in filters),
     ])
 
@@ -215,7 +233,8 @@ def analysis(stop, step, transient):
             lines += [f"let start{index} = {probe}[0]", f"echo {probe} = $&start{index}"]
         return "\n".join(lines) + "\n"
     saved = "v(clk1) v(clk2) v(xcfc1.c1) v(xcfc2.c1)"
-    return f"save {saved}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata run.dat {saved}\n"
+    # Gear, since trapezoidal ringing on the output stage's nanosecond edges trips it early now and then
+    return f"option method=gear\nsave {saved}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata run.dat {saved}\n"
 
 
 def simulate(folder, name, text):

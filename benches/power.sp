@@ -45,29 +45,32 @@ cclk2 clk2 0 5f
 
 .save v(clk1) v(clk2) i(vsupply) i(vreference) @r.xtop.rsense1[i] @r.xtop.rsense2[i] v(xtop.vref2)
 + v(xtop.xcfc1.c1) v(xtop.xcfc2.c1) v(xtop.xcore.t30)
-.options klu
+* Gear, since trapezoidal ringing on the output stages' nanosecond edges trips them early now and then
+.options klu method=gear
 
 .control
 * zero the pocket diodes' series resistance
 * The kit gives each pocket junction about 1e-10 ohm in series, and its 1e10 S swamps every sub-nanoampere
 * node it touches. Zero resistance changes nothing physical. It must sit in the deck's own .control.
+* The core is its flat extraction here, whose pockets are named xdiv_xpk1 and so on; signoff renames
+* such paths only where the deck instantiates the core itself.
 let pocket = 1
 while pocket <= 50
-  altermod xtop.xcore.xdiv.xpk$&pocket:diodeint rs=0
+  altermod xtop.xcore.xdiv_xpk$&pocket:diodeint rs=0
   let pocket = pocket + 1
 end
 let pocket = 1
 while pocket <= 16
-  altermod xtop.xcore.xstv.xpk$&pocket:diodeint rs=0
+  altermod xtop.xcore.xstv_xpk$&pocket:diodeint rs=0
   let pocket = pocket + 1
 end
-altermod xtop.xcore.xatv.xpk1:diodeint rs=0
-altermod xtop.xcfc1.xcell1.xpk:diodeint rs=0
-altermod xtop.xcfc1.xcell2.xpk:diodeint rs=0
-altermod xtop.xcfc1.xcell3.xpk:diodeint rs=0
-altermod xtop.xcfc2.xcell1.xpk:diodeint rs=0
-altermod xtop.xcfc2.xcell2.xpk:diodeint rs=0
-altermod xtop.xcfc2.xcell3.xpk:diodeint rs=0
+altermod xtop.xcore.xatv_xpk1:diodeint rs=0
+altermod xtop.xcfc1.xring.xcell1.xpk:diodeint rs=0
+altermod xtop.xcfc1.xring.xcell2.xpk:diodeint rs=0
+altermod xtop.xcfc1.xring.xcell3.xpk:diodeint rs=0
+altermod xtop.xcfc2.xring.xcell1.xpk:diodeint rs=0
+altermod xtop.xcfc2.xring.xcell2.xpk:diodeint rs=0
+altermod xtop.xcfc2.xring.xcell3.xpk:diodeint rs=0
 
 tran $&step_limit $&t_stop 0 $&step_limit
 

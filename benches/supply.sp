@@ -33,6 +33,7 @@ cw_i2 i2 0 10f
 .nodeset v(xcfc1.nb)=0.3 v(xcfc2.nb)=0.35 v(xcfc1.vr)=0.376 v(xcfc2.vr)=0.376 v(vref2)=0.376
 .nodeset v(xcfc1.xfilter.r1)=0.376 v(xcfc1.xfilter.r2)=0.376 v(xcfc1.xfilter.r3)=0.376 v(xcfc1.xfilter.r4)=0.376 v(xcfc1.xfilter.r5)=0.376 v(xcfc1.xfilter.r6)=0.376 v(xcfc1.xfilter.r7)=0.376 v(xcfc1.xfilter.r8)=0.376 v(xcfc1.xfilter.r9)=0.376 v(xcfc1.xfilter.r10)=0.376 v(xcfc1.xfilter.r11)=0.376 v(xcfc1.xfilter.r12)=0.376 v(xcfc1.xfilter.r13)=0.376 v(xcfc1.xfilter.r14)=0.376
 .nodeset v(xcfc2.xfilter.r1)=0.376 v(xcfc2.xfilter.r2)=0.376 v(xcfc2.xfilter.r3)=0.376 v(xcfc2.xfilter.r4)=0.376 v(xcfc2.xfilter.r5)=0.376 v(xcfc2.xfilter.r6)=0.376 v(xcfc2.xfilter.r7)=0.376 v(xcfc2.xfilter.r8)=0.376 v(xcfc2.xfilter.r9)=0.376 v(xcfc2.xfilter.r10)=0.376 v(xcfc2.xfilter.r11)=0.376 v(xcfc2.xfilter.r12)=0.376 v(xcfc2.xfilter.r13)=0.376 v(xcfc2.xfilter.r14)=0.376
+.nodeset v(xcfc1.xring.xregen.s)={vdd} v(xcfc2.xring.xregen.s)={vdd} v(xcfc1.xring.xregen.qb)=0 v(xcfc2.xring.xregen.qb)=0
 
 * slope of I2/I1 on the kit's models, from the ratio bench
 .param ratio_slope=0.009
@@ -55,7 +56,7 @@ end
 altermod xcore.xatv.xpk1:diodeint rs=0
 foreach converter xcfc1 xcfc2
   foreach cell xcell1 xcell2 xcell3
-    altermod {$converter}.{$cell}.xpk:diodeint rs=0
+    altermod {$converter}.xring.{$cell}.xpk:diodeint rs=0
   end
 end
 echo supply: running at 1.62 V
@@ -76,6 +77,7 @@ save v(xcfc1.c2) v(xcfc2.c2)
 let stop = 16*0.3e-12/(4*i1_pa*1e-12)
 let step = stop/64000
 let limit = stop/12800
+option method=gear
 tran $&step $&stop 0 $&limit
 let half_vref2 = $&reference*47/50/2
 meas tran ring1_a when v(xcfc1.c2)=$&half_vref2 rise=4
@@ -99,7 +101,7 @@ end
 altermod xcore.xatv.xpk1:diodeint rs=0
 foreach converter xcfc1 xcfc2
   foreach cell xcell1 xcell2 xcell3
-    altermod {$converter}.{$cell}.xpk:diodeint rs=0
+    altermod {$converter}.xring.{$cell}.xpk:diodeint rs=0
   end
 end
 echo supply: running at 1.98 V
@@ -120,6 +122,7 @@ save v(xcfc1.c2) v(xcfc2.c2)
 let stop = 16*0.3e-12/(4*i1_pa*1e-12)
 let step = stop/64000
 let limit = stop/12800
+option method=gear
 tran $&step $&stop 0 $&limit
 let half_vref2 = $&reference*47/50/2
 meas tran ring1_a when v(xcfc1.c2)=$&half_vref2 rise=4

@@ -66,30 +66,33 @@ rtrim4 trim4_logic trim4 1k
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i] v(xtop.xcore.t30)
 
-.options klu
+* Gear, since trapezoidal ringing on the output stages' nanosecond edges trips them early now and then
+.options klu method=gear
 .tran {step_limit} {stop_time} 0 {step_limit}
 
 .control
 * zero the pocket diodes' series resistance
 * The kit gives each pocket junction about 1e-10 ohm in series, and its 1e10 S swamps every sub-nanoampere
 * node it touches. Zero resistance changes nothing physical. It must sit in the deck's own .control.
+* The core is its flat extraction here, whose pockets are named xdiv_xpk1 and so on; signoff renames
+* such paths only where the deck instantiates the core itself.
 let pocket = 1
 while pocket <= 50
-  altermod xtop.xcore.xdiv.xpk$&pocket:diodeint rs=0
+  altermod xtop.xcore.xdiv_xpk$&pocket:diodeint rs=0
   let pocket = pocket + 1
 end
 let pocket = 1
 while pocket <= 16
-  altermod xtop.xcore.xstv.xpk$&pocket:diodeint rs=0
+  altermod xtop.xcore.xstv_xpk$&pocket:diodeint rs=0
   let pocket = pocket + 1
 end
-altermod xtop.xcore.xatv.xpk1:diodeint rs=0
-altermod xtop.xcfc1.xcell1.xpk:diodeint rs=0
-altermod xtop.xcfc1.xcell2.xpk:diodeint rs=0
-altermod xtop.xcfc1.xcell3.xpk:diodeint rs=0
-altermod xtop.xcfc2.xcell1.xpk:diodeint rs=0
-altermod xtop.xcfc2.xcell2.xpk:diodeint rs=0
-altermod xtop.xcfc2.xcell3.xpk:diodeint rs=0
+altermod xtop.xcore.xatv_xpk1:diodeint rs=0
+altermod xtop.xcfc1.xring.xcell1.xpk:diodeint rs=0
+altermod xtop.xcfc1.xring.xcell2.xpk:diodeint rs=0
+altermod xtop.xcfc1.xring.xcell3.xpk:diodeint rs=0
+altermod xtop.xcfc2.xring.xcell1.xpk:diodeint rs=0
+altermod xtop.xcfc2.xring.xcell2.xpk:diodeint rs=0
+altermod xtop.xcfc2.xring.xcell3.xpk:diodeint rs=0
 
 run
 let last = length(time) - 1

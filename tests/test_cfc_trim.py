@@ -38,6 +38,12 @@ def clocks(period1, period2, stop):
             "clk1": 1.8 * (ring1 > LEVEL), "clk2": 1.8 * (ring2 > LEVEL)}
 
 
+def schematic_netlist(folder):
+    path = folder / "cells.spice"
+    path.write_text(".subckt divider VREF T1\nXpk1 T1 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10 perim=13\n.ends\n")
+    return path
+
+
 def test_window_ratios_known_answer_both_orders():
     print("test: window ratios")
     schedule = [(0.0, 16), (0.5e-3, 20)]
@@ -139,14 +145,14 @@ def test_pocket_resets_name_every_pocket_once():
     assert "altermod xcore.xdiv.xpk50:diodeint rs=0" in lines
     assert "altermod xcore.xstv.xpk16:diodeint rs=0" in lines
     assert "altermod xcore.xatv.xpk1:diodeint rs=0" in lines
-    assert "altermod xcfc2.xcell3.xpk:diodeint rs=0" in lines
+    assert "altermod xcfc2.xring.xcell3.xpk:diodeint rs=0" in lines
     assert not any("xpk0" in line or "xdiv.xpk51" in line or "xstv.xpk17" in line for line in lines)
 
 
-def test_decks_reset_pockets_first_and_solve_apart(monkeypatch):
+def test_decks_reset_pockets_first_and_solve_apart(monkeypatch, tmp_path):
     print("test: decks")
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(schematic_netlist(tmp_path)))
     monkeypatch.setenv("PDK_ROOT", "/pdk")
     operating = cfc_trim.deck([(0.0, 16)], 0, 0, transient=False)
     transient = cfc_trim.deck([(0.0, 16)], 1e-3, 1e-6)
@@ -163,9 +169,9 @@ def test_decks_reset_pockets_first_and_solve_apart(monkeypatch):
 
 
 
-def test_transient_deck_kicks_both_rings_and_saves_their_capacitors(monkeypatch):
+def test_transient_deck_kicks_both_rings_and_saves_their_capacitors(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(schematic_netlist(tmp_path)))
     monkeypatch.setenv("PDK_ROOT", "/pdk")
     text = cfc_trim.deck([(0.0, 16), (1e-3, 17)], 2e-3, 1e-6)
     for ring in ("xcfc1", "xcfc2"):
@@ -194,3 +200,20 @@ def test_search_follows_a_moving_best_code(monkeypatch):
     assert best == 15
     assert all(code in ratios for code in range(13, 18))
     assert bench.windows == [[cfc_trim.UNTRIMMED], [4, 5, 6, 7, 8], [14, 15, 17, 18], [13]]
+
+
+def test_core_separator_follows_the_netlist(tmp_path):
+    print("test: pocket paths in the schematic and in the flat extraction")
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt sensor_core VREF VDDA VSS I1 I2 VREF2\nxdiv_xpk1 vss VDDA pw2dn area=10 perim=13\n.ends\n")
+    assert cfc_trim.core_separator(str(flat)) == "_"
+    assert cfc_trim.core_separator(str(schematic_netlist(tmp_path))) == "."
+    lines = cfc_trim.pocket_resets(separator="_").splitlines()
+    assert "altermod xcore.xdiv_xpk50:diodeint rs=0" in lines
+    assert "altermod xcore.xatv_xpk1:diodeint rs=0" in lines
+    assert "altermod xcfc1.xring.xcell1.xpk:diodeint rs=0" in lines
+
+
+def test_core_separator_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        cfc_trim.core_separator(str(tmp_path / "missing.spice"))

@@ -22,6 +22,12 @@ def tail(sign=-1.0, stop=0.05, points=20001, start=1e-3):
     return time, value
 
 
+def schematic_netlist(folder):
+    path = folder / "cells.spice"
+    path.write_text(".subckt divider VREF T1\nXpk1 T1 VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=10 perim=13\n.ends\n")
+    return path
+
+
 def test_settling_known_answer_from_both_sides():
     for sign in (-1.0, 1.0):
         time, value = tail(sign)
@@ -74,9 +80,9 @@ def test_controller_start_is_read(tmp_path):
         settle.controller_start(tmp_path / "missing.sv")
 
 
-def test_deck_holds_every_cell_and_resets_every_pocket(monkeypatch):
+def test_deck_holds_every_cell_and_resets_every_pocket(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(schematic_netlist(tmp_path)))
     text = settle.deck(0.06)
     assert text.startswith("* ")
     for ring in (1, 2):
