@@ -1,11 +1,12 @@
 # sultdc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
 
-.PHONY: all test unit signoff convert cosim layout lock-corners crossings-cfc clean
+.PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc clean
 
 all: unit
 
@@ -31,8 +32,12 @@ signoff: cosim layout
 
 test: unit signoff
 
-convert: cosim
-	signoff sim signoff/sultdc.toml whole --corner tt_27C_1v80
+convert: cosim layout
+	signoff sim signoff/extra/whole.toml whole --corner tt_27C_1v80
+
+# whole-circuit conversion at every corner, outside CI
+whole: cosim layout
+	signoff run signoff/extra/whole.toml
 
 # lock bench at the corners that CI leaves out, one after the other
 lock-corners:

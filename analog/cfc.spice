@@ -215,18 +215,20 @@ cw_c2 C2 VSS 5f
 cw_c3 C3 VSS 5f
 .ends cfc_ring
 
-* converter
+* converter for I2
 .subckt cfc VDDA VSS IIN BIAS BIASX CAL T0 T1 T2 T3 T4 VREF2 OUT
-xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias
+* The input diode is at twice the sources' W/L, so the ring runs at IIN/2 and its supply current halves.
+* f2 at ff, 70 C stays under half a megahertz and f1 well above the f1_cold limit.
+xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias diode_w=33 diode_l=8
 xfilter VDDA VSS VREF2 VR cfc_filter
 xring VDDA VSS VR T0 T1 T2 T3 T4 PG NB O1 O2 O3 C1 C2 C3 OUT cfc_ring
 .ends cfc
 
-* converter for I1 at four times its input current
+* converter for I1, at four times the current gain of cfc
 .subckt cfc_k4 VDDA VSS IIN BIAS BIASX CAL T0 T1 T2 T3 T4 VREF2 OUT
-* The input diode is at a quarter of the sources' W/L, so the sources carry 4 x IIN. It keeps their gate
-* area, so that its mismatch stays as small as theirs.
-xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias diode_w=8.25 diode_l=16
+* The input diode is at half the sources' W/L, so the ring runs at 2 x IIN, near CFC2 at I2/2 in readout.
+* Its own mismatch is a gain, which the two-point trim removes.
+xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias diode_w=8.25 diode_l=8
 xfilter VDDA VSS VREF2 VR cfc_filter
 xring VDDA VSS VR T0 T1 T2 T3 T4 PG NB O1 O2 O3 C1 C2 C3 OUT cfc_ring
 .ends cfc_k4

@@ -27,6 +27,8 @@ STEPS_PER_PERIOD = 800
 # Supply charge of one period (three cells with the mid code and the comparators' share), from the
 # oscillator bench at ss, 0 C; it sizes the first run only
 PERIOD_CHARGE = 0.34e-12
+# CFC2's ring runs at half its input current, since its input diode is at twice its sources' W/L
+CFC2_GAIN = 0.5
 # Trim step of the design, which places the first window of codes only
 DESIGN_LSB = 0.004
 VREF2_TAP = 47 / 50
@@ -319,7 +321,7 @@ class Bench:
         current1 = abs(printed(log, "@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
         current2 = abs(printed(log, "@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
         check_operating_point(vref2, current1, current2, self.vref)
-        self.period = PERIOD_CHARGE / current2
+        self.period = PERIOD_CHARGE / (CFC2_GAIN * current2)
         return vref2, current1, current2
 
     def run(self, name, codes, start=START_PERIODS, hold=HOLD_PERIODS):

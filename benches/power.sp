@@ -3,13 +3,15 @@
 .include "analog/sultdc_analog.spice"
 
 * conversion and run lengths
-* START is the N = 10 controller's. The divider settles from the power-up ramp within about 10 ms at
-* typical; power is then taken over whole ring periods in cal, and in readout after CAL falls.
-.param start_periods=512 step_periods=1026 settle_periods=16 readout_periods=1024
-.param cal_period={vdd < 1.7 ? 450u : vdd < 1.9 ? 66u : 12u}
-.param t_settle={160*cal_period}
-.param t_cal={t_settle + 14*cal_period}
-.param t_read={t_cal + 4.6*14*cal_period}
+* START is the N = 10 controller's. The whole top starts from its operating point with the divider at DC
+* and one cell of each ring kicked; power is taken over whole ring periods in cal once the gate lines
+* have settled from the kick, and in readout after CAL falls. The settle bench shows the divider's own
+* settling from power-up.
+.param start_periods=1536 step_periods=1026 settle_periods=16 readout_periods=1024
+.param cal_period={vdd < 1.7 ? 600u : vdd < 1.9 ? 72u : 6u}
+.param t_settle={6*cal_period}
+.param t_cal={t_settle + 13*cal_period}
+.param t_read={t_cal + 16*cal_period}
 .param step_limit={cal_period/20}
 .csparam t_settle={t_settle}
 .csparam t_cal={t_cal}
@@ -21,22 +23,33 @@
 .csparam cal_weight={start_periods+6*step_periods}
 .csparam read_weight={settle_periods+readout_periods}
 
-* supply and reference ramps
-* V_REF rises beside VDDA, as in the whole bench, so that no tap leads the supply.
-vsupply supply 0 pwl(0 0 200u {vdd})
+* supply and reference
+vsupply supply 0 {vdd}
 rsupply supply vdda 10
-vreference reference 0 pwl(0 0 200u {vref})
+vreference reference 0 {vref}
 rreference reference vref 10k
 
 * logic levels through the controller's output impedance
-vcal cal_drive 0 pwl(0 0 200u {vdd} {t_cal} {vdd} {t_cal+20n} 0)
+vcal cal_drive 0 pwl(0 {vdd} {t_cal} {vdd} {t_cal+20n} 0)
 rcal cal_drive cal 1k
-vtrim4 trim4_drive 0 pwl(0 0 200u {vdd})
+vtrim4 trim4_drive 0 {vdd}
 rtrim4 trim4_drive trim4 1k
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
 rtrim3 trim3 0 1k
+
+* kick one cell of each ring
+* The initial condition holds cell 1's output high through the starting operating point only. A plain
+* operating point of the rings has only metastable solutions.
+.ic v(xtop.xcfc1.o1)={vdd} v(xtop.xcfc2.o1)={vdd} v(xtop.xcfc1.c1)=0.45 v(xtop.xcfc2.c1)=0.45
++ v(xtop.xcfc1.c3)=0.1 v(xtop.xcfc2.c3)=0.1
+
+* guide the operating point to the bias levels
+.nodeset v(xtop.in1)={vdd-0.92} v(xtop.in2)={vdd-0.8} v(xtop.bias1)={vdd-0.92} v(xtop.bias2)={vdd-0.8}
+.nodeset v(xtop.xcfc1.nb)=0.3 v(xtop.xcfc2.nb)=0.35 v(xtop.xcfc1.vr)=0.376 v(xtop.xcfc2.vr)=0.376 v(xtop.vref2)=0.376
+.nodeset v(xtop.xcfc1.xring.xregen.s)={vdd} v(xtop.xcfc2.xring.xregen.s)={vdd}
++ v(xtop.xcfc1.xring.xregen.qb)=0 v(xtop.xcfc2.xring.xregen.qb)=0
 
 * analog top, clocks loaded by the logic's inputs
 xtop vdda 0 vref cal trim0 trim1 trim2 trim3 trim4 clk1 clk2 sultdc_analog
@@ -78,7 +91,7 @@ tran $&step_limit $&t_stop 0 $&step_limit
 * The clock outputs may carry second edges; the capacitor crosses half of VREF2 once a period.
 let ring_level = $&reference*47/50/2
 
-* cal phase over 10 ring periods after the divider has settled
+* cal phase over 10 ring periods after the gate lines have settled
 meas tran cal_a when v(xtop.xcfc1.c1)=$&ring_level rise=2 td=$&t_settle
 meas tran cal_b when v(xtop.xcfc1.c1)=$&ring_level rise=12 td=$&t_settle
 meas tran cal_i avg i(vsupply) from=$&cal_a to=$&cal_b
@@ -102,9 +115,9 @@ meas tran read_iref avg i(vreference) from=$&read_a to=$&read_b
 meas tran read_i1 avg @r.xtop.rsense1[i] from=$&read_a to=$&read_b
 meas tran read_i2 avg @r.xtop.rsense2[i] from=$&read_a to=$&read_b
 meas tran read_c2a when v(xtop.xcfc2.c1)=$&ring_level rise=1 from=$&read_a
-meas tran read_c2b when v(xtop.xcfc2.c1)=$&ring_level rise=31 from=$&read_a
+meas tran read_c2b when v(xtop.xcfc2.c1)=$&ring_level rise=11 from=$&read_a
 let read_f1 = 10/(read_b - read_a)
-let read_f2 = 30/(read_c2b - read_c2a)
+let read_f2 = 10/(read_c2b - read_c2a)
 
 * power in each phase
 let cal_nw = -1e9*($&supply*cal_i + $&reference*cal_iref)
