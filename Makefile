@@ -1,7 +1,6 @@
 # sultdc
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
