@@ -503,3 +503,40 @@ times on the way down. The measure took the second upward crossing as the trip, 
 through a whole ramp to the next reset and averaged the ramp's currents in. The trip is now taken as the first
 rise after the second reset release. The lone cell then draws 0.593 × IIN while tripped at ss, 0.583 × IIN
 at tt and 0.677 × IIN at ff (cfc_cell, schematic).
+
+## The fourth-cut CFCs drew 117 nW
+
+With both rings in cal at I2 and CFC1 at 4 x I1 in readout, the power bench read 116.6 nW at tt_27C_1v80
+(cal 116.5 nW, supply 64.7 nA against 7.0 nA of core current), over the 100 nW limit. Each ring draws about
+five times its own current (diode, charging source, tail reference, three tails and the starved stages). CFC2's
+input diode is now at twice its sources' W/L and CFC1's at half, so CFC2's ring runs at I2/2 and CFC1's at
+2 x I1. f2/f1 in readout is unchanged at I2/(4 I1), cal still runs both rings from CFC2's gate line, and the
+power bench reads 68.7 nW (cal 70.8 nW, schematic CFCs, extracted core). f1 at ss_0C_1v62, 0 °C halves from
+the 3.3 kHz that CFC1 gave at 4 x I1, still well over the 500 Hz limit.
+
+## The power bench starts from the kicked operating point
+
+The power bench waited for the divider to settle after a supply ramp, about 300 cal periods at tt. On the
+fourth-cut CFC a ring period costs several CPU seconds, so that wait no longer fitted CI. With nodesets on the
+output stages' inner nodes, the whole top now reaches an operating point from the kicked state, as the short
+benches do, with the divider at DC. The power bench starts there and measures ten cal periods after six for
+the gate lines and ten readout periods. The divider's own settling from power-up is the settle bench's.
+
+## The whole-circuit run no longer fits CI
+
+On the fourth-cut CFC the whole run costs about 6 CPU s a cal period at tt (2.5 ms took 425 CPU s on the
+third cut; a 3 ms run on the fourth had not finished after 420 s). A conversion from power-up with START 512,
+six 16-period windows and a 64-period readout is about 700 cal periods, over an hour a corner, against CI's
+120 CPU minutes for everything. Presetting the divider by initial condition under the supply ramp failed
+(t30 6 % high at power-good, through the pockets' junctions), so START could not be cut that way. The whole
+bench and its own rows moved to signoff/extra/whole.toml (`make whole`), and convert_typical and
+convert_corners stand open in the pending list until a cheaper ring or a start from the kicked operating
+point brings the run under 20 CPU minutes a corner.
+
+## Benches lost the pockets on the extracted core
+
+Once sensor_core was held on its extraction, every command bench and the whole-top decks failed with
+"no such device" on their altermod lines. The extraction is flat, so the schematic's xdiv.xpk1 is xdiv_xpk1,
+and signoff renames such paths only in a deck that instantiates the core itself. The command benches read
+the netlist that signoff supplies and name the pockets to match it, and the power and whole decks use the
+flat names.
