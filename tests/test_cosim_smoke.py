@@ -37,10 +37,13 @@ def smoke_log(tmp_path_factory):
     print("building the co-simulated controller")
     subprocess.run(["sh", str(ROOT / "scripts" / "build_cosim.sh")], check=True)
 
-    # run the deck in its own folder with the root filled in
+    # run the deck in its own folder beside a copy of the controller
+    # ngspice lowercases the deck, file names in d_cosim's arguments too, so the controller is named
+    # relative to the run folder: an absolute path with capitals is silently not found.
     folder = tmp_path_factory.mktemp("cosim_smoke")
+    shutil.copy(ROOT / "build" / "cosim" / "ctrl_cosim.vvp", folder / "ctrl_cosim.vvp")
     deck = folder / "cosim_smoke.sp"
-    deck.write_text(DECK.read_text().replace("$ROOT", str(ROOT)))
+    deck.write_text(DECK.read_text())
     print(f"running ngspice on {deck}")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]

@@ -10,13 +10,13 @@ abridge_in [pgood clk2 clk1] [d_pgood d_clk2 d_clk1] to_logic
 .model to_logic adc_bridge in_low=0.9 in_high=0.9
 
 * Run the controller in Icarus
-* $ROOT is the project root; the test fills it in, as signoff does in a bench.
+* The test copies the controller beside the deck, since ngspice lowercases the path it is given.
 acontrol [d_pgood d_clk2 d_clk1]
 + [d_done d_sat d_res7 d_res6 d_res5 d_res4 d_res3 d_res2 d_res1 d_res0
 +  d_dout15 d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8
 +  d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 +  d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal] controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl_cosim.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["ctrl_cosim.vvp"]
 
 * Bridge back to unit levels
 abridge_out

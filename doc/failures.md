@@ -540,3 +540,11 @@ Once sensor_core was held on its extraction, every command bench and the whole-t
 and signoff renames such paths only in a deck that instantiates the core itself. The command benches read
 the netlist that signoff supplies and name the pockets to match it, and the power and whole decks use the
 flat names.
+
+## The co-simulated controller did not run from a path with capitals
+
+On a fresh clone under a temporary folder with capitals in its name, the smoke test read done = 0 and a count
+of 0: the controller never ran, and ngspice gave no error. ngspice lowercases the deck, the file name in
+d_cosim's arguments too, so the path to the compiled controller pointed nowhere. The smoke test now copies the
+controller beside its deck and names it there. The whole bench still names it under $ROOT, so `make whole`
+needs a project path without capitals.
