@@ -74,9 +74,11 @@ tran 1n 2n
 let current = abs(@m.xmring.msky130_fd_pr__nfet_01v8[id][0])
 set iin = "$&current"
 
-* tail current over IIN, planned at one half
-let tail_ratio = abs(@m.xcfc.xring.xcell2.xtail.msky130_fd_pr__nfet_01v8[id][0])/current
-let reference_ratio = abs(@m.xcfc.xbias.xtailref.msky130_fd_pr__nfet_01v8[id][0])/current
+* tail current over the ring's charging current, planned at one half
+* The converter's input diode is at twice its sources' W/L, so its ring charges at IIN/2.
+let ring_current = current/2
+let tail_ratio = abs(@m.xcfc.xring.xcell2.xtail.msky130_fd_pr__nfet_01v8[id][0])/ring_current
+let reference_ratio = abs(@m.xcfc.xbias.xtailref.msky130_fd_pr__nfet_01v8[id][0])/ring_current
 print tail_ratio reference_ratio
 
 * size the run to six periods at the ring's own input current

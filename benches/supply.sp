@@ -70,11 +70,11 @@ let i2_pa = abs(@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])*1e12
 let vref2_mv = v(vref2)[0]*1000
 print vref2_mv i1_pa i2_pa
 
-* sixteen periods of f1 at 0.3 pC a period and 4 x I1, timed on each ring's second capacitor
+* sixteen periods of f1 at 0.3 pC a period and 2 x I1, timed on each ring's second capacitor
 * The clock outputs may carry second edges; a ring's timing capacitor crosses half of VREF2 once a period.
 * The step limit of the oscillator bench, about 1/800 of a period, holds single periods near 0.2 %.
 save v(xcfc1.c2) v(xcfc2.c2)
-let stop = 16*0.3e-12/(4*i1_pa*1e-12)
+let stop = 16*0.3e-12/(2*i1_pa*1e-12)
 let step = stop/64000
 let limit = stop/12800
 option method=gear
@@ -115,11 +115,11 @@ let i2_pa = abs(@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])*1e12
 let vref2_mv = v(vref2)[0]*1000
 print vref2_mv i1_pa i2_pa
 
-* sixteen periods of f1 at 0.3 pC a period and 4 x I1, timed on each ring's second capacitor
+* sixteen periods of f1 at 0.3 pC a period and 2 x I1, timed on each ring's second capacitor
 * The clock outputs may carry second edges; a ring's timing capacitor crosses half of VREF2 once a period.
 * The step limit of the oscillator bench, about 1/800 of a period, holds single periods near 0.2 %.
 save v(xcfc1.c2) v(xcfc2.c2)
-let stop = 16*0.3e-12/(4*i1_pa*1e-12)
+let stop = 16*0.3e-12/(2*i1_pa*1e-12)
 let step = stop/64000
 let limit = stop/12800
 option method=gear
