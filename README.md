@@ -26,7 +26,38 @@ CFC2 to CFC1 from one shared current, then counts f2 over 2^N periods of f1, so 
                 └──────────── D[15:0], RES, SAT, DONE┘
 ```
 
-RESULTS_PLACEHOLDER
+## Results
+
+The figures below come from one run of `.ci/run` on a fresh clone of commit 0d75d40 on 2026-12-23 (the
+final commit differs from it only in this table and the pending list's reasons). It took 19 minutes of wall
+time and 92 CPU minutes on eight cores, time-outs included. The core is held on its extracted layout with the
+drawn pocket diodes; the CFCs, the interface cells and the wires between blocks are schematic. The Python
+model and the controller's bench, reset test and flow are not built yet. Rows still open stand in
+signoff/pending with their reasons, and CI prints that list; the run ends SIGNOFF OPEN.
+
+| Row (bench) | Limit | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 | Source | Status |
+|---|---|---|---|---|---|---|
+| temp_error (ratio) | ≤ 1.0 °C | 0.62 | 0.92 | 0.43 | extracted layout | met |
+| slope (ratio) | ≥ 0.009 /°C | 0.00921 | 0.00930 | 0.00914 | extracted layout | met |
+| pocket_leakage (divider, 70 °C) | ≤ 1 % | 0.22 | 0.38 | 0.13 | extracted layout | met |
+| vds1_tracking (ratio, own row) | ≤ 3 % | 0.94 | 1.08 | 0.81 | extracted layout | met |
+| f1_cold (oscillator, 0 °C) | ≥ 500 Hz | | 1600 | | schematic | met |
+| power (power) | ≤ 100 nW | 68.7 | | | schematic | met |
+| cfc_ratio_error (cfc_trim, 10 samples) | ≤ 0.4 % | worst 0.51 | 5 samples timed out | worst 0.28 | schematic | open |
+| convert_typical, convert_corners (whole) | ≤ 1 count | not in CI | not in CI | not in CI | | open |
+| supply_sensitivity (supply, stretch) | ≤ 4 °C/V | 0.74 | 0.25 | 9.55 | schematic | printed |
+| f2f1_tracking (tracking, own row) | ≤ 0.3 °C | 52.1 | 3.97 | 4.70 | schematic | open |
+| lock_phase (lock, own row) | ≤ 0.5 half LSB | 4.57 | | | schematic | open |
+| search_code, inaccuracy, model_agreement | model | | | | | not built |
+| logic_bench, logic_reset, flow rows | logic | | | | | not built |
+
+The whole-circuit conversion is outside CI (signoff/extra/whole.toml, `make whole`), since on the present
+CFC a ring period costs several CPU seconds and one conversion from power-up takes over an hour a corner. On
+the previous CFC it converted within 0.63, 0.17 and 0.38 counts at tt, ss and ff. The CFCs' comparator
+decision still takes 15 to 25 % of each ramp and moves with current and temperature, so f2/f1 does not yet
+track I2/I1 to the 0.3 °C the design needs, and at tt one ring gives an extra clock edge at 20 °C. The
+crossings of the specification's ranges are in doc/crossings.md, the lock bench at every corner in
+doc/results/lock.md, and the design failures with their attempts in doc/failures.md.
 
 ## Use
 
