@@ -3,14 +3,13 @@
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cfc_trim import UNTRIMMED, Bench, pocket_resets, printed, simulate
+from cfc_trim import UNTRIMMED, Bench, child_cpu, pocket_resets, printed, simulate
 from measure import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -139,11 +138,6 @@ wrdata run.dat v(xcore.t30) v(vref2) v(i1) v(i2)
 .endc
 .end
 """
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():
