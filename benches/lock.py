@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, read_table
 import cfc_trim as trim
@@ -20,6 +22,8 @@ READOUT_GAIN = 4
 # Charging cells in ring order: cell 3, then 2, then 1
 SEGMENTS = (3, 2, 1)
 REFERENCE_STATE = (3, 0.1)
+# Windows of three codes for the best-code search; the first lands within a code or two at every corner
+SEARCH_WINDOWS = 3
 
 
 # Relative phases
@@ -55,6 +59,22 @@ def readout_temperature(ratio, temperature, gain=READOUT_GAIN, slope=RATIO_SLOPE
         if best is None or distance < best[0]:
             best = (distance, place, target)
     return best[1], best[2]
+
+
+def next_guess(ratios):
+    """Code expected to bring T1/T2 to 1, from a straight fit of log T1/T2 over the codes run, and the fitted step in %.
+
+    T1/T2 falls as the code rises, so a step that is not positive fails.
+    """
+    codes = sorted(ratios)
+    if len(codes) < 2 or any(not ratios[code] > 0 for code in codes):
+        raise MeasureError("fewer than two codes, or a ratio that is not positive")
+    slope, offset = np.polyfit(codes, [math.log(ratios[code]) for code in codes], 1)
+    lsb = 100.0 * (math.exp(-slope) - 1.0)
+    if not lsb > 0:
+        raise MeasureError(f"the trim step is {lsb:.4g} % a code")
+    guess = int(min(max(round(-offset / slope), trim.CODES[0]), trim.CODES[-1]))
+    return guess, lsb
 
 
 def spread_pct(ratios):
@@ -127,14 +147,16 @@ def main():
         untrimmed = bench.ratios("untrimmed", [trim.UNTRIMMED])
         bench.period = max(untrimmed[trim.UNTRIMMED][1:])
         guess = trim.guess_code(untrimmed[trim.UNTRIMMED][0])
-        around = bench.ratios("around_guess", trim.neighbourhood(guess)[1:4])
-        around = {code: found[0] for code, found in around.items()}
+        around = {}
+        for window in range(SEARCH_WINDOWS):
+            codes = [code for code in range(guess - 1, guess + 2) if code in trim.CODES and code not in around]
+            if not codes:
+                break
+            found = bench.ratios(f"around_guess{window}", codes)
+            around.update({code: ratio for code, (ratio, _, _) in found.items()})
+            guess, lsb = next_guess(around)
         best = trim.best_code(around)
-        codes = sorted(around)
-        lsb = 100.0 * (math.exp((math.log(around[codes[0]]) - math.log(around[codes[-1]]))
-                                / (codes[-1] - codes[0])) - 1.0)
-        if not lsb > 0:
-            raise MeasureError(f"the trim step is {lsb:.4g} % a code")
+        print(f"lock: best code {best}, step {lsb:.3f} % a code", file=sys.stderr, flush=True)
 
         # cal at the best code from eight relative phases
         cal = phase_runs(bench, "cal", best, vref2)
@@ -174,6 +196,7 @@ def main():
         "cfc1_alone_shift_pct": 100.0 * (beside1 / alone1 - 1.0),
         "cfc2_alone_shift_pct": 100.0 * (beside2 / alone2 - 1.0),
         "clock_extra_edges": bench.extra_edges,
+        "cpu_s": trim.child_cpu(),
     }
     figures["phase_change_half_lsb"] = max(figures["cal_phase_spread_half_lsb"],
                                            figures["readout_phase_spread_half_lsb"])

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from lock import phase_state, position, readout_temperature, spread_pct
+from lock import next_guess, phase_state, position, readout_temperature, spread_pct
 from measure import MeasureError
 
 VREF2 = 0.376
@@ -81,3 +81,27 @@ def test_spread_of_garbled_input_fails():
         spread_pct([1.0, -1.0])
     with pytest.raises(ValueError):
         spread_pct([1.0, "x"])
+
+
+def test_next_guess_known_answer_in_both_orders():
+    print("lock: 0.6 % a code from 1.012 at code 12 reaches 1 at code 14")
+    ratios = {code: 1.012 / 1.006 ** (code - 12) for code in (12, 13, 11)}
+    assert next_guess(ratios) == (14, pytest.approx(0.6))
+    assert next_guess(dict(reversed(list(ratios.items())))) == (14, pytest.approx(0.6))
+
+
+def test_next_guess_below_one_turns_down():
+    print("lock: a ratio below 1 asks for a lower code, clamped to the bank")
+    guess, _ = next_guess({20: 0.994, 21: 0.988})
+    assert guess == 19
+    guess, _ = next_guess({1: 0.7, 2: 0.65})
+    assert guess == 0
+
+
+def test_next_guess_of_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        next_guess({14: 1.0})
+    with pytest.raises(MeasureError):
+        next_guess({14: 1.0, 15: -1.0})
+    with pytest.raises(MeasureError):
+        next_guess({14: 1.0, 15: 1.01})
