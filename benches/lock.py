@@ -13,8 +13,10 @@ import cfc_trim as trim
 
 PHASES = 8
 START_PERIODS = 2
-HOLD_PERIODS = 5
-# A finer step than the trim search takes: single periods scatter by 1 to 4 % at 40 steps a period
+# A lone ring's periods after the kick follow a pattern of four to five periods that depends on its starting
+# state, so a window of two patterns is held: over five periods its mean moved by 0.4 % between starting states.
+HOLD_PERIODS = 9
+# Step limit; 800 and 1600 steps a period gave the same lone-ring periods within 0.02 %
 STEPS_PER_PERIOD = 400
 # Slope of I2/I1 a degree on the core (ratio bench), which places the readout run only
 RATIO_SLOPE = 0.0093

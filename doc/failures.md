@@ -548,3 +548,55 @@ of 0: the controller never ran, and ngspice gave no error. ngspice lowercases th
 d_cosim's arguments too, so the path to the compiled controller pointed nowhere. The smoke test now copies the
 controller beside its deck and names it there. The whole bench still names it under $ROOT, so `make whole`
 needs a project path without capitals.
+
+## The two rings pull each other through the shared gate line
+
+On the fourth cut the lock bench read 2.98 half LSB in cal and 4.57 in readout at tt_27C_1v80 (schematic,
+five-period windows, best code 14), and each ring ran 0.91 % (CFC1) and 0.21 % (CFC2) slower beside the
+other than alone. The paths were separated in copies of the bench kept for diagnosis only, at tt_27C_1v80
+in cal at code 14 from four relative phases (schematic):
+
+| Copy of the bench | T1/T2 spread | CFC1 beside against alone | CFC2 beside against alone |
+|---|---|---|---|
+| As built | 0.79 % | +0.91 % | +0.21 % |
+| Each converter's VREF2 on its own ideal source | 0.91 % | +1.09 % | +0.21 % |
+| CFC1's BIASX on a separate input diode fed by an ideal copy of I2 | 0.22 % | −0.19 % | −0.13 % |
+| Both of these | 0.14 % | −0.03 % | +0.15 % |
+| An ideal 10 pF from BIAS2 to VDDA | 0.16 % | +0.11 % | −0.08 % |
+| An ideal 60 MΩ in series with CFC1's BIASX | 0.38 % | −0.11 % | +0.11 % |
+
+In readout at 27 °C (f2/f1 = 1.146) the spread was 0.23 % as built and 0.25 % with split VREF2 sources, so
+VREF2 and its filters carry no measurable share in either mode. The pull goes through the gate line that
+both converters share in cal. Saved nodes of the as-built run show why: BIAS2 carries 8.9 mV peak to peak
+(2.1 mV rms), both gate lines and both tail lines follow it, while VREF2 moves by 0.04 mV and each filtered
+VR by 2.3 mV. The line drops by 4 to 5 mV whenever a cell resets and its source turns off, and recovers
+through the diode's 1/gm in about 20 µs, a third of the 70 µs period. Through the sources' exponential law
+that is a 10 % change of both rings' charging current, timed by one ring's edges.
+
+Three fixes were tried in cfc_bias:
+
+1. A pfet of 0.42 × 8 µm with its gate on the tail line in series with BIASX, about 360 MΩ at tt, so that
+   CFC1's gate line filters the shared line over many periods. The floating line sat 3 mV low after the
+   kicked start and relaxed over many periods (CFC1 3 % fast and drifting by 2.5 % within seven periods), which
+   every short bench would read as a trim error, and its V_SG (BIAS less NB) follows VDDA, so its resistance
+   would change about fifty times between 1.62 and 1.98 V. Dropped.
+2. Five 30 × 30 µm MIM units (about 10 pF) from each input diode's line to VDDA. BIAS2's ripple fell to
+   2.4 mV peak to peak (0.67 mV rms), the gate lines to 4.8 to 5.8 mV behind their select switches, and the
+   tail lines stayed at 8.5 mV. Kept.
+3. In cal, CFC1's gate line on a local diode fed by a quarter-size copy of CFC2's input current through an
+   nMOS mirror, so that BIASX sees one gate. The copy came out 9 to 12 % high (its drain at 0.35 V against
+   the diode's 1.0 V) and the mirror 6 to 7 % more (the reverse), 17 to 19 % at every corner, so T1/T2 in cal
+   read 0.92, outside the trim range, and an error of that size would move with temperature. Dropped; it
+   would need cascoded copies.
+
+The bench itself has a floor. CFC2 alone (CFC1 stopped) from four starting states gave periods that spread
+by 0.66 % as built and 0.53 % with the decoupling over five periods. The same runs at 800 and 1600 steps a
+period gave the same periods within 0.02 %, so the floor is not numerical: a lone ring's single periods
+follow a pattern of four to five periods, ± 0.6 %, whose place depends on the kicked state. Over nine periods
+the floor falls to 0.25 %, still half of the 0.5 half-LSB row, so the bench now holds nine-period windows.
+With the decoupling and nine-period windows, CFC1 (always started from the same state) still moved by 0.13 %
+with CFC2's phase, and CFC2's period beside against alone by 0.4 % over the four phases, so coupling remains.
+Its source is the kick itself: the charge that each source's gate takes up and gives back as the cell's
+series switches turn it on and off, and the wide starving devices on the gate line in the output stage.
+Cutting it there (a dummy source that turns on as the other turns off, or the switches on the source's
+drain side of a cascode) belongs to the cell and the output stage.
