@@ -116,24 +116,41 @@ class Lock(trim.Bench):
         table, windows, stop = self.transient(name, codes, **options)
         return trim.window_ratios(table, windows, stop, self.ring_level)
 
-    def lone_period(self, name, code, ring):
+    def lone_period(self, name, code, ring, **options):
         """Period of one ring while the other is stopped."""
         other = [each for each in trim.RINGS if each != ring]
-        table, windows, stop = self.transient(name, [code], stopped=tuple(other))
+        table, windows, stop = self.transient(name, [code], stopped=tuple(other), **options)
         trace = "ring1" if ring == "xcfc1" else "ring2"
         edges = trim.crossings(table["time"], table[trace], self.ring_level)
         return trim.window_period(edges, windows[0][0], stop, trim.SKIP_PERIODS, name)
 
 
 def phase_runs(bench, label, code, vref2, **options):
-    ratios = []
+    """T1/T2 beside each other from each relative phase, and each ring's period alone from the same starting state."""
+    ratios, lone2 = [], []
     for index in range(PHASES):
-        state = phase_state(index / PHASES, vref2)
-        found = bench.ratios(f"{label}_phase{index}", [code], states={"xcfc1": REFERENCE_STATE, "xcfc2": state},
-                             **options)
-        ratios.append(found[code][0])
-        print(f"lock: {label} phase {index}/{PHASES}  T1/T2 = {ratios[-1]:.5f}", file=sys.stderr, flush=True)
-    return ratios
+        states = {"xcfc1": REFERENCE_STATE, "xcfc2": phase_state(index / PHASES, vref2)}
+        found = bench.ratios(f"{label}_phase{index}", [code], states=states, **options)
+        ratios.append(found[code])
+        lone2.append(bench.lone_period(f"{label}_cfc2_alone{index}", code, "xcfc2", states=states, **options))
+        print(f"lock: {label} phase {index}/{PHASES}  T1/T2 = {ratios[-1][0]:.5f}  CFC2 alone {lone2[-1]:.6g} s",
+              file=sys.stderr, flush=True)
+    lone1 = bench.lone_period(f"{label}_cfc1_alone", code, "xcfc1", states={"xcfc1": REFERENCE_STATE}, **options)
+    return ratios, lone1, lone2
+
+
+def net_ratios(ratios, lone1, lone2):
+    """T1/T2 beside each other over T1/T2 of the same starting states alone, for each phase.
+
+    A lone ring's mean period over a short window depends on its starting state; dividing by it leaves the change
+    that the other ring makes.
+    """
+    if len(ratios) != len(lone2) or not ratios:
+        raise MeasureError("beside and alone runs differ in number")
+    values = [float(value) for value in [lone1, *lone2]]
+    if any(not value > 0 for value in values):
+        raise MeasureError("a lone period is not positive")
+    return [ratio[0] / (lone1 / period) for ratio, period in zip(ratios, lone2)]
 
 
 def main():
@@ -160,14 +177,8 @@ def main():
         best = trim.best_code(around)
         print(f"lock: best code {best}, step {lsb:.3f} % a code", file=sys.stderr, flush=True)
 
-        # cal at the best code from eight relative phases
-        cal = phase_runs(bench, "cal", best, vref2)
-
-        # each ring alone against beside the other
-        alone1 = bench.lone_period("cfc1_alone", best, "xcfc1")
-        alone2 = bench.lone_period("cfc2_alone", best, "xcfc2")
-        beside = bench.ratios("beside", [best], states={"xcfc1": REFERENCE_STATE, "xcfc2": phase_state(0, vref2)})
-        _, beside1, beside2 = beside[best]
+        # cal at the best code from eight relative phases, each beside the other ring and alone
+        cal, cal_lone1, cal_lone2 = phase_runs(bench, "cal", best, vref2)
 
         # one cal run at a tighter tolerance, to tell numerical error from coupling
         tight = bench.ratios("cal_reltol", [best], states={"xcfc1": REFERENCE_STATE, "xcfc2": phase_state(0, vref2)},
@@ -177,31 +188,42 @@ def main():
         place, target = readout_temperature(current2 / current1, temperature)
         cal_period = bench.period
         bench.period = cal_period * current2 / bench.currents_at(place)[1]
-        readout = phase_runs(bench, "readout", best, vref2, cal=False, control=f"option temp={place:.3g}\n")
+        readout, readout_lone1, readout_lone2 = phase_runs(bench, "readout", best, vref2, cal=False,
+                                                           control=f"option temp={place:.3g}\n")
+        cal_net = net_ratios(cal, cal_lone1, cal_lone2)
+        readout_net = net_ratios(readout, readout_lone1, readout_lone2)
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"lock: {error}", file=sys.stderr)
         return 1
 
     half = lsb / 2
+    cal_ratios = [ratio for ratio, _, _ in cal]
+    readout_ratios = [ratio for ratio, _, _ in readout]
+    cal_lone = [cal_lone1 / period for period in cal_lone2]
     figures = {
         "best_code": best,
         "lsb_pct": lsb,
-        "cal_phase_spread_pct": spread_pct(cal),
-        "cal_phase_spread_half_lsb": spread_pct(cal) / half,
+        "cal_phase_spread_pct": spread_pct(cal_ratios),
+        "cal_phase_spread_half_lsb": spread_pct(cal_ratios) / half,
+        "cal_alone_spread_half_lsb": spread_pct(cal_lone) / half,
+        "cal_coupling_half_lsb": spread_pct(cal_net) / half,
         "readout_temp_c": place,
         "readout_target": target,
-        "readout_ratio": sum(readout) / len(readout),
-        "readout_phase_spread_pct": spread_pct(readout),
-        "readout_phase_spread_half_lsb": spread_pct(readout) / half,
-        "reltol_shift_pct": 100.0 * (tight / cal[0] - 1.0),
-        "reltol_shift_half_lsb": 100.0 * abs(tight / cal[0] - 1.0) / half,
-        "cfc1_alone_shift_pct": 100.0 * (beside1 / alone1 - 1.0),
-        "cfc2_alone_shift_pct": 100.0 * (beside2 / alone2 - 1.0),
+        "readout_ratio": sum(readout_ratios) / len(readout_ratios),
+        "readout_phase_spread_pct": spread_pct(readout_ratios),
+        "readout_phase_spread_half_lsb": spread_pct(readout_ratios) / half,
+        "readout_coupling_half_lsb": spread_pct(readout_net) / half,
+        "reltol_shift_pct": 100.0 * (tight / cal_ratios[0] - 1.0),
+        "reltol_shift_half_lsb": 100.0 * abs(tight / cal_ratios[0] - 1.0) / half,
+        "cfc1_alone_shift_pct": 100.0 * (sum(period1 for _, period1, _ in cal) / len(cal) / cal_lone1 - 1.0),
+        "cfc2_alone_shift_pct": 100.0 * (sum(period2 / lone for (_, _, period2), lone in zip(cal, cal_lone2))
+                                         / len(cal) - 1.0),
         "clock_extra_edges": bench.extra_edges,
         "cpu_s": trim.child_cpu(),
     }
-    figures["phase_change_half_lsb"] = max(figures["cal_phase_spread_half_lsb"],
-                                           figures["readout_phase_spread_half_lsb"])
+    figures["phase_change_half_lsb"] = max(figures["cal_coupling_half_lsb"], figures["readout_coupling_half_lsb"])
+    figures["alone_shift_quarter_lsb"] = max(abs(figures["cfc1_alone_shift_pct"]),
+                                             abs(figures["cfc2_alone_shift_pct"])) / (lsb / 4)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from lock import next_guess, phase_state, position, readout_temperature, spread_pct
+from lock import net_ratios, next_guess, phase_state, position, readout_temperature, spread_pct
 from measure import MeasureError
 
 VREF2 = 0.376
@@ -105,3 +105,30 @@ def test_next_guess_of_garbled_input_fails():
         next_guess({14: 1.0, 15: -1.0})
     with pytest.raises(MeasureError):
         next_guess({14: 1.0, 15: 1.01})
+
+
+def test_net_ratios_remove_the_lone_start():
+    print("lock: beside runs that repeat the lone runs leave T1/T2 of the lone periods")
+    lone1, lone2 = 70e-6, [69e-6, 70e-6, 71e-6]
+    beside = [(lone1 / period, lone1, period) for period in lone2]
+    assert net_ratios(beside, lone1, lone2) == pytest.approx([1.0, 1.0, 1.0])
+
+
+def test_net_ratios_keep_the_coupling_in_order():
+    print("lock: CFC2 pulled 1 % slow in the second phase reads 0.99 there alone")
+    lone1, lone2 = 70e-6, [70e-6, 70e-6]
+    beside = [(1.0, 70e-6, 70e-6), (1 / 1.01, 70e-6, 70.7e-6)]
+    assert net_ratios(beside, lone1, lone2) == pytest.approx([1.0, 1 / 1.01])
+    assert net_ratios(beside[::-1], lone1, lone2[::-1]) == pytest.approx([1 / 1.01, 1.0])
+    assert spread_pct(net_ratios(beside, 2 * lone1, lone2)) == pytest.approx(spread_pct([2.0, 2 / 1.01]))
+
+
+def test_net_ratios_of_garbled_input_fail():
+    with pytest.raises(MeasureError):
+        net_ratios([(1.0, 1.0, 1.0)], 1.0, [1.0, 1.0])
+    with pytest.raises(MeasureError):
+        net_ratios([], 1.0, [])
+    with pytest.raises(MeasureError):
+        net_ratios([(1.0, 1.0, 1.0)], 0.0, [1.0])
+    with pytest.raises(MeasureError):
+        net_ratios([(1.0, 1.0, 1.0)], 1.0, [float("nan")])
