@@ -12,10 +12,9 @@ xdiodelower BIAS BIAS n1 VDDA sky130_fd_pr__pfet_01v8 w={diode_w} l={diode_l/8} 
 rstrap IIN BIAS sky130_fd_pr__res_generic_m1 w=0.5 l=2
 
 * gate-line decoupling, five 30 x 30 um units, about 10 pF
-* The sources' gate charge moves as each cell switches, and through the diode's 1/gm that left a few
-* millivolts of ripple on the line for a third of a period. In cal both rings hang on CFC2's line, so
-* the ripple pulled one ring's charging current at the other's edges. The capacitor holds the ripple
-* below a millivolt.
+* The sources' gate charge moves as each cell switches, which left 9 mV of ripple on the line for a third
+* of a period. In cal both rings hang on CFC2's line, so the ripple pulled one ring's charging current at
+* the other's edges. With the capacitor the line recovers in about a period and carries 2.4 mV at tt.
 xdecouplebias1 BIAS VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecouplebias2 BIAS VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdecouplebias3 BIAS VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
