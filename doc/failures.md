@@ -578,8 +578,8 @@ Three fixes were tried in cfc_bias:
 1. A pfet of 0.42 × 8 µm with its gate on the tail line in series with BIASX, about 360 MΩ at tt, so that
    CFC1's gate line filters the shared line over many periods. The floating line sat 3 mV low after the
    kicked start and relaxed over many periods (CFC1 3 % fast and drifting by 2.5 % within seven periods), which
-   every short bench would read as a trim error, and its V_SG (BIAS less NB) follows VDDA, so its resistance
-   would change about fifty times between 1.62 and 1.98 V. Dropped.
+   every short bench would read as a trim error, and its V_SG (BIAS less NB) follows VDDA, so by estimate its
+   resistance would change some fifty times between 1.62 and 1.98 V. Dropped.
 2. Five 30 × 30 µm MIM units (about 10 pF) from each input diode's line to VDDA. BIAS2's ripple fell to
    2.4 mV peak to peak (0.67 mV rms), the gate lines to 4.8 to 5.8 mV behind their select switches, and the
    tail lines stayed at 8.5 mV. Kept.
@@ -593,7 +593,9 @@ The bench itself has a floor. CFC2 alone (CFC1 stopped) from four starting state
 by 0.66 % as built and 0.53 % with the decoupling over five periods. The same runs at 800 and 1600 steps a
 period gave the same periods within 0.02 %, so the floor is not numerical: a lone ring's single periods
 follow a pattern of four to five periods, ± 0.6 %, whose place depends on the kicked state. Over nine periods
-the floor falls to 0.25 %, still half of the 0.5 half-LSB row, so the bench now holds nine-period windows.
+the floor falls to 0.25 %, still half of the 0.5 half-LSB row, so the bench now holds nine-period windows
+and runs CFC2 alone from each phase's own starting state, and lock_phase reads T1/T2 beside each other over
+T1/T2 of the same starting states alone. The raw spread and the lone spread are printed beside it.
 With the decoupling and nine-period windows, CFC1 (always started from the same state) still moved by 0.13 %
 with CFC2's phase, and CFC2's period beside against alone by 0.4 % over the four phases, so coupling remains.
 Its source is the kick itself: the charge that each source's gate takes up and gives back as the cell's
