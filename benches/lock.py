@@ -135,7 +135,9 @@ def phase_runs(bench, label, code, vref2, **options):
         lone2.append(bench.lone_period(f"{label}_cfc2_alone{index}", code, "xcfc2", states=states, **options))
         print(f"lock: {label} phase {index}/{PHASES}  T1/T2 = {ratios[-1][0]:.5f}  CFC2 alone {lone2[-1]:.6g} s",
               file=sys.stderr, flush=True)
-    lone1 = bench.lone_period(f"{label}_cfc1_alone", code, "xcfc1", states={"xcfc1": REFERENCE_STATE}, **options)
+    # Both rings keep their kick, since the operating point of an unkicked ring fails.
+    states = {"xcfc1": REFERENCE_STATE, "xcfc2": phase_state(0.0, vref2)}
+    lone1 = bench.lone_period(f"{label}_cfc1_alone", code, "xcfc1", states=states, **options)
     return ratios, lone1, lone2
 
 
