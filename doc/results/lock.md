@@ -1,23 +1,35 @@
 # Lock bench at every corner
 
-The lock bench (`signoff sim signoff/sultdc.toml lock --corner CORNER`, schematic, CFC third cut) was run once
-at each corner on 2026-12-23. CI runs it at tt_27C_1v80 alone; `make lock-corners` repeats ss and ff. T1/T2 is
-taken on each ring's first timing capacitor over five periods after two start-up periods.
+The lock bench (`signoff sim signoff/sultdc.toml lock --corner CORNER`, schematic) starts the two rings at
+eight relative phases, in cal at the best code and in readout, and holds each start for two periods and a
+nine-period window. For each phase it also runs CFC2 alone from the same starting state, and CFC1 alone from
+its reference state, so that you can tell a lone ring's own start-up from the pull of the other ring. CI runs
+it at tt_27C_1v80 alone; `make lock-corners` repeats ss and ff.
 
-| Figure | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
-|---|---|---|---|
-| Best code in cal | 16 | 16 | 15 |
-| Trim step (% a code) | 0.58 | 0.56 | 0.23 |
-| T1/T2 change over eight phases, cal (half LSB) | 3.07 | 10.4 | 10.3 |
-| Readout temperature where f2/f1 is nearest 1 (°C) | 14.0 | 13.1 | 14.2 |
-| Readout f2/f1 | 1.055 | 1.058 | 1.056 |
-| T1/T2 change over eight phases, readout (half LSB) | 3.37 | 15.1 | 2.69 |
-| Same cal run at reltol 1e-5 (half LSB) | 0.085 | 0.58 | 0.19 |
-| CFC1 beside CFC2 against alone (%) | −0.33 | −0.19 | −0.79 |
-| CFC2 beside CFC1 against alone (%) | −0.11 | −0.45 | −0.62 |
-| Extra clock edges over all runs | 4 | 17 | 0 |
+## Figures
 
-The row lock_phase (at most 0.5 half LSB) is missed at every corner. At tt and ff the tighter tolerance moves
-the figure by a fraction of a half LSB, so the phase dependence is not numerical. At ff the rings give single
-clock edges and each ring runs 0.6 to 0.8 % faster beside the other than alone, which points to coupling
-through the shared bias line or VREF2. At ss the extra clock edges of the third cut dominate.
+The fourth-cut CFC with the 10 pF gate-line decoupling in cfc_bias, run on 2026-12-23. Half an LSB is half the
+trim step that the bench fits around the best code.
+
+| Figure | tt_27C_1v80 | ff_70C_1v98 |
+|---|---|---|
+| Best code in cal | 17 | 16 |
+| Trim step (% a code) | 0.581 | 0.414 |
+| T1/T2 change over eight phases, cal, raw (half LSB) | 1.72 | 2.98 |
+| The same for the lone runs of the same starting states (half LSB) | 0.82 | 1.66 |
+| T1/T2 beside over T1/T2 alone, change over eight phases, cal (half LSB) | 2.14 | 2.94 |
+
+The figures above come from cal runs whose readout half stopped on CFC1's lone run (see doc/failures.md);
+the full runs are listed below as they finish.
+
+## Reading the figures
+
+Row lock_phase holds the largest change of T1/T2 beside each other over T1/T2 of the same starting states
+alone, in cal or readout, at 0.5 half LSB. Row lock_pull holds the larger of the two rings' mean period
+change beside the other against alone, at a quarter LSB. A lone ring's single periods follow a pattern of
+four to five periods after the kick, so its mean over nine periods still depends on its starting state by
+about 0.25 % at tt. The paired figure removes that, and what remains is the coupling through the gate line
+that both converters share in cal (doc/failures.md, "The two rings pull each other through the shared gate
+line").
+
+ss_0C_1v62 has not been run on this cut: one transient of the bench at ss ran past 5 CPU minutes.
