@@ -591,14 +591,14 @@ Three fixes were tried in cfc_bias:
 
 The bench itself has a floor. CFC2 alone (CFC1 stopped) from four starting states gave periods that spread
 by 0.66 % as built and 0.53 % with the decoupling over five periods. The same runs at 800 and 1600 steps a
-period gave the same periods within 0.02 %, so the floor is not numerical: a lone ring's single periods
+period gave the same periods within 0.1 %, so the floor is not numerical: a lone ring's single periods
 follow a pattern of four to five periods, ± 0.6 %, whose place depends on the kicked state. Over nine periods
-the floor falls to 0.25 %, still half of the 0.5 half-LSB row, so the bench now holds nine-period windows
+the floor falls to 0.25 %, about 0.9 half LSB at tt and still above the row's 0.5, so the bench now holds nine-period windows
 and runs CFC2 alone from each phase's own starting state, and lock_phase reads T1/T2 beside each other over
 T1/T2 of the same starting states alone. The raw spread and the lone spread are printed beside it.
 With the decoupling and nine-period windows, CFC1 (always started from the same state) still moved by 0.13 %
 with CFC2's phase, and CFC2's period beside against alone by 0.4 % over the four phases, so coupling remains.
 Its source is the kick itself: the charge that each source's gate takes up and gives back as the cell's
 series switches turn it on and off, and the wide starving devices on the gate line in the output stage.
-Cutting it there (a dummy source that turns on as the other turns off, or the switches on the source's
-drain side of a cascode) belongs to the cell and the output stage.
+Cutting it there belongs to the cell and the output stage, for example by keeping each source conducting
+and steering its current away from the capacitor, so that its gate charge stays put.
