@@ -20,6 +20,9 @@ ss_0C_1v62 corner. The core's benches are kept in CI as signoff/crossings.toml; 
 | f1 and extra clock edges (oscillator) | one edge a period | 343 kHz, 0 | no start | 218 kHz, 0 |
 
 The core holds every row at the crossings, with temp_error at ss and low passives as close to its limit as at
-ss_0C_1v62 itself. The oscillator bench does not start at ss with low passives: its kicked starting point
-stops with a time step too small on CFC1's cell 1 pocket diode. That case stays open in the pending list
-(crossings). The f1 figures at 70 °C are far above the f1_cold limit, which holds at 0 °C.
+ss_0C_1v62 itself. The oscillator bench does not start at ss with low passives. The DC operating point of its
+kicked state fails gmin and source stepping there, and the transient operating point that ngspice puts in its
+place leaves the divider taps wrong (t22 at 1.37 V), so the 2 ns start stops with a time step too small on a
+comparator pocket diode (CFC1's cell 1 on the fourth cut, CFC2's cell 2 with the decoupled gate lines). Raising
+gminsteps, srcsteps and itl1 in the crossings configuration did not help. That case stays open in the
+pending list (crossings) until the oscillator deck's nodesets or the core's carry the kicked state there. The f1 figures at 70 °C are far above the f1_cold limit, which holds at 0 °C.

@@ -602,3 +602,9 @@ Its source is the kick itself: the charge that each source's gate takes up and g
 series switches turn it on and off, and the wide starving devices on the gate line in the output stage.
 Cutting it there belongs to the cell and the output stage, for example by keeping each source conducting
 and steering its current away from the capacitor, so that its gate charge stays put.
+
+With the decoupling and the paired bench, lock_phase reads 2.14 half LSB at tt_27C_1v80 and 2.94 at
+ff_70C_1v98 in cal, and 0.66 and 0.44 in readout (schematic, doc/results/lock.md). The pull beside against
+alone is −0.09 and −0.10 % at tt, within a quarter LSB, and −0.23 and −0.17 % at ff, twice a quarter LSB.
+The decoupling adds no static current. Both rows stay open after the three recorded attempts.
+

@@ -39,5 +39,5 @@ A lone ring's single periods follow a pattern of four to five periods after the 
 periods still depends on its starting state (the lone row above). The paired figure divides that out, and
 what remains is the coupling through the gate line that both converters share in cal (doc/failures.md, "The
 two rings pull each other through the shared gate line"). The tolerance run moves by 0.3 to 0.4 half LSB,
-so part of the change at each corner is numerical and a figure below about 0.5 half LSB cannot be resolved
-at this step limit.
+so part of the change at each corner is numerical, and a figure below about 0.5 half LSB cannot be resolved
+at the configuration's reltol of 1e-4.
