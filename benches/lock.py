@@ -16,7 +16,7 @@ START_PERIODS = 2
 # A lone ring's periods after the kick follow a pattern of four to five periods that depends on its starting
 # state, so a window of two patterns is held: over five periods its mean moved by 0.4 % between starting states.
 HOLD_PERIODS = 9
-# Step limit; 800 and 1600 steps a period gave the same lone-ring periods within 0.02 %
+# Step limit; 800 and 1600 steps a period gave the same lone-ring periods within 0.1 %
 STEPS_PER_PERIOD = 400
 # Slope of I2/I1 a degree on the core (ratio bench), which places the readout run only
 RATIO_SLOPE = 0.0093
@@ -24,7 +24,7 @@ READOUT_GAIN = 4
 # Charging cells in ring order: cell 3, then 2, then 1
 SEGMENTS = (3, 2, 1)
 REFERENCE_STATE = (3, 0.1)
-# Windows of three codes for the best-code search; the first lands within a code or two at every corner
+# Windows of three codes for the best-code search, each centred on the last fit
 SEARCH_WINDOWS = 3
 
 
