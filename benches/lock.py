@@ -98,6 +98,8 @@ class Lock(trim.Bench):
             when += ((START_PERIODS if index == 0 else 0) + HOLD_PERIODS) * self.period
         text = trim.deck(schedule, when, self.period / STEPS_PER_PERIOD, states=states, cal=cal,
                          stopped=stopped, control=control)
+        # Run without KLU, since at ss_0C_1v62 an untrimmed run took over 5 CPU minutes with it and 23 s without.
+        text = text.replace("\n.options klu\n", "\n")
         run, _ = trim.simulate(self.folder, name, text)
         table = read_table(run / "run.dat", trim.TRACES)
         if not stopped:
