@@ -608,3 +608,10 @@ ff_70C_1v98 in cal, and 0.66 and 0.44 in readout (schematic, doc/results/lock.md
 alone is −0.09 and −0.10 % at tt, within a quarter LSB, and −0.23 and −0.17 % at ff, twice a quarter LSB.
 The decoupling adds no static current. Both rows stay open after the three recorded attempts.
 
+
+## KLU stalled the lock bench at ss
+
+At ss_0C_1v62 the lock bench's first transient (the untrimmed code, eleven expected periods) had not finished
+after 5 CPU minutes, where the same deck at tt takes about 25 s. The same deck without `.options klu` finished
+in 23 s at ss with 6056 time points. The lock bench now drops KLU from its transients at every corner. The
+trim search writes the same decks with KLU, which may explain its ss samples that ran into their time limit.
