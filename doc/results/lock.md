@@ -30,8 +30,9 @@ is half the trim step that the bench fits around the best code.
 
 Row lock_phase (at most 0.5 half LSB) is missed at both corners, in cal, where CFC1 runs on CFC2's gate line.
 In readout, where each converter has its own line and f2/f1 stays near 1.1, the change is near the limit.
-Row lock_pull (at most one quarter LSB) holds at tt and is missed at ff. ss_0C_1v62 has not been run on this
-cut, since one transient of the bench at ss ran past 5 CPU minutes.
+Row lock_pull (at most one quarter LSB) holds at tt and is missed at ff. ss_0C_1v62 has not run through on this
+cut. Without KLU its untrimmed run and code windows took 38 to 71 CPU s and found code 16 at 0.71 % a code,
+but the first phase run had not finished after 8.5 CPU minutes.
 
 ## Reading the figures
 
