@@ -9,7 +9,8 @@ it at tt_27C_1v80 alone; `make lock-corners` repeats ss and ff.
 ## Figures
 
 Fourth-cut CFC with the 10 pF gate-line decoupling in cfc_bias, one run a corner on 2026-12-23. Half an LSB
-is half the trim step that the bench fits around the best code.
+is half the trim step that the bench fits around the best code. These two runs still used KLU, which the
+bench has since dropped because it stalled at ss.
 
 | Figure | tt_27C_1v80 | ff_70C_1v98 |
 |---|---|---|
