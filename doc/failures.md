@@ -548,3 +548,21 @@ of 0: the controller never ran, and ngspice gave no error. ngspice lowercases th
 d_cosim's arguments too, so the path to the compiled controller pointed nowhere. The smoke test now copies the
 controller beside its deck and names it there. The whole bench still names it under $ROOT, so `make whole`
 needs a project path without capitals.
+
+## An extra clk1 edge at tt, 20 °C
+
+The extra clk1 edge on the tracking bench at tt_27C_1v80, 20 °C came from the output stage on a falling O3,
+not from the ring's cells. A copy of the bench at 20 °C alone, with the extracted core and the stage's nodes
+saved, repeated it in the seventh period: cell 3's reset pulled O3 down through mid-supply over about a
+microsecond, and while O3 sat near 1 V both of the Schmitt inverter's input paths conducted their full
+starved currents. The stage fired with S at only 0.74 V, the feedback capacitor's kick left S close to the
+first inverter's threshold, and the small difference of the two starved currents pulled S back across it
+0.34 µs later. OUT fell, rose and fell again, so clk1 gave periods of 32.3 and 85.8 µs in place of one of
+118 µs, and clk2 did the same once (29.5 and 75.7 µs). The same copy with the schematic core gave single
+edges, which is why only the CI run on the extracted core showed it.
+
+A starved keeper now holds S on the side that it has just taken, at about 4 × IIN each way from its own
+starving devices, a quarter of the input path's 16 × IIN. With it the same copy gave one edge a ring period
+on both clocks over 27 periods, and cfc_edge still switches both ways at every corner (rise 0.21, 0.30 and
+0.15 ns, fall 0.14, 0.20 and 0.42 ns at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98). The period at tt, 20 °C
+rose from 111.5 to 113.9 µs, since S now has to beat the keeper before the stage fires.
