@@ -566,3 +566,36 @@ starving devices, a quarter of the input path's 16 × IIN. With it the same copy
 on both clocks over 27 periods, and cfc_edge still switches both ways at every corner (rise 0.21, 0.30 and
 0.15 ns, fall 0.14, 0.20 and 0.42 ns at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98). The period at tt, 20 °C
 rose from 111.5 to 113.9 µs, since S now has to beat the keeper before the stage fires.
+
+## The decision still takes 16 to 19 % of the cycle (third attempt)
+
+A copy of cfc_cell's first run with cell 2's nodes and device currents saved (tt_27C_1v80, schematic, the
+cell as landed) split the decision of 17.8 % into three parts, each counted from VC crossing VREF2 as a share
+of the cycle from reset release.
+
+| Part | Share | What holds it |
+|---|---|---|
+| X stays at the rail | 0 to 6 % | While VC is low the X side of the pair is cut off and its cascode's source floats up. The pair's rising current must first pull that node down, so the cascode's current lags the pair's by about C·nV_T/I: at VC = VREF2 the pair's X side carries 170 pA and its cascode 1.4 pA. X leaves the rail only once the cascode's current passes the mirror's (about 185 pA), at 25 mV above VREF2 |
+| X slews | 6 to 14 % | X falls about 0.4 V on 100 to 250 pA of net current before the pull-up conducts |
+| Second stage | 14 to 17.8 % | The pull-up's starved current lifts OUT to half the supply |
+
+Variants of cell 2 on the same run gave the shares below. None comes near 5 %, and the cell is kept as landed.
+
+| Variant | Decision share |
+|---|---|
+| as landed | 17.8 % |
+| pull-up as an LVT pfet of 0.42 × 0.35 µm, to cut X's swing | ring failed: the pull-up's leakage lifted each cell's output before its capacitor charged |
+| mirror of 1 × 2 µm, to cut the mirror gate's lag | 16.3 %, with the mirror's offset sigma at about 4 mV in place of 2 mV |
+| an NMOS from X to the cascode's source, switched by OUT, for regeneration | 18.6 % (its drain loads X before OUT moves) |
+| a 10 GΩ test resistor from the X-side cascode's source to the other side's (not a kit part), to stop that node floating | 17.3 % |
+| pair of 5 × 0.5 µm in place of 10 × 1 µm | 18.7 % |
+
+The decision is set by the comparator's structure, not by a device size. Both sides of the pair would have to
+keep conducting through the ramp, or a preamplifier would have to come ahead of X, and either costs static
+current beyond the tripped cell's 0.75 × IIN. Rows cfc_decision_share and cfc_delay_share_match stay open.
+
+| Attempt | Change | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
+|---|---|---|---|---|
+| 1 | second cut: mirror 2 × 4 µm, no cascode, tails at 0.06 to 0.16 × IIN | 30 to 41 % | run void | not run |
+| 2 | tails at IIN/2 from a self-cascoded half copy, LVT cascodes on the diode line, second stage at about 4 × IIN | 18.9 % | 16.0 % | 27.0 % |
+| 3 | the variants above, best a 1 × 2 µm mirror | 16.3 % | not run | not run |
