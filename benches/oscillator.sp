@@ -26,9 +26,10 @@ cw_vref2 vref2 0 20f
 * capacitors of that state are pinned too (cell 1 tripped, cell 3 charging): cut off from their sources,
 * they float and stall the operating point.
 .ic v(xcfc1.o1)={vdd} v(xcfc2.o1)={vdd} v(xcfc1.c1)=0.45 v(xcfc2.c1)=0.45 v(xcfc1.c3)=0.1 v(xcfc2.c3)=0.1
-* Pin the output stages too (OUT low, S high): at ss, 0 C the operating point of the kicked state otherwise
-* failed gmin and source stepping, and the transient stopped at its first time point.
-.nodeset v(xcfc1.xring.xregen.s)={vdd} v(xcfc2.xring.xregen.s)={vdd} v(xcfc1.xring.xregen.qb)=0 v(xcfc2.xring.xregen.qb)=0
+* Hold the output stages too (OUT low, S high): at ss, 0 C the operating point of the kicked state otherwise
+* failed gmin and source stepping, and the transient stopped at its first time point. With the keeper on S a
+* nodeset no longer sufficed there, since the stage now holds its state at DC.
+.ic v(xcfc1.xring.xregen.s)={vdd} v(xcfc2.xring.xregen.s)={vdd} v(xcfc1.xring.xregen.qb)=0 v(xcfc2.xring.xregen.qb)=0
 
 * guide the operating point to the bias levels
 * The divider and the stack carry their own nodesets.
