@@ -187,18 +187,11 @@ xinvan QB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 * second inverter, minimum length for a fast kick
 xinvbp Q QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinvbn Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 3 x 3 um feedback capacitor, about twice the rest of node S
-xfeedback Q S sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* starved keeper holding S after the kick, about 4 x IIN each way
-* While O3 falls slowly through mid-supply both input paths conduct their full starved currents, and their
-* difference alone decides S. The kick left S near the first inverter's threshold and the imbalance pulled it
-* back, so OUT fell, rose and fell again. The keeper adds a quarter of the input path's current to the side
-* that S has just taken.
-xkeepstarveup k1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xkeepup S QB k1 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeepdown S QB k2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkeepstarvedown k2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=2 ad=2.47 as=2.47 pd=17.58 ps=17.58
+* 4 x 4 um feedback capacitor, about three times the rest of node S
+* At 3 x 3 um the kick left S near the first inverter's threshold when O3 fell slowly through mid-supply,
+* where both input paths conduct their full starved currents, and their difference pulled S back, so OUT fell,
+* rose and fell again. A DC keeper on S cured that too, but stopped the kicked operating point at ss, 0 C.
+xfeedback Q S sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * output driver, minimum size for fast edges into a buf_2
 xdrivep OUT Q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdriven OUT Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -26,10 +26,9 @@ cw_vref2 vref2 0 20f
 * capacitors of that state are pinned too (cell 1 tripped, cell 3 charging): cut off from their sources,
 * they float and stall the operating point.
 .ic v(xcfc1.o1)={vdd} v(xcfc2.o1)={vdd} v(xcfc1.c1)=0.45 v(xcfc2.c1)=0.45 v(xcfc1.c3)=0.1 v(xcfc2.c3)=0.1
-* Hold the output stages too (OUT low, S high): at ss, 0 C the operating point of the kicked state otherwise
-* failed gmin and source stepping, and the transient stopped at its first time point. With the keeper on S a
-* nodeset no longer sufficed there, since the stage now holds its state at DC.
-.ic v(xcfc1.xring.xregen.s)={vdd} v(xcfc2.xring.xregen.s)={vdd} v(xcfc1.xring.xregen.qb)=0 v(xcfc2.xring.xregen.qb)=0
+* Pin the output stages too (OUT low, S high): at ss, 0 C the operating point of the kicked state otherwise
+* failed gmin and source stepping, and the transient stopped at its first time point.
+.nodeset v(xcfc1.xring.xregen.s)={vdd} v(xcfc2.xring.xregen.s)={vdd} v(xcfc1.xring.xregen.qb)=0 v(xcfc2.xring.xregen.qb)=0
 
 * guide the operating point to the bias levels
 * The divider and the stack carry their own nodesets.
@@ -80,17 +79,32 @@ foreach celsius 0 20 40 60 70
 
   * size the run to six start-up periods and a window of ten periods of f1
   * The gate lines and I1 settle by about 2 % over the first six periods after the kick, so the window
-  * opens at the seventh edge. The stop assumes 0.3 pC a period at 2 x I1, above the charge measured
-  * with the mid code. A step limit of about 1/800 of a period with Gear integration holds the numerical
+  * opens at the seventh edge. The step limit is 1/16000 of the time that 20 periods of 0.3 pC take at
+  * 2 x I1, about 1/600 of a period. A limit of that size with Gear integration holds the numerical
   * spread of single periods near 0.2 %: at twice the limit they spread by 0.5 %, and trapezoidal
   * ringing on the output stage's nanosecond edges tripped it early now and then.
   option method=gear
-  let stop = 20*0.3e-12/(2*i1_start)
-  let step = stop/80000
-  let limit = stop/16000
+  let span = 20*0.3e-12/(2*i1_start)
+  let step = span/80000
+  let limit = span/16000
+
+  * run to 16 periods of 0.3 pC first, and to the whole span only if clk1 has not risen 18 times
+  * The periods measured hold 0.22 to 0.25 pC, so the short run nearly always suffices, and its step
+  * limit stays that of the whole span.
+  let stop = 16*0.3e-12/(2*i1_start)
   save v(clk1) v(clk2) v(xcfc1.c2) v(xcfc2.c2) @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] @m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]
   tran $&step $&stop 0 $&limit
   let half = supply_level/2
+  let clock_above = v(clk1) gt $&half
+  let clock_points = length(clock_above)
+  let clock_last = clock_points-1
+  let clock_before = clock_points-2
+  let clock_rises = floor(mean((clock_above[1,$&clock_last]-clock_above[0,$&clock_before]) gt 0.5)*clock_last+0.5)
+  echo clk1_rises_short_run = $&clock_rises
+  if clock_rises < 18
+    tran $&step $&span 0 $&limit
+    let half = supply_level/2
+  end
 
   * window of ten clk1 periods from its seventh rising edge
   meas tran window_start when v(clk1)=$&half rise=7
