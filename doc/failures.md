@@ -561,11 +561,18 @@ first inverter's threshold, and the small difference of the two starved currents
 118 µs, and clk2 did the same once (29.5 and 75.7 µs). The same copy with the schematic core gave single
 edges, which is why only the CI run on the extracted core showed it.
 
-A starved keeper now holds S on the side that it has just taken, at about 4 × IIN each way from its own
-starving devices, a quarter of the input path's 16 × IIN. With it the same copy gave one edge a ring period
-on both clocks over 27 periods, and cfc_edge still switches both ways at every corner (rise 0.21, 0.30 and
-0.15 ns, fall 0.14, 0.20 and 0.42 ns at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98). The period at tt, 20 °C
-rose from 111.5 to 113.9 µs, since S now has to beat the keeper before the stage fires.
+A starved keeper that held S on the side it had just taken, at about 4 × IIN each way, gave one edge a
+ring period in the same copy, but the kicked operating point of the tracking bench and the supply bench then
+failed gmin and source stepping at ss_0C_1v62, 0 °C, and both transients stopped at their first time point.
+The keeper makes the stage a latch at DC, and a nodeset on S no longer guided Newton to one state. The keeper
+was removed. The stage's feedback capacitor grew from 3 × 3 to 4 × 4 µm, about three times the rest of node
+S, so that the kick lands S further from the first inverter's threshold and only DC paths that were there
+before remain. With it the tracking bench gave one clock edge a ring period at every temperature at
+tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, the supply bench started again at ss_0C_1v62, and cfc_edge still
+switches both ways (rise 0.19, 0.30 and 0.15 ns, fall 0.61, 0.19 and 0.43 ns at tt, ss and ff). The period at
+tt, 20 °C rose from 111.5 to 113.5 µs, since S slews more slowly onto the larger capacitor before the stage
+fires, and the supply current of the oscillator bench at tt_27C_1v80, 27 °C (core, both CFCs and the clock
+buffers over ten clk1 periods) rose from 39.1 to 41.3 nA, and at ff_70C_1v98 from 406 to 423 nA.
 
 ## The decision still takes 16 to 19 % of the cycle (third attempt)
 
@@ -586,7 +593,7 @@ Variants of cell 2 on the same run gave the shares below. None comes near 5 %, a
 | as landed | 17.8 % |
 | pull-up as an LVT pfet of 0.42 × 0.35 µm, to cut X's swing | ring failed: the pull-up's leakage lifted each cell's output before its capacitor charged |
 | mirror of 1 × 2 µm, to cut the mirror gate's lag | 16.3 %, with the mirror's offset sigma at about 4 mV in place of 2 mV |
-| an NMOS from X to the cascode's source, switched by OUT, for regeneration | 18.6 % (its drain loads X before OUT moves) |
+| an NMOS from X to the cascode's source, switched by OUT, for regeneration | 18.6 % |
 | a 10 GΩ test resistor from the X-side cascode's source to the other side's (not a kit part), to stop that node floating | 17.3 % |
 | pair of 5 × 0.5 µm in place of 10 × 1 µm | 18.7 % |
 
@@ -599,3 +606,48 @@ current beyond the tripped cell's 0.75 × IIN. Rows cfc_decision_share and cfc_d
 | 1 | second cut: mirror 2 × 4 µm, no cascode, tails at 0.06 to 0.16 × IIN | 30 to 41 % | run void | not run |
 | 2 | tails at IIN/2 from a self-cascoded half copy, LVT cascodes on the diode line, second stage at about 4 × IIN | 18.9 % | 16.0 % | 27.0 % |
 | 3 | the variants above, best a 1 × 2 µm mirror | 16.3 % | not run | not run |
+
+## f2/f1 after the clean edges
+
+With one clock edge a ring period at every corner and temperature, the tracking bench (schematic CFCs,
+extracted core) gave the figures below. The extra edge had hidden the tracking error at tt, which is now of
+the same size as at the other corners.
+
+| Corner | Tracking error at 20, 40 and 70 °C | Worst | Worst single-period spread |
+|---|---|---|---|
+| tt_27C_1v80 | −1.97, −3.23, +3.60 °C | 3.60 °C | 0.36 % (clk2, 70 °C) |
+| ss_0C_1v62 | −2.65, −3.88, +3.78 °C | 3.88 °C | 0.48 % (clk2, 60 °C) |
+| ff_70C_1v98 | −1.36, −2.66, +3.56 °C | 3.56 °C | 0.53 % (clk2, 70 °C) |
+
+The error is the same smooth bow at every corner, which points at the comparator decision (see the third
+attempt above) rather than at the edges. Rows f2f1_tracking and oscillator_period_spread stay open.
+
+## Simulation cost of the ring benches
+
+The oscillator bench was measured with ngspice's own counters (`rusage all`, accepted time points over the
+clk1 periods run) at each corner, on the CFCs as landed and on the present ones, with the extracted core.
+
+| Corner | CFCs | clk1 periods run | Accepted steps a period | Rejected steps | CPU s a period | CPU s in all |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | as landed | 27.4 | 924 | 5281 | 2.75 | 75.4 |
+| ss_0C_1v62 | as landed | 24.4 | 967 | 3999 | 2.80 | 68.4 |
+| ff_70C_1v98 | as landed | 32.1 | 835 | 5906 | 2.50 | 80.1 |
+| tt_27C_1v80 | present | 21.5 | 933 | 3868 | 2.64 | 57.0 |
+| ss_0C_1v62 | present | 19.2 | 986 | 3062 | 2.78 | 53.4 |
+| ff_70C_1v98 | present | 25.2 | 843 | 4339 | 2.58 | 64.9 |
+
+A copy of the tracking bench at tt, 20 °C with every accepted time point written out showed where the steps
+go. Of 25,140 steps over 27.3 clk1 periods, 54 % ran at the step limit (1/16000 of the span, about 1/600 of a
+period), 27 % fell in the output stages' edges of both rings (about 66 steps an edge, as the step falls from the
+limit to a few picoseconds and grows back), and 13 % in the cells' outputs and comparator nodes. About 73 % of
+the CPU is device evaluation over 1,653 equations, so each step costs the whole circuit, core included.
+
+The step limit sets the count of steps but not the CPU. At four times the limit the same copy took 32 % fewer
+steps and 2 % more CPU, since each longer step needed more iterations, and f1 moved by 0.26 %, f2/f1 by
+0.11 % and the single-period spread doubled (0.70 and 0.72 % against 0.34 and 0.25 %). Tightening the
+truncation error (trtol = 1) at four times the limit held the figures (f1 within 0.04 %, f2/f1 within 0.03 %)
+but took 36,662 steps and 138 CPU s against 81.8. The limit therefore stays. What was cut is the length of
+the run: the benches ran 24 to 27 periods where 18 suffice, since the stop assumed 0.3 pC a period and the
+periods hold 0.22 to 0.25 pC. They now run 16 periods of 0.3 pC first, and the whole span only if clk1 has
+risen fewer than 18 times (19 to 25 rises in every run so far). The tracking bench then took 4.3, 3.9 and
+4.8 CPU min at tt, ss and ff, against 5.1, 4.5 and 5.7 in the last CI run.
