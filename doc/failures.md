@@ -462,8 +462,9 @@ differ by up to 13 % over 0 to 70 °C (I2/I1 from 3.87 to 4.54), so the shares d
 | 2 | CFC1 as `cfc_k4` at 4 × I1 | 4.31 °C | 44.9 °C (extra clk2 edge) | 15.0 °C (short clk1 period) |
 | 3 | output stage with its starving devices next to S at 8 × IIN, Gear, window from the seventh edge | 4.49 °C | 2.94 °C | 2.67 °C |
 | 4 | starving devices at 16 × IIN in four fingers, feedback pull-up 1 × 4 µm | 4.24 °C | 2.37 °C | 3.11 °C |
+| 5 | CFC1 at 2 × I1 and CFC2 at I2/2, output stage's feedback capacitor 4 × 4 µm (one edge a ring period everywhere) | 3.60 °C | 3.88 °C | 3.56 °C |
 
-Attempts 3 and 4 are from the tracking bench (schematic). In attempt 4 the errors at 20, 40 and 70 °C read
+Attempts 3 to 5 are from the tracking bench (schematic CFCs; attempt 5 on the extracted core). In attempt 4 the errors at 20, 40 and 70 °C read
 −1.31, −2.61 and +4.24 °C at tt, −2.33, −2.37 and +0.11 °C at ss and −0.63, −2.24 and +3.11 °C at ff. Attempt 4 is kept for its
 supply current. The row stays open. A decision that
 takes a fixed share of the ramp needs gain ahead of the comparator output X or a far smaller swing at X, and the
