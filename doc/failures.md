@@ -608,6 +608,9 @@ current beyond the tripped cell's 0.75 × IIN. Rows cfc_decision_share and cfc_d
 | 2 | tails at IIN/2 from a self-cascoded half copy, LVT cascodes on the diode line, second stage at about 4 × IIN | 18.9 % | 16.0 % | 27.0 % |
 | 3 | the variants above, best a 1 × 2 µm mirror | 16.3 % | not run | not run |
 
+The fifth cut, with the cell as landed and the larger feedback capacitor in the output stage, reads 17.8, 15.2
+and 24.5 % at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98 on the same first run of cfc_cell.
+
 ## f2/f1 after the clean edges
 
 With one clock edge a ring period at every corner and temperature, the tracking bench (schematic CFCs,
@@ -628,7 +631,7 @@ attempt above) rather than at the edges. Rows f2f1_tracking and oscillator_perio
 The oscillator bench was measured with ngspice's own counters (`rusage all`, accepted time points over the
 clk1 periods run) at each corner, on the CFCs as landed and on the present ones, with the extracted core.
 
-| Corner | CFCs | clk1 periods run | Accepted steps a period | Rejected steps | CPU s a period | CPU s in all |
+| Corner | CFCs | clk1 periods run | Accepted steps a period | Rejected steps in all | CPU s a period | CPU s in all |
 |---|---|---|---|---|---|---|
 | tt_27C_1v80 | as landed | 27.4 | 924 | 5281 | 2.75 | 75.4 |
 | ss_0C_1v62 | as landed | 24.4 | 967 | 3999 | 2.80 | 68.4 |
@@ -639,12 +642,12 @@ clk1 periods run) at each corner, on the CFCs as landed and on the present ones,
 
 A copy of the tracking bench at tt, 20 °C with every accepted time point written out showed where the steps
 go. Of 25,140 steps over 27.3 clk1 periods, 54 % ran at the step limit (1/16000 of the span, about 1/600 of a
-period), 27 % fell in the output stages' edges of both rings (about 66 steps an edge, as the step falls from the
-limit to a few picoseconds and grows back), and 13 % in the cells' outputs and comparator nodes. About 73 % of
+period), 27 % fell in the output stages' edges of both rings (about 64 steps an edge, as the step falls from the
+limit to as little as 7 ps and grows back), and 13 % in the cells' outputs and comparator nodes. About 73 % of
 the CPU is device evaluation over 1,653 equations, so each step costs the whole circuit, core included.
 
 The step limit sets the count of steps but not the CPU. At four times the limit the same copy took 32 % fewer
-steps and 2 % more CPU, since each longer step needed more iterations, and f1 moved by 0.26 %, f2/f1 by
+steps and 2 % more CPU, and f1 moved by 0.26 %, f2/f1 by
 0.11 % and the single-period spread doubled (0.70 and 0.72 % against 0.34 and 0.25 %). Tightening the
 truncation error (trtol = 1) at four times the limit held the figures (f1 within 0.04 %, f2/f1 within 0.03 %)
 but took 36,662 steps and 138 CPU s against 81.8. The limit therefore stays. What was cut is the length of
