@@ -583,7 +583,7 @@ of the cycle from reset release.
 
 | Part | Share | What holds it |
 |---|---|---|
-| X stays at the rail | 0 to 6 % | While VC is low the X side of the pair is cut off and its cascode's source floats up. The pair's rising current must first pull that node down, so the cascode's current lags the pair's by about C·nV_T/I: at VC = VREF2 the pair's X side carries 170 pA and its cascode 1.4 pA. X leaves the rail only once the cascode's current passes the mirror's (about 185 pA), at 25 mV above VREF2 |
+| X stays at the rail | 0 to 6 % | While VC is low the X side of the pair is cut off and its cascode's source floats up. The pair's rising current must first pull that node down, so the cascode's current lags the pair's by about C·nV_T/I: at VC = VREF2 the pair's X side carries 175 pA and its cascode 1.7 pA. X leaves the rail only once the cascode's current passes the mirror's (about 185 pA), at 25 mV above VREF2 |
 | X slews | 6 to 14 % | X falls about 0.4 V on 100 to 250 pA of net current before the pull-up conducts |
 | Second stage | 14 to 17.8 % | The pull-up's starved current lifts OUT to half the supply |
 
@@ -628,8 +628,9 @@ attempt above) rather than at the edges. Rows f2f1_tracking and oscillator_perio
 
 ## Simulation cost of the ring benches
 
-The oscillator bench was measured with ngspice's own counters (`rusage all`, accepted time points over the
-clk1 periods run) at each corner, on the CFCs as landed and on the present ones, with the extracted core.
+A copy of the oscillator bench was measured with ngspice's own counters (`rusage all`, accepted time points
+over the clk1 periods run) at each corner and its own temperature, on the CFCs as landed and on the present
+ones, with the extracted core.
 
 | Corner | CFCs | clk1 periods run | Accepted steps a period | Rejected steps in all | CPU s a period | CPU s in all |
 |---|---|---|---|---|---|---|
