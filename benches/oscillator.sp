@@ -78,6 +78,9 @@ let limit = span/16000
 * The periods measured hold 0.22 to 0.25 pC, and the short run gave 19 to 25 rises at every corner and
 * temperature. Its step limit stays that of the whole span.
 let stop = 16*0.3e-12/(2*i1_start)
+set whole_span = "$&span"
+set whole_step = "$&step"
+set whole_limit = "$&limit"
 save v(clk1) v(clk2) v(xcfc1.c2) v(xcfc2.c2)
 tran $&step $&stop 0 $&limit
 let half = supply_level/2
@@ -88,7 +91,7 @@ let clock_before = clock_points-2
 let clock_rises = floor(mean((clock_above[1,$&clock_last]-clock_above[0,$&clock_before]) gt 0.5)*clock_last+0.5)
 echo clk1_rises_short_run = $&clock_rises
 if clock_rises < 18
-  tran $&step $&span 0 $&limit
+  tran $whole_step $whole_span 0 $whole_limit
   let half = supply_level/2
 end
 
