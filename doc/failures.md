@@ -573,7 +573,10 @@ tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, the supply bench started again at ss_0C
 switches both ways (rise 0.19, 0.30 and 0.15 ns, fall 0.61, 0.19 and 0.43 ns at tt, ss and ff). The period at
 tt, 20 °C rose from 111.5 to 113.5 µs, since S slews more slowly onto the larger capacitor before the stage
 fires, and the supply current of the oscillator bench at tt_27C_1v80, 27 °C (core, both CFCs and the clock
-buffers over ten clk1 periods) rose from 39.1 to 41.3 nA, and at ff_70C_1v98 from 406 to 423 nA.
+buffers over ten clk1 periods) rose from 39.1 to 41.3 nA, and at ff_70C_1v98 from 406 to 423 nA. The
+power bench at tt_27C_1v80 rose far more, from 68.7 to 88.4 nW (still under the specification's 100 nW),
+with the charge of a clk1 period in readout up from 2.93 to 3.82 pC against about 0.18 pC more on the
+oscillator bench. That difference is not traced yet.
 
 ## The decision still takes 16 to 19 % of the cycle (third attempt)
 
