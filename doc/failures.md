@@ -462,8 +462,9 @@ differ by up to 13 % over 0 to 70 °C (I2/I1 from 3.87 to 4.54), so the shares d
 | 2 | CFC1 as `cfc_k4` at 4 × I1 | 4.31 °C | 44.9 °C (extra clk2 edge) | 15.0 °C (short clk1 period) |
 | 3 | output stage with its starving devices next to S at 8 × IIN, Gear, window from the seventh edge | 4.49 °C | 2.94 °C | 2.67 °C |
 | 4 | starving devices at 16 × IIN in four fingers, feedback pull-up 1 × 4 µm | 4.24 °C | 2.37 °C | 3.11 °C |
+| 5 | CFC1 at 2 × I1 and CFC2 at I2/2, output stage's feedback capacitor 4 × 4 µm (one edge a ring period everywhere) | 3.60 °C | 3.88 °C | 3.56 °C |
 
-Attempts 3 and 4 are from the tracking bench (schematic). In attempt 4 the errors at 20, 40 and 70 °C read
+Attempts 3 to 5 are from the tracking bench (schematic CFCs; attempt 5 on the extracted core). In attempt 4 the errors at 20, 40 and 70 °C read
 −1.31, −2.61 and +4.24 °C at tt, −2.33, −2.37 and +0.11 °C at ss and −0.63, −2.24 and +3.11 °C at ff. Attempt 4 is kept for its
 supply current. The row stays open. A decision that
 takes a fixed share of the ramp needs gain ahead of the comparator output X or a far smaller swing at X, and the
@@ -608,10 +609,119 @@ ff_70C_1v98 in cal, and 0.66 and 0.44 in readout (schematic, doc/results/lock.md
 alone is −0.09 and −0.10 % at tt, within a quarter LSB, and −0.23 and −0.17 % at ff, twice a quarter LSB.
 The decoupling adds no static current. Both rows stay open after the three recorded attempts.
 
-
 ## KLU stalled the lock bench at ss
 
 At ss_0C_1v62 the lock bench's first transient (the untrimmed code, eleven expected periods) had not finished
 after 5 CPU minutes, where the same deck at tt takes about 25 s. The same deck without `.options klu` finished
 in 23 s at ss with 6056 time points. The lock bench now drops KLU from its transients at every corner. The
 trim search writes the same decks with KLU, which may explain its ss samples that ran into their time limit.
+
+## An extra clk1 edge at tt, 20 °C
+
+The extra clk1 edge on the tracking bench at tt_27C_1v80, 20 °C came from the output stage on a falling O3,
+not from the ring's cells. A copy of the bench at 20 °C alone, with the extracted core and the stage's nodes
+saved, repeated it in the seventh period: cell 3's reset pulled O3 down through mid-supply over about a
+microsecond, and while O3 sat near 1 V both of the Schmitt inverter's input paths conducted their full
+starved currents. The stage fired with S at only 0.74 V, the feedback capacitor's kick left S close to the
+first inverter's threshold, and the small difference of the two starved currents pulled S back across it
+0.34 µs later. OUT fell, rose and fell again, so clk1 gave periods of 32.3 and 85.8 µs in place of one of
+118 µs, and clk2 did the same once (29.5 and 75.7 µs). The same copy with the schematic core gave single
+edges, which is why only the CI run on the extracted core showed it.
+
+A starved keeper that held S on the side it had just taken, at about 4 × IIN each way, gave one edge a
+ring period in the same copy, but the kicked operating point of the tracking bench and the supply bench then
+failed gmin and source stepping at ss_0C_1v62, 0 °C, and both transients stopped at their first time point.
+The keeper makes the stage a latch at DC, and a nodeset on S no longer guided Newton to one state. The keeper
+was removed. The stage's feedback capacitor grew from 3 × 3 to 4 × 4 µm, about three times the rest of node
+S, so that the kick lands S further from the first inverter's threshold and only DC paths that were there
+before remain. With it the tracking bench gave one clock edge a ring period at every temperature at
+tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, the supply bench started again at ss_0C_1v62, and cfc_edge still
+switches both ways (rise 0.19, 0.30 and 0.15 ns, fall 0.61, 0.19 and 0.43 ns at tt, ss and ff). The period at
+tt, 20 °C rose from 111.5 to 113.5 µs, since S slews more slowly onto the larger capacitor before the stage
+fires, and the supply current of the oscillator bench at tt_27C_1v80, 27 °C (core, both CFCs and the clock
+buffers over ten clk1 periods) rose from 39.1 to 41.3 nA, and at ff_70C_1v98 from 406 to 423 nA. The
+power bench at tt_27C_1v80 rose far more, from 68.7 to 88.4 nW (still under the specification's 100 nW),
+with the charge of a clk1 period in readout up from 2.93 to 3.82 pC against about 0.18 pC more on the
+oscillator bench. That difference is not traced yet.
+
+## The decision still takes 16 to 19 % of the cycle (third attempt)
+
+A copy of cfc_cell's first run with cell 2's nodes and device currents saved (tt_27C_1v80, schematic, the
+cell as landed) split the decision of 17.8 % into three parts, each counted from VC crossing VREF2 as a share
+of the cycle from reset release.
+
+| Part | Share | What holds it |
+|---|---|---|
+| X stays at the rail | 0 to 6 % | While VC is low the X side of the pair is cut off and its cascode's source floats up. The pair's rising current must first pull that node down, so the cascode's current lags the pair's by about C·nV_T/I: at VC = VREF2 the pair's X side carries 175 pA and its cascode 1.7 pA. X leaves the rail only once the cascode's current passes the mirror's (about 185 pA), at 25 mV above VREF2 |
+| X slews | 6 to 14 % | X falls about 0.4 V on 100 to 250 pA of net current before the pull-up conducts |
+| Second stage | 14 to 17.8 % | The pull-up's starved current lifts OUT to half the supply |
+
+Variants of cell 2 on the same run gave the shares below. None comes near 5 %, and the cell is kept as landed.
+
+| Variant | Decision share |
+|---|---|
+| as landed | 17.8 % |
+| pull-up as an LVT pfet of 0.42 × 0.35 µm, to cut X's swing | ring failed: the pull-up's leakage lifted each cell's output before its capacitor charged |
+| mirror of 1 × 2 µm, to cut the mirror gate's lag | 16.3 %, with the mirror's offset sigma at about 4 mV in place of 2 mV |
+| an NMOS from X to the cascode's source, switched by OUT, for regeneration | 18.6 % |
+| a 10 GΩ test resistor from the X-side cascode's source to the other side's (not a kit part), to stop that node floating | 17.3 % |
+| pair of 5 × 0.5 µm in place of 10 × 1 µm | 18.7 % |
+
+The decision is set by the comparator's structure, not by a device size. Both sides of the pair would have to
+keep conducting through the ramp, or a preamplifier would have to come ahead of X, and either costs static
+current beyond the tripped cell's 0.75 × IIN. Rows cfc_decision_share and cfc_delay_share_match stay open.
+
+| Attempt | Change | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
+|---|---|---|---|---|
+| 1 | second cut: mirror 2 × 4 µm, no cascode, tails at 0.06 to 0.16 × IIN | 30 to 41 % | run void | not run |
+| 2 | tails at IIN/2 from a self-cascoded half copy, LVT cascodes on the diode line, second stage at about 4 × IIN | 18.9 % | 16.0 % | 27.0 % |
+| 3 | the variants above, best a 1 × 2 µm mirror | 16.3 % | not run | not run |
+
+The fifth cut, with the cell as landed and the larger feedback capacitor in the output stage, reads 17.8, 15.2
+and 24.5 % at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98 on the same first run of cfc_cell.
+
+## f2/f1 after the clean edges
+
+With one clock edge a ring period at every corner and temperature, the tracking bench (schematic CFCs,
+extracted core) gave the figures below. The extra edge had hidden the tracking error at tt, which is now of
+the same size as at the other corners.
+
+| Corner | Tracking error at 20, 40 and 70 °C | Worst | Worst single-period spread |
+|---|---|---|---|
+| tt_27C_1v80 | −1.97, −3.23, +3.60 °C | 3.60 °C | 0.36 % (clk2, 70 °C) |
+| ss_0C_1v62 | −2.65, −3.88, +3.78 °C | 3.88 °C | 0.48 % (clk2, 60 °C) |
+| ff_70C_1v98 | −1.36, −2.66, +3.56 °C | 3.56 °C | 0.53 % (clk2, 70 °C) |
+
+The error is the same smooth bow at every corner, which points at the comparator decision (see the third
+attempt above) rather than at the edges. Rows f2f1_tracking and oscillator_period_spread stay open.
+
+## Simulation cost of the ring benches
+
+A copy of the oscillator bench was measured with ngspice's own counters (`rusage all`, accepted time points
+over the clk1 periods run) at each corner and its own temperature, on the CFCs as landed and on the present
+ones, with the extracted core.
+
+| Corner | CFCs | clk1 periods run | Accepted steps a period | Rejected steps in all | CPU s a period | CPU s in all |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | as landed | 27.4 | 924 | 5281 | 2.75 | 75.4 |
+| ss_0C_1v62 | as landed | 24.4 | 967 | 3999 | 2.80 | 68.4 |
+| ff_70C_1v98 | as landed | 32.1 | 835 | 5906 | 2.50 | 80.1 |
+| tt_27C_1v80 | present | 21.5 | 933 | 3868 | 2.64 | 57.0 |
+| ss_0C_1v62 | present | 19.2 | 986 | 3062 | 2.78 | 53.4 |
+| ff_70C_1v98 | present | 25.2 | 843 | 4339 | 2.58 | 64.9 |
+
+A copy of the tracking bench at tt, 20 °C with every accepted time point written out showed where the steps
+go. Of 25,140 steps over 27.3 clk1 periods, 54 % ran at the step limit (1/16000 of the span, about 1/600 of a
+period), 27 % fell in the output stages' edges of both rings (about 64 steps an edge, as the step falls from the
+limit to as little as 7 ps and grows back), and 13 % in the cells' outputs and comparator nodes. About 73 % of
+the CPU is device evaluation over 1,653 equations, so each step costs the whole circuit, core included.
+
+The step limit sets the count of steps but not the CPU. At four times the limit the same copy took 32 % fewer
+steps and 2 % more CPU, and f1 moved by 0.26 %, f2/f1 by
+0.11 % and the single-period spread doubled (0.70 and 0.72 % against 0.34 and 0.25 %). Tightening the
+truncation error (trtol = 1) at four times the limit held the figures (f1 within 0.04 %, f2/f1 within 0.03 %)
+but took 36,662 steps and 138 CPU s against 81.8. The limit therefore stays. What was cut is the length of
+the run: the benches ran 24 to 27 periods where 18 suffice, since the stop assumed 0.3 pC a period and the
+periods hold 0.22 to 0.25 pC. They now run 16 periods of 0.3 pC first, and the whole span only if clk1 has
+risen fewer than 18 times (19 to 25 rises in every run so far). The tracking bench then took 4.3, 3.9 and
+4.8 CPU min at tt, ss and ff, against 5.1, 4.5 and 5.7 in the last CI run.
