@@ -24,13 +24,14 @@ SKIP_PERIODS = 1
 # Step limit of the oscillator bench. At 1/25 of a period single periods scattered by 1 to 4 %, and a
 # sample at tt cost more CPU time, not less.
 STEPS_PER_PERIOD = 800
-# Supply charge of one period (three cells with the mid code and the comparators' share), from the
-# oscillator bench at ss, 0 C; it sizes the first run only
-PERIOD_CHARGE = 0.34e-12
+# Supply charge of one cal period at CFC2's ring current, by corner supply, from this bench's own periods
+# with a few percent to spare. It sizes the untrimmed run only, which ran three times too long at ss on the
+# earlier single figure.
+PERIOD_CHARGE = {1.62: 0.26e-12, 1.8: 0.21e-12, 1.98: 0.21e-12}
 # CFC2's ring runs at half its input current, since its input diode is at twice its sources' W/L
 CFC2_GAIN = 0.5
-# Trim step of the design, which places the first window of codes only
-DESIGN_LSB = 0.004
+# Trim step by corner supply, from this bench's fitted LSB; it places the first window of codes only
+DESIGN_LSB = {1.62: 0.0062, 1.8: 0.0069, 1.98: 0.0037}
 VREF2_TAP = 47 / 50
 TRACES = ["clk1", "clk2", "ring1", "ring2"]
 SPICEINIT = """set num_threads=1
@@ -45,7 +46,7 @@ set ngbehavior=hsa
 
 # Code search
 
-def guess_code(ratio, lsb=DESIGN_LSB):
+def guess_code(ratio, lsb):
     """Code expected to bring T1/T2 to 1 from the untrimmed ratio at the design's step, two codes inside the bank.
 
     T1/T2 falls as the code rises, since each code adds capacitance to CFC2.
@@ -312,6 +313,10 @@ class Bench:
     def __init__(self, folder, vdd, vref):
         self.folder, self.vdd, self.vref = folder, vdd, vref
         self.period = None
+        supply = round(vdd, 2)
+        if supply not in PERIOD_CHARGE:
+            raise MeasureError(f"no period estimate for a supply of {vdd} V")
+        self.period_charge, self.lsb = PERIOD_CHARGE[supply], DESIGN_LSB[supply]
         self.ring_level = 0.5 * VREF2_TAP * vref
         self.extra_edges = 0
 
@@ -321,7 +326,7 @@ class Bench:
         current1 = abs(printed(log, "@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
         current2 = abs(printed(log, "@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
         check_operating_point(vref2, current1, current2, self.vref)
-        self.period = PERIOD_CHARGE / (CFC2_GAIN * current2)
+        self.period = self.period_charge / (CFC2_GAIN * current2)
         return vref2, current1, current2
 
     def run(self, name, codes, start=START_PERIODS, hold=HOLD_PERIODS):
@@ -352,7 +357,7 @@ def search(bench):
 
     record(bench.ratios("untrimmed", [UNTRIMMED]))
     bench.period = max(periods[UNTRIMMED])
-    guess = guess_code(ratios[UNTRIMMED])
+    guess = guess_code(ratios[UNTRIMMED], bench.lsb)
     record(bench.ratios("around_guess", neighbourhood(guess)))
     # run further windows until every neighbour of the best code has run
     # Each window adds at least one code, so the loop ends within the bank.
@@ -384,8 +389,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "0.4"))
-    bench = Bench(folder, vdd, vref)
     try:
+        bench = Bench(folder, vdd, vref)
         vref2, current1, current2 = bench.operating_point()
         ratios, periods, lsb, best = search(bench)
         codes, counts, steps = count_steps(ratios, best)

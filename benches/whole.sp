@@ -5,26 +5,44 @@
 * conversion length
 * The run goes to a fixed stop time past done, since a stop inside the co-simulation can hand it an earlier
 * time point. The stop time counts the wrapper's clk1 periods (reset, START, six windows of 16 with their
-* pauses and drains, then SETTLE and the 64-period readout) at a cal period and a readout-to-cal period
-* ratio taken on the slow side of each corner's own runs, with a tenth to spare.
-.param start_periods=512
-.param cal_period={vdd < 1.7 ? 430u : vdd < 1.9 ? 62u : 6u}
-.param read_ratio={vdd < 1.7 ? 4.2 : vdd < 1.9 ? 4.3 : 4.8}
+* pauses and drains, then SETTLE and the 64-period readout) at each corner's cal period, taken on the slow
+* side of the trim bench's periods, and a readout-to-cal period ratio, with a tenth to spare.
+.param start_periods=32
+.param cal_period={vdd < 1.7 ? 300u : vdd < 1.9 ? 80u : 7.5u}
+.param read_ratio={vdd < 1.7 ? 1.2 : vdd < 1.9 ? 1.2 : 1.3}
+.param good_at={4*cal_period}
 .param cal_periods={2 + start_periods + 6*(16 + 6)}
 .param read_periods={16 + 64 + 6}
-.param stop_time={1.1*(cal_periods + read_ratio*read_periods)*cal_period + 1.2m}
+.param stop_time={good_at + 1.1*(cal_periods + read_ratio*read_periods)*cal_period}
 .param step_limit={cal_period/100}
 .csparam half_supply={vdd/2}
 .csparam stop_time={stop_time}
+.csparam step_limit={step_limit}
 
-* supply and reference ramps
-vsupply supply 0 pwl(0 0 200u {vdd})
+* supply, reference and power-good
+* The top starts from its operating point at the full supply, with the divider, the stack and the bias
+* lines at DC and one cell of each ring kicked, instead of from a supply ramp. The divider's own settling
+* from power-up takes up to 1100 cal periods at ss, which the settle bench holds against the RTL's START,
+* and the wrapper's START of 32 covers only the gate lines' recovery from the kick.
+vsupply supply 0 {vdd}
 rsupply supply vdda 10
-vreference reference 0 pwl(0 0 200u {vref})
+vreference reference 0 {vref}
 rreference reference vref 10k
 cgood_load pgood 0 5f
-vgood good 0 pwl(0 0 1m 0 1.0001m {vdd})
+vgood good 0 pwl(0 0 {good_at} 0 {good_at+100n} {vdd})
 rgood good pgood 1k
+
+* kick one cell of each ring
+* The initial condition holds cell 1's output high through the starting operating point only. A plain
+* operating point of the rings has only metastable solutions.
+.ic v(xtop.xcfc1.o1)={vdd} v(xtop.xcfc2.o1)={vdd} v(xtop.xcfc1.c1)=0.45 v(xtop.xcfc2.c1)=0.45
++ v(xtop.xcfc1.c3)=0.1 v(xtop.xcfc2.c3)=0.1
+
+* guide the operating point to the bias levels
+.nodeset v(xtop.in1)={vdd-0.92} v(xtop.in2)={vdd-0.8} v(xtop.bias1)={vdd-0.92} v(xtop.bias2)={vdd-0.8}
+.nodeset v(xtop.xcfc1.nb)=0.3 v(xtop.xcfc2.nb)=0.35 v(xtop.xcfc1.vr)=0.376 v(xtop.xcfc2.vr)=0.376 v(xtop.vref2)=0.376
+.nodeset v(xtop.xcfc1.xring.xregen.s)={vdd} v(xtop.xcfc2.xring.xregen.s)={vdd}
++ v(xtop.xcfc1.xring.xregen.qb)=0 v(xtop.xcfc2.xring.xregen.qb)=0
 
 * analog top
 xtop vdda 0 vref cal trim0 trim1 trim2 trim3 trim4 clk1 clk2 sultdc_analog
@@ -64,11 +82,10 @@ rtrim4 trim4_logic trim4 1k
 
 .save v(clk1) v(clk2) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(done) v(sat)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i] v(xtop.xcore.t30)
++ v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i]
 
 * Gear, since trapezoidal ringing on the output stages' nanosecond edges trips them early now and then
 .options klu method=gear
-.tran {step_limit} {stop_time} 0 {step_limit}
 
 .control
 * zero the pocket diodes' series resistance
@@ -94,14 +111,12 @@ altermod xtop.xcfc2.xring.xcell1.xpk:diodeint rs=0
 altermod xtop.xcfc2.xring.xcell2.xpk:diodeint rs=0
 altermod xtop.xcfc2.xring.xcell3.xpk:diodeint rs=0
 
-run
+tran $&step_limit $&stop_time 0 $&step_limit
+rusage all
 let last = length(time) - 1
 let stop_at = time[last]
 echo whole: the run ended at $&stop_at s
 wrdata whole.dat v(clk1) v(clk2) v(cal) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(done) v(sat)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(res0) v(res1) v(res2) v(res3) v(res4) v(res5) v(res6) v(res7) @r.xtop.rsense1[i] @r.xtop.rsense2[i]
-
-* divider settling, for the wrapper's START
-wrdata settle.dat v(xtop.xcore.t30) v(clk1)
 .endc

@@ -16,9 +16,6 @@ SETTLE_PERIODS = 16
 GUARD_PERIODS = 2
 DIGITAL = ["cal", *(f"trim{bit}" for bit in range(5)), "done", "sat", *(f"dout{bit}" for bit in range(16)), *(f"res{bit}" for bit in range(8))]
 NAMES = ["clk1", "clk2", *DIGITAL, "i1", "i2"]
-SETTLE_NAMES = ["t30", "clk1"]
-# Power-good rises 1 ms into the run, as the deck drives it
-PGOOD_AT = 1e-3
 
 
 def word(table, prefix, width, when, threshold):
@@ -94,36 +91,7 @@ def current_ratio(table, start, stop):
     return current2 / current1, current1, current2
 
 
-def last_outside(time, value, level, tolerance):
-    """Last time at which value lies further than tolerance (relative) from level."""
-    outside = np.nonzero(np.abs(value - level) > tolerance * abs(level))[0]
-    if outside.size == 0:
-        raise MeasureError("the tap never lies outside the tolerance, so its settling cannot be timed")
-    index = outside[-1]
-    if index + 1 >= time.size:
-        raise MeasureError("the tap has not settled by the end of the record")
-    return float(time[index + 1])
-
-
-def divider_settling(time, tap, edges1, start, level):
-    """Cal periods from start until the tap stays within 0.1 % of level, and its tail time constant in cal periods.
-
-    The time constant comes from the last exits of the 1 % and 0.1 % bands, and the cal period from clk1 over
-    the same stretch.
-    """
-    coarse = last_outside(time, tap, level, 1e-2)
-    fine = last_outside(time, tap, level, 1e-3)
-    if fine <= coarse:
-        raise MeasureError("the tap leaves the 0.1 % band before the 1 % band")
-    periods = np.count_nonzero((edges1 > start) & (edges1 <= fine))
-    inside = edges1[(edges1 > coarse) & (edges1 <= fine)]
-    if inside.size < 2:
-        raise MeasureError("too few clk1 edges while the tap settles")
-    period = float(np.mean(np.diff(inside)))
-    return int(periods), (fine - coarse) / math.log(10.0) / period
-
-
-def analyse(table, vdd, temp_c, vref, settle=None):
+def analyse(table, vdd, temp_c, vref):
     threshold = vdd / 2
     time = table["time"]
     edges1 = crossings(time, table["clk1"], threshold)
@@ -165,13 +133,7 @@ def analyse(table, vdd, temp_c, vref, settle=None):
     if not final:
         raise MeasureError("no calibration window held the final code")
     theory = 1.0 / (1.0 - math.exp(-vref / 50 / (BOLTZMANN_OVER_Q * (temp_c + 273.15))))
-    figures = {}
-    if settle is not None:
-        level = window_mean(settle["time"], settle["t30"], start, stop)
-        settle_edges = crossings(settle["time"], settle["clk1"], threshold)
-        periods, tau = divider_settling(settle["time"], settle["t30"], settle_edges, PGOOD_AT, level)
-        figures = {"settle_periods": periods, "settle_tau_periods": tau, "settle_six_tau_periods": 6.0 * tau}
-    return figures | {
+    return {
         "readout_count": count,
         "ratio_64": READOUT_PERIODS * ratio,
         "count_error": abs(count - READOUT_PERIODS * ratio),
@@ -198,10 +160,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp_c = float(os.environ["SIGNOFF_TEMP"])
     vref = float(os.environ.get("SIGNOFF_VREF", "0.4"))
-    print(f"reading {folder / 'whole.dat'} and {folder / 'settle.dat'}", file=sys.stderr)
+    print(f"reading {folder / 'whole.dat'}", file=sys.stderr)
     try:
-        figures = analyse(read_table(folder / "whole.dat", NAMES), vdd, temp_c, vref,
-                          read_table(folder / "settle.dat", SETTLE_NAMES))
+        figures = analyse(read_table(folder / "whole.dat", NAMES), vdd, temp_c, vref)
     except (MeasureError, KeyError) as error:
         print(f"whole: {error}", file=sys.stderr)
         return 1

@@ -15,14 +15,14 @@ module ctrl_cosim (
     // Bit order, first d_cosim node = MSB: in = {pgood, clk2, clk1}, out = {done, sat, res[7:0], dout[15:0], trim[4:0], cal}
     assign out = {done, sat, res, dout, trim, cal};
 
-    // START covers the divider's settling to 0.1 % in the top, counted in clk1 edges after pgood:
-    // 477 at ss_0C_1v62 and about 215 at tt_27C_1v80 (whole bench). It is below the product's
-    // default, which also covers six tail time constants (settle bench).
+    // START covers the gate lines' recovery from the kicked start only: the whole bench starts from
+    // the divider's operating point, and the settle bench holds the product's default against its
+    // settling from power-up.
     sultdc_ctrl #(
         .STEP_LOG2(4),
         .N_BASE(6),
         .SETTLE(16),
-        .START(512)
+        .START(32)
     ) ctrl (
         .clk1(in[0]),
         .clk2(in[1]),

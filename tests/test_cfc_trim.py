@@ -77,10 +77,21 @@ def test_extra_clock_edges_counts_second_edges():
 
 def test_guess_code_sign_and_clamp():
     # CFC2 too fast (T1/T2 above 1) needs more capacitance, a higher code
-    assert guess_code(ratio_at(16)) == 21
-    assert guess_code(ratio_at(16, best=12.2)) == 12
-    assert guess_code(ratio_at(16, best=40)) == 29
-    assert guess_code(ratio_at(16, best=-9)) == 2
+    assert guess_code(ratio_at(16), LSB) == 21
+    assert guess_code(ratio_at(16, best=12.2), LSB) == 12
+    assert guess_code(ratio_at(16, best=40), LSB) == 29
+    assert guess_code(ratio_at(16, best=-9), LSB) == 2
+    # a coarser step of the corner moves the guess less
+    assert guess_code(ratio_at(16), 2 * LSB) == 19
+
+
+def test_bench_estimates_follow_the_corner(tmp_path):
+    print("test: period and step estimates by corner")
+    slow = cfc_trim.Bench(tmp_path, 1.62, 0.4)
+    fast = cfc_trim.Bench(tmp_path, 1.98, 0.4)
+    assert slow.lsb > fast.lsb
+    with pytest.raises(MeasureError):
+        cfc_trim.Bench(tmp_path, 1.7, 0.4)
 
 
 def test_best_code_and_lsb():
@@ -186,6 +197,7 @@ class MovingBench:
 
     def __init__(self):
         self.period = 1e-3
+        self.lsb = LSB
         self.windows = []
 
     def ratios(self, name, codes):
@@ -194,7 +206,7 @@ class MovingBench:
 
 
 def test_search_follows_a_moving_best_code(monkeypatch):
-    monkeypatch.setattr(cfc_trim, "guess_code", lambda ratio, lsb=LSB: 6)
+    monkeypatch.setattr(cfc_trim, "guess_code", lambda ratio, lsb: 6)
     bench = MovingBench()
     ratios, periods, lsb, best = cfc_trim.search(bench)
     assert best == 15

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import MeasureError
-from whole_post import NAMES, analyse, current_ratio, divider_settling, main, trim_fit_error, window_mean
+from whole_post import NAMES, analyse, current_ratio, main, trim_fit_error, window_mean
 
 VDD = 1.8
 F1_CAL = 4e3
@@ -137,41 +137,16 @@ def test_main_fails_on_garbled_file(tmp_path, monkeypatch, capsys):
     assert len(NAMES) == 36
 
 
-def settling(tau, period=50e-6, start=1e-3, plateau=2e-3, stop=40e-3):
-    """A tap that holds 5 % high until start + plateau, then falls with time constant tau, under a steady clk1."""
-    time = np.arange(0.0, stop, period / 20)
-    tap = 0.24 * (1.0 + 0.05 * np.exp(-np.clip(time - start - plateau, 0.0, None) / tau))
-    edges = np.arange(start + period, stop, period)
-    return time, tap, edges
-
-
-def test_divider_settling_known_answer():
-    print("test: divider settling")
-    time, tap, edges = settling(tau=1.2e-3)
-    periods, tau = divider_settling(time, tap, edges, 1e-3, 0.24)
-    assert tau == pytest.approx(24.0, rel=0.02)
-    # 2 ms of plateau, then ln(50) time constants to 0.1 %
-    assert periods == pytest.approx((2e-3 + 1.2e-3 * np.log(50.0)) / 50e-6, abs=2)
-
-    # a slower tap takes more periods, whichever is given first
-    slow = divider_settling(*settling(tau=2.4e-3), 1e-3, 0.24)
-    assert slow[0] > periods and slow[1] == pytest.approx(48.0, rel=0.02)
-
-
-def test_divider_settling_fails_without_a_settled_tap():
-    time, tap, edges = settling(tau=1.2e-3, stop=6e-3)
-    with pytest.raises(MeasureError):
-        divider_settling(time, tap, edges, 1e-3, 0.24)
-    with pytest.raises(MeasureError):
-        divider_settling(time, np.full(time.size, 0.24), edges, 1e-3, 0.24)
-
-
-def test_main_fails_without_settle_file(tmp_path, monkeypatch, capsys):
-    table = conversion()
-    columns = [table["time"] if index % 2 == 0 else table[NAMES[index // 2]] for index in range(2 * len(NAMES))]
-    np.savetxt(tmp_path / "whole.dat", np.column_stack(columns))
+def test_main_reads_a_conversion_and_fails_without_it(tmp_path, monkeypatch, capsys):
+    print("test: post script on a written record")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert main() == 1
     assert "count_error" not in capsys.readouterr().out
+
+    table = conversion()
+    columns = [table["time"] if index % 2 == 0 else table[NAMES[index // 2]] for index in range(2 * len(NAMES))]
+    np.savetxt(tmp_path / "whole.dat", np.column_stack(columns))
+    assert main() == 0
+    assert "count_error = " in capsys.readouterr().out
