@@ -32,11 +32,14 @@ signoff: cosim layout
 test: unit signoff
 
 convert: cosim layout
-	signoff sim signoff/extra/whole.toml whole --corner tt_27C_1v80
+	signoff sim signoff/sultdc.toml whole --corner tt_27C_1v80
 
-# whole-circuit conversion at every corner, outside CI
+# whole-circuit conversion at every corner, one after the other
 whole: cosim layout
-	signoff run signoff/extra/whole.toml
+	@for corner in tt_27C_1v80 ss_0C_1v62 ff_70C_1v98; do \
+	  echo "== whole at $$corner"; \
+	  signoff sim signoff/sultdc.toml whole --corner $$corner || exit 1; \
+	done
 
 # lock bench at the corners that CI leaves out, one after the other
 lock-corners:

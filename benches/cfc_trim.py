@@ -34,6 +34,7 @@ CFC2_GAIN = 0.5
 DESIGN_LSB = {1.62: 0.0062, 1.8: 0.0069, 1.98: 0.0037}
 VREF2_TAP = 47 / 50
 TRACES = ["clk1", "clk2", "ring1", "ring2"]
+KLU = ".options klu\n"
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -176,7 +177,6 @@ def deck(schedule, stop, step, transient=True, states=None, cal=True, stopped=()
 .include "{os.environ['SIGNOFF_NETLIST']}"
 .include "{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 {solver(transient)}
-
 * supply, reference and cal
 vsupply vdda 0 {{vdd}}
 vreference reference 0 {{vref}}
@@ -222,7 +222,7 @@ cw_trim4 trim4 0 5f
 
 def solver(transient):
     """KLU for the transients only: the operating point fails under it and falls back to a transient one."""
-    return ".options klu" if transient else ""
+    return KLU if transient else ""
 
 
 def analysis(stop, step, transient):
@@ -241,20 +241,46 @@ def analysis(stop, step, transient):
 
 
 def simulate(folder, name, text):
-    """Run one deck in its own folder; a failed run or a transient operating point raises."""
+    """Run one deck in its own folder; a failed run or a transient operating point raises.
+
+    A transient whose operating point fails under KLU is stopped as soon as ngspice says so and run again on
+    the default solver, since a ring started from a transient operating point can crawl for many minutes.
+    """
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
-    (run / "deck.sp").write_text(text)
     (run / ".spiceinit").write_text(SPICEINIT)
     print(f"cfc_trim: running {name}", file=sys.stderr, flush=True)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|error)\b|fatal", log, re.MULTILINE):
-        raise MeasureError(f"{name}: ngspice failed, see {run / 'run.log'}")
-    if re.search(r"transient op", log, re.IGNORECASE):
+    log, fell_back = ngspice(run, text)
+    if fell_back and KLU in text:
+        print(f"cfc_trim: {name}: the operating point failed under KLU, running again on the default solver",
+              file=sys.stderr, flush=True)
+        log, fell_back = ngspice(run, text.replace(KLU, ""))
+    if fell_back:
         raise MeasureError(f"{name}: the operating point failed and became a transient one")
+    if re.search(r"^\s*(Error|error)\b|fatal", log, re.MULTILINE):
+        raise MeasureError(f"{name}: ngspice failed, see {run / 'run.log'}")
     return run, log
+
+
+def ngspice(run, text):
+    """Run deck.sp in run, stopping at a transient operating point; the log and whether it stopped there."""
+    (run / "deck.sp").write_text(text)
+    with open(run / "stdout.log", "w") as stdout:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, stdout=stdout, stderr=subprocess.PIPE,
+                                   text=True)
+        errors, fell_back = [], False
+        for line in process.stderr:
+            errors.append(line)
+            if re.search(r"transient op", line, re.IGNORECASE):
+                fell_back = True
+                process.kill()
+                break
+        process.wait()
+    log = (run / "stdout.log").read_text() + "".join(errors)
+    (run / "run.log").write_text(log)
+    if process.returncode != 0 and not fell_back:
+        raise MeasureError(f"{run.name}: ngspice failed, see {run / 'run.log'}")
+    return log, fell_back
 
 
 def printed(log, name):

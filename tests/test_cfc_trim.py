@@ -1,6 +1,7 @@
 """CFC trim search tests"""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -229,3 +230,32 @@ def test_core_separator_follows_the_netlist(tmp_path):
 def test_core_separator_of_a_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasureError):
         cfc_trim.core_separator(str(tmp_path / "missing.spice"))
+
+
+def fake_ngspice(folder, klu_fails=True, default_fails=False):
+    """An ngspice stand-in on PATH whose operating point fails under KLU, on the default solver, or neither."""
+    script = folder / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text(f"""#!/bin/sh
+if grep -q '^.options klu' deck.sp; then fails={int(klu_fails)}; else fails={int(default_fails)}; fi
+if [ $fails = 1 ]; then echo 'Note: Transient op started' >&2; sleep 30; fi
+echo 'v(vref2) = 0.376'
+""")
+    script.chmod(0o755)
+    return f"{script.parent}:{os.environ['PATH']}"
+
+
+def test_simulate_reruns_a_failed_klu_operating_point(monkeypatch, tmp_path):
+    print("test: a transient operating point under KLU is run again on the default solver")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path))
+    run, log = cfc_trim.simulate(tmp_path, "untrimmed", "* deck\n.options klu\n.end\n")
+    assert "v(vref2) = 0.376" in log
+    assert ".options klu" not in (run / "deck.sp").read_text()
+
+
+def test_simulate_fails_when_the_default_solver_fails_too(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, default_fails=True))
+    with pytest.raises(MeasureError):
+        cfc_trim.simulate(tmp_path, "untrimmed", "* deck\n.options klu\n.end\n")
+    with pytest.raises(MeasureError):
+        cfc_trim.simulate(tmp_path, "op", "* deck\n.end\n")
