@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, read_table
+from measure import MeasureError, crossings, print_figures, read_table
 
 UNTRIMMED = 16
 CODES = range(32)
@@ -444,8 +444,11 @@ def main():
         figures[f"count_best{code - best:+d}".replace("+", "_p").replace("-", "_m")] = count
     for index, step in enumerate(steps):
         figures[f"count_step{codes[index] - best:+d}".replace("+", "_p").replace("-", "_m")] = step
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    try:
+        print_figures(figures)
+    except MeasureError as error:
+        print(f"cfc_trim: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,6 +1,7 @@
 """Clock measurements"""
 
 import math
+import sys
 
 import numpy as np
 
@@ -70,3 +71,20 @@ def worst(values):
     if not values or any(math.isnan(value) for value in values):
         raise MeasureError("no values, or a value that is not a number")
     return max(values, key=abs)
+
+
+def print_figures(figures, stream=None):
+    """Print each figure as 'name = value' for sign-off; a value that is not a finite number raises first."""
+    stream = stream or sys.stdout
+    bad = []
+    for name, value in figures.items():
+        try:
+            finite = math.isfinite(float(value))
+        except (TypeError, ValueError):
+            finite = False
+        if not finite:
+            bad.append(name)
+    if not figures or bad:
+        raise MeasureError(f"figures that are not finite numbers: {bad or 'none given'}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=stream)

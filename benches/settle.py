@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cfc_trim import UNTRIMMED, Bench, child_cpu, pocket_resets, printed, simulate
-from measure import MeasureError, read_table
+from measure import MeasureError, print_figures, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "sultdc_ctrl.sv"
@@ -174,12 +174,10 @@ def main():
         figures["start_needed"] = needed
         figures["start_margin"] = figures["controller_start"] - needed
         figures["cpu_s"] = child_cpu() - cpu
+        print_figures(figures)
     except (MeasureError, OSError, KeyError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -5,15 +5,16 @@
 * conversion length
 * The run goes to a fixed stop time past done, since a stop inside the co-simulation can hand it an earlier
 * time point. The stop time counts the wrapper's clk1 periods (reset, START, six windows of 16 with their
-* pauses and drains, then SETTLE and the 64-period readout) at each corner's cal period, taken on the slow
-* side of the trim bench's periods, and a readout-to-cal period ratio, with a tenth to spare.
+* pauses and drains, then SETTLE and the 64-period readout) at each corner's cal period and readout-to-cal
+* period ratio, both a few percent on the slow side of the settle bench's and this bench's own periods,
+* with eight periods to spare for reading the word after done.
 .param start_periods=32
-.param cal_period={vdd < 1.7 ? 300u : vdd < 1.9 ? 80u : 7.5u}
-.param read_ratio={vdd < 1.7 ? 1.2 : vdd < 1.9 ? 1.2 : 1.3}
+.param cal_period={vdd < 1.7 ? 590u : vdd < 1.9 ? 72u : 6.4u}
+.param read_ratio={vdd < 1.7 ? 1.1 : vdd < 1.9 ? 1.15 : 1.3}
 .param good_at={4*cal_period}
 .param cal_periods={2 + start_periods + 6*(16 + 6)}
 .param read_periods={16 + 64 + 6}
-.param stop_time={good_at + 1.1*(cal_periods + read_ratio*read_periods)*cal_period}
+.param stop_time={good_at + (cal_periods + read_ratio*read_periods + 8)*cal_period}
 .param step_limit={cal_period/100}
 .csparam half_supply={vdd/2}
 .csparam stop_time={stop_time}

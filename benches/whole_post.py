@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, frequency_ratio, level_at, read_table
+from measure import MeasureError, crossings, frequency_ratio, level_at, print_figures, read_table
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 READOUT_PERIODS = 64
@@ -163,11 +163,10 @@ def main():
     print(f"reading {folder / 'whole.dat'}", file=sys.stderr)
     try:
         figures = analyse(read_table(folder / "whole.dat", NAMES), vdd, temp_c, vref)
+        print_figures(figures)
     except (MeasureError, KeyError) as error:
         print(f"whole: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
     return 0
 
 

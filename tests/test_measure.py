@@ -7,7 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from measure import MeasureError, crossings, frequency_ratio, periods_between, read_table, worst
+import io
+
+from measure import MeasureError, crossings, frequency_ratio, periods_between, print_figures, read_table, worst
 from whole_post import trim_response
 
 
@@ -85,3 +87,15 @@ def test_read_table_rejects_missing_and_garbled(tmp_path):
     good.write_text("0 0.1 0 1.7\n1 1.7 1 0.1\n")
     table = read_table(good, ["clk1", "clk2"])
     assert table["clk2"] == pytest.approx([1.7, 0.1])
+
+
+def test_print_figures_known_lines_and_bad_values():
+    print("test: figure printing")
+    stream = io.StringIO()
+    print_figures({"count_error": 0.25, "best_code": 18, "lsb_pct": 0.6812345678}, stream)
+    assert stream.getvalue().splitlines() == ["count_error = 0.25", "best_code = 18", "lsb_pct = 0.681235"]
+    for bad in ({"count_error": float("nan")}, {"a": 1.0, "b": float("inf")}, {}):
+        with pytest.raises(MeasureError):
+            print_figures(bad, io.StringIO())
+    with pytest.raises(MeasureError):
+        print_figures({"count_error": "garbled"}, io.StringIO())
