@@ -27,11 +27,11 @@ STEPS_PER_PERIOD = 800
 # Supply charge of one cal period at CFC2's ring current, by corner supply, from this bench's own periods
 # with a few percent to spare. It sizes the untrimmed run only, which ran three times too long at ss on the
 # earlier single figure.
-PERIOD_CHARGE = {1.62: 0.26e-12, 1.8: 0.21e-12, 1.98: 0.21e-12}
+PERIOD_CHARGE = {1.62: 0.235e-12, 1.8: 0.21e-12, 1.98: 0.185e-12}
 # CFC2's ring runs at half its input current, since its input diode is at twice its sources' W/L
 CFC2_GAIN = 0.5
 # Trim step by corner supply, from this bench's fitted LSB; it places the first window of codes only
-DESIGN_LSB = {1.62: 0.0062, 1.8: 0.0069, 1.98: 0.0037}
+DESIGN_LSB = {1.62: 0.0055, 1.8: 0.0074, 1.98: 0.0065}
 VREF2_TAP = 47 / 50
 TRACES = ["clk1", "clk2", "ring1", "ring2"]
 KLU = ".options klu\n"

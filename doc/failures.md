@@ -548,3 +548,40 @@ of 0: the controller never ran, and ngspice gave no error. ngspice lowercases th
 d_cosim's arguments too, so the path to the compiled controller pointed nowhere. The smoke test now copies the
 controller beside its deck and names it there. The whole bench still names it under $ROOT, so `make whole`
 needs a project path without capitals.
+
+## Trim and settle runs crawled from a transient operating point
+
+In CI five of the ten trim samples at ss_0C_1v62 and the settle bench at ss ran past their time limits. The
+transients of the core and both CFCs run under KLU, and at ss (mismatch sample 2, and the settle bench's
+nominal run) KLU's operating point of the kicked rings fails gmin and source stepping and falls back to a
+transient one. That start left a divider tap at 1.05 V and two cells of one ring tripped, and the run took 3
+minutes 52 s of CPU without finishing the untrimmed window's 6.6 periods. The benches saw the fallback only
+in the log of a finished run. They now read ngspice's messages as it runs, stop it at the fallback and run the
+same deck again on the default solver, whose operating point converges there (the operating-point check
+already used it). Sample 2 at ss then gave its figures in 121 CPU s, about half again a KLU sample's cost, and
+the settle bench at ss took 28 CPU s.
+
+## The trim bench's first run was sized for another CFC
+
+The untrimmed run's length came from a period charge of 0.34 pC taken on an earlier CFC at ss, while the
+present rings need 0.198 to 0.217 pC (tt and ss, from the bench's own periods at CFC2's ring current). The
+first run therefore held 10.7 real periods at tt and 9.7 at ss in place of 6.2, at a step limit 1.7 times
+coarser than the later runs. The estimate is now taken by corner, a few percent on the slow side. The first
+window of codes was placed with a design step of 0.4 %, while the fitted steps are 0.59 to 0.78 %, so a best
+code of 18 was searched around 20 and a third run was needed. The step is now also taken by corner.
+
+| Corner, sample | Before: CPU, runs | After: CPU, runs |
+|---|---|---|
+| tt_27C_1v80, 1 | 99 s, 3 | 89 s, 3 |
+| tt_27C_1v80, 2 | 113 s, 3 | |
+| ss_0C_1v62, 1 | | 79 s, 2 |
+| ss_0C_1v62, 2 | past 8 minutes in CI | 121 s, 2 (default solver) |
+
+A sample still costs about twice its 40 s share. Its windows cannot be shortened: the first full ring period
+after a code change still moves by up to 0.15 %, and a step limit of 1/400 of a period in place of 1/800 saved
+only 20 % while moving the ratios by up to 0.07 % (ss, sample 1). Each ring period costs about 2.6 CPU s at
+1/800 (1,070 accepted steps, 3.7 Newton iterations a step, three quarters of it in device evaluation), and
+six windows of 4.2 periods with two start-up periods a run need about 30 periods. Note also that the same code
+reads up to 1.1 % apart in two runs (tt, sample 1, code 20: 0.98764 and 0.99851), since each ring's period moves
+with the other ring's state and ring 1 settles over about three periods after the kick, so the trim figures
+move with the order in which the codes are run.
