@@ -90,7 +90,8 @@ def test_bench_estimates_follow_the_corner(tmp_path):
     print("test: period and step estimates by corner")
     slow = cfc_trim.Bench(tmp_path, 1.62, 0.4)
     fast = cfc_trim.Bench(tmp_path, 1.98, 0.4)
-    assert slow.lsb > fast.lsb
+    assert (slow.lsb, fast.lsb) == (cfc_trim.DESIGN_LSB[1.62], cfc_trim.DESIGN_LSB[1.98])
+    assert slow.period_charge > fast.period_charge
     with pytest.raises(MeasureError):
         cfc_trim.Bench(tmp_path, 1.7, 0.4)
 
