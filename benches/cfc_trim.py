@@ -243,20 +243,22 @@ def analysis(stop, step, transient):
 def simulate(folder, name, text):
     """Run one deck in its own folder; a failed run or a transient operating point raises.
 
-    A transient whose operating point fails under KLU is stopped as soon as ngspice says so and run again on
-    the default solver, since a ring started from a transient operating point can crawl for many minutes.
+    A run whose operating point fails is stopped as soon as ngspice says so and run again on the other solver
+    (KLU or the default), since a ring started from a transient operating point can crawl for many minutes and
+    each solver fails some mismatch samples at ss that the other solves.
     """
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
     print(f"cfc_trim: running {name}", file=sys.stderr, flush=True)
     log, fell_back = ngspice(run, text)
-    if fell_back and KLU in text:
-        print(f"cfc_trim: {name}: the operating point failed under KLU, running again on the default solver",
-              file=sys.stderr, flush=True)
-        log, fell_back = ngspice(run, text.replace(KLU, ""))
     if fell_back:
-        raise MeasureError(f"{name}: the operating point failed and became a transient one")
+        other = text.replace(KLU, "") if KLU in text else text.replace("\n", "\n" + KLU, 1)
+        print(f"cfc_trim: {name}: the operating point failed, running again on the other solver",
+              file=sys.stderr, flush=True)
+        log, fell_back = ngspice(run, other)
+    if fell_back:
+        raise MeasureError(f"{name}: the operating point failed on both solvers and became a transient one")
     if re.search(r"^\s*(Error|error)\b|fatal", log, re.MULTILINE):
         raise MeasureError(f"{name}: ngspice failed, see {run / 'run.log'}")
     return run, log

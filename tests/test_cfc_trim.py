@@ -254,7 +254,14 @@ def test_simulate_reruns_a_failed_klu_operating_point(monkeypatch, tmp_path):
     assert ".options klu" not in (run / "deck.sp").read_text()
 
 
-def test_simulate_fails_when_the_default_solver_fails_too(monkeypatch, tmp_path):
+def test_simulate_reruns_a_failed_default_operating_point_on_klu(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, klu_fails=False, default_fails=True))
+    run, log = cfc_trim.simulate(tmp_path, "op", "* deck\n.end\n")
+    assert "v(vref2) = 0.376" in log
+    assert (run / "deck.sp").read_text().startswith("* deck\n.options klu\n")
+
+
+def test_simulate_fails_when_both_solvers_fail(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, default_fails=True))
     with pytest.raises(MeasureError):
         cfc_trim.simulate(tmp_path, "untrimmed", "* deck\n.options klu\n.end\n")

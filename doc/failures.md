@@ -557,9 +557,10 @@ nominal run) KLU's operating point of the kicked rings fails gmin and source ste
 transient one. That start left a divider tap at 1.05 V and two cells of one ring tripped, and the run took 3
 minutes 52 s of CPU without finishing the untrimmed window's 6.6 periods. The benches saw the fallback only
 in the log of a finished run. They now read ngspice's messages as it runs, stop it at the fallback and run the
-same deck again on the default solver, whose operating point converges there (the operating-point check
-already used it). Sample 2 at ss then gave its figures in 121 CPU s, about half again a KLU sample's cost, and
-the settle bench at ss took 28 CPU s.
+same deck again on the other solver. The default solver converges where KLU fails (sample 2 and the settle
+bench at ss), and KLU converges the operating-point check of sample 3 at ss, which fails on the default solver.
+Sample 2 at ss then gave its figures in 121 CPU s, about half again a KLU sample's cost, and the settle bench
+at ss took 28 CPU s.
 
 ## The trim bench's first run was sized for another CFC
 
