@@ -14,6 +14,8 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 READOUT_PERIODS = 64
 SETTLE_PERIODS = 16
 GUARD_PERIODS = 2
+# Readout f2/f1 over I2/I1: CFC1's ring runs at 2 x I1 and CFC2's at I2/2
+READOUT_GAIN = 0.25
 DIGITAL = ["cal", *(f"trim{bit}" for bit in range(5)), "done", "sat", *(f"dout{bit}" for bit in range(16)), *(f"res{bit}" for bit in range(8))]
 NAMES = ["clk1", "clk2", *DIGITAL, "i1", "i2"]
 
@@ -148,8 +150,8 @@ def analyse(table, vdd, temp_c, vref):
         "i1_pa": 1e12 * current1,
         "i2_pa": 1e12 * current2,
         "current_ratio": currents,
-        "ratio_vs_current_pct": 100.0 * (ratio / currents - 1.0),
-        "ratio_vs_theory_pct": 100.0 * (ratio / theory - 1.0),
+        "ratio_vs_current_pct": 100.0 * (ratio / (READOUT_GAIN * currents) - 1.0),
+        "ratio_vs_theory_pct": 100.0 * (ratio / (READOUT_GAIN * theory) - 1.0),
         "readout_drift_pct": 100.0 * (second_half / first_half - 1.0),
         "done_ms": 1e3 * done_at,
     }

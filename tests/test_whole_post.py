@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import MeasureError
-from whole_post import NAMES, analyse, current_ratio, main, trim_fit_error, window_mean
+from whole_post import NAMES, READOUT_GAIN, analyse, current_ratio, main, trim_fit_error, window_mean
 
 VDD = 1.8
 F1_CAL = 4e3
@@ -21,7 +21,7 @@ def cal_ratio(code):
     return 1.0 / (1.0 + STEP * (code - BEST))
 
 
-def conversion(readout_ratio=3.7, current_ratio_value=3.7 * 1.01, reverse_trim=False, drift=0.0):
+def conversion(readout_ratio=3.7, current_ratio_value=3.7 * 1.01 / READOUT_GAIN, reverse_trim=False, drift=0.0):
     """A synthetic conversion: six search windows in cal, then a 64-period readout."""
     codes = [16, 24, 20, 22, 21, 21]
     segments = [(16, 20)] + [(code, 24) for code in codes]
