@@ -7,24 +7,25 @@
 * time point. The stop time counts the wrapper's clk1 periods (reset, START, six windows of 16 with their
 * pauses and drains, then SETTLE and the 64-period readout) at each corner's cal period and readout-to-cal
 * period ratio, both a few percent on the slow side of the settle bench's and this bench's own periods,
-* with eight periods to spare for reading the word after done.
-.param start_periods=32
-.param cal_period={vdd < 1.7 ? 590u : vdd < 1.9 ? 72u : 6.4u}
-.param read_ratio={vdd < 1.7 ? 1.1 : vdd < 1.9 ? 1.15 : 1.3}
+* with four periods to spare for reading the word after done.
+.param start_periods=16
+.param cal_period={vdd < 1.7 ? 590u : vdd < 1.9 ? 72u : 6.35u}
+.param read_ratio={vdd < 1.7 ? 1.15 : vdd < 1.9 ? 1.17 : 1.35}
 .param good_at={4*cal_period}
 .param cal_periods={2 + start_periods + 6*(16 + 6)}
 .param read_periods={16 + 64 + 6}
-.param stop_time={good_at + (cal_periods + read_ratio*read_periods + 8)*cal_period}
+.param stop_time={good_at + (cal_periods + read_ratio*read_periods + 4)*cal_period}
 .param step_limit={cal_period/100}
 .csparam half_supply={vdd/2}
 .csparam stop_time={stop_time}
 .csparam step_limit={step_limit}
+.csparam supply={vdd}
 
 * supply, reference and power-good
 * The top starts from its operating point at the full supply, with the divider, the stack and the bias
 * lines at DC and one cell of each ring kicked, instead of from a supply ramp. The divider's own settling
-* from power-up takes up to 1100 cal periods at ss, which the settle bench holds against the RTL's START,
-* and the wrapper's START of 32 covers only the gate lines' recovery from the kick.
+* from power-up takes up to 520 cal periods at ss, which the settle bench holds against the RTL's START,
+* and the wrapper's START of 16 covers only the gate lines' recovery from the kick.
 vsupply supply 0 {vdd}
 rsupply supply vdda 10
 vreference reference 0 {vref}
@@ -112,6 +113,12 @@ altermod xtop.xcfc2.xring.xcell1.xpk:diodeint rs=0
 altermod xtop.xcfc2.xring.xcell2.xpk:diodeint rs=0
 altermod xtop.xcfc2.xring.xcell3.xpk:diodeint rs=0
 
+* take the default solver at ss
+* KLU's operating point of the kicked top fails at ss_0C_1v62 and falls back to a transient one, from which
+* the rings crawl; the default solver converges there.
+if supply < 1.7
+  option sparse
+end
 tran $&step_limit $&stop_time 0 $&step_limit
 rusage all
 let last = length(time) - 1

@@ -22,7 +22,7 @@ module ctrl_cosim (
         .STEP_LOG2(4),
         .N_BASE(6),
         .SETTLE(16),
-        .START(32)
+        .START(16)
     ) ctrl (
         .clk1(in[0]),
         .clk2(in[1]),

@@ -586,3 +586,34 @@ six windows of 4.2 periods with two start-up periods a run need about 30 periods
 reads up to 1.1 % apart in two runs (tt, sample 1, code 20: 0.98764 and 0.99851), since each ring's period moves
 with the other ring's state and ring 1 settles over about three periods after the kick, so the trim figures
 move with the order in which the codes are run.
+
+## The whole run back in CI
+
+The whole run from a supply ramp spent most of its steps before power-good. The ramp pushes the divider taps
+up through the pockets' junctions to the deep n-well (t30 at 325 mV, 35 % high, 0.1 ms into the run at
+tt_27C_1v80), so the rings start at periods of 1 to 15 µs and only reach their 70 µs cal period near 1 ms.
+The first 1.5 ms took 88,386 accepted and 37,547 rejected steps and 340 CPU s, and the divider then needs
+hundreds of cal periods of START. The bench now starts the top as the power bench does, from its operating point
+at the full supply with the divider, the stack and the bias lines at DC and one cell of each ring kicked, and
+raises power-good four cal periods later. The wrapper's START only covers the gate lines' recovery from the
+kick (ring 1 settles within about three periods), and the settle bench holds the RTL's START against the
+divider's settling from power-up. The same 1.5 ms then took 25,584 accepted and 10,753 rejected steps and
+89 CPU s (4.2 s a cal period).
+
+What else sets the cost was measured on that 1.5 ms at tt:
+
+| Change | Accepted, rejected steps | CPU |
+|---|---|---|
+| As run: bridges, co-simulation, step limit 1/100 of a cal period | 25,584, 10,753 | 89 s |
+| Step limit 1/800 of a cal period | 32,034, 8,440 | 92 s |
+| Co-simulation output delay 1 ns in place of 100 ns | 26,017, 10,948 | 90 s |
+| Bridge delays 100 ns in place of 1 ns | 25,584, 10,753 | 87 s |
+| No bridges or co-simulation (CAL and TRIM from sources) | 11,401, 4,678 | 53 s |
+
+The bridges and the co-simulation still double the steps, and neither delay moves that, so the cost of a cal
+period stays near 4 CPU s. The stop time is now computed from each corner's cal period and readout-to-cal
+ratio, a few percent on the slow side of the measured ones, with four periods to spare after done.
+
+At ss_0C_1v62 KLU's operating point of the kicked top failed and fell back to a transient one, as in the trim
+bench, so the deck switches to the default solver at that corner before its transient, where true gmin
+stepping converges.
