@@ -9,8 +9,8 @@
 * period ratio, both a few percent on the slow side of the settle bench's and this bench's own periods,
 * with four periods to spare for reading the word after done.
 .param start_periods=16
-.param cal_period={vdd < 1.7 ? 590u : vdd < 1.9 ? 72u : 6.35u}
-.param read_ratio={vdd < 1.7 ? 1.15 : vdd < 1.9 ? 1.17 : 1.35}
+.param cal_period={vdd < 1.7 ? 580u : vdd < 1.9 ? 72u : 6.25u}
+.param read_ratio={vdd < 1.7 ? 1.10 : vdd < 1.9 ? 1.17 : 1.20}
 .param good_at={4*cal_period}
 .param cal_periods={2 + start_periods + 6*(16 + 6)}
 .param read_periods={16 + 64 + 6}

@@ -617,3 +617,19 @@ ratio, a few percent on the slow side of the measured ones, with four periods to
 At ss_0C_1v62 KLU's operating point of the kicked top failed and fell back to a transient one, as in the trim
 bench, so the deck switches to the default solver at that corner before its transient, where true gmin
 stepping converges.
+
+The whole runs then converted at every corner (schematic CFCs, extracted core, controller in co-simulation):
+
+| Corner | Wrapper START | Count error | Trim code | Trim order, fit | Ratio against 0.25 I2/I1 | Done | CPU |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 32 | 0.08 | 7 | 0 pairs, 0.59 codes | +15.4 % | 18.3 ms | 18.9 min |
+| ss_0C_1v62 | 16 | 0.51 | 11 | 2 pairs, 3.19 codes | +15.4 % | 139.3 ms | 21.3 min (default solver) |
+| ff_70C_1v98 | 32 | 0.64 | 3 | 0 pairs, 0.69 codes | +17.0 % | 1.67 ms | 19.6 min |
+
+The ss run costs more than its 20 minutes because the default solver is about a fifth slower than KLU, and its
+stop time lay 12 ms (21 periods) past done. The stop-time constants now follow the measured cal periods (574,
+69.8 and 6.17 µs) and readout-to-cal ratios (1.087, 1.136 and about 1.17) more closely. These constants must
+be measured again whenever the CFC changes its periods, or done will fall after the stop. The readout f2/f1
+stands 15 to 17 % above a quarter of I2/I1 at every corner, of which the 16-period search leaves 4.4 to 5.9 %
+in cal. The rest is the difference between CFC1 on its own input diode at 2 x I1 in readout and on CFC2's bias
+in cal, which the two-point trim takes as gain only if it holds over temperature (f2f1_tracking).
