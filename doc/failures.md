@@ -571,17 +571,19 @@ coarser than the later runs. The estimate is now taken by corner, a few percent 
 window of codes was placed with a design step of 0.4 %, while the fitted steps are 0.59 to 0.78 %, so a best
 code of 18 was searched around 20 and a third run was needed. The step is now also taken by corner.
 
-| Corner, sample | Before: CPU, runs | After: CPU, runs |
-|---|---|---|
-| tt_27C_1v80, 1 | 99 s, 3 | 89 s, 3 |
-| tt_27C_1v80, 2 | 113 s, 3 | |
-| ss_0C_1v62, 1 | | 79 s, 2 |
-| ss_0C_1v62, 2 | past 8 minutes in CI | 121 s, 2 (default solver) |
+| Corner | Before, samples 1 and 2 | After, samples 1 to 3 | Ratio error after, samples 1 to 3 |
+|---|---|---|---|
+| tt_27C_1v80 | 99, 113 s | 89, 102, 90 s | 0.149, 0.214, 0.044 % |
+| ss_0C_1v62 | 79 s, past 8 minutes in CI | 77, 121, 77 s | 0.192, 0.018, 0.049 % |
+| ff_70C_1v98 | | 74, 102, 99 s | 0.225, 0.102, 0.050 % |
+
+Samples 2 and 3 at ss ran their transients and their operating-point check on the other solver. The
+"after" figures come from the bench run outside signoff with signoff's headers and netlists for each seed.
 
 A sample still costs about twice its 40 s share. Its windows cannot be shortened: the first full ring period
 after a code change still moves by up to 0.15 %, and a step limit of 1/400 of a period in place of 1/800 saved
 only 20 % while moving the ratios by up to 0.07 % (ss, sample 1). Each ring period costs about 2.6 CPU s at
-1/800 (1,070 accepted steps, 3.7 Newton iterations a step, three quarters of it in device evaluation), and
+1/800 (1,070 accepted steps, 3.7 Newton iterations a step, about 70 % of it in device evaluation), and
 six windows of 4.2 periods with two start-up periods a run need about 30 periods. Note also that the same code
 reads up to 1.1 % apart in two runs (tt, sample 1, code 20: 0.98764 and 0.99851), since each ring's period moves
 with the other ring's state and ring 1 settles over about three periods after the kick, so the trim figures
