@@ -574,7 +574,7 @@ code of 18 was searched around 20 and a third run was needed. The step is now al
 | Corner | Before, samples 1 and 2 | After, samples 1 to 3 | Ratio error after, samples 1 to 3 |
 |---|---|---|---|
 | tt_27C_1v80 | 99, 113 s | 89, 102, 90 s | 0.149, 0.214, 0.044 % |
-| ss_0C_1v62 | 79 s, past 8 minutes in CI | 77, 121, 77 s | 0.192, 0.018, 0.049 % |
+| ss_0C_1v62 | samples 2 and 3 past 8 minutes in CI | 77, 121, 77 s | 0.192, 0.018, 0.049 % |
 | ff_70C_1v98 | | 74, 102, 99 s | 0.225, 0.102, 0.050 % |
 
 Samples 2 and 3 at ss ran their transients and their operating-point check on the other solver. The
