@@ -280,6 +280,7 @@ def ngspice(run, text):
         process.wait()
     log = (run / "stdout.log").read_text() + "".join(errors)
     (run / "run.log").write_text(log)
+    fell_back = fell_back or bool(re.search(r"transient op", log, re.IGNORECASE))
     if process.returncode != 0 and not fell_back:
         raise MeasureError(f"{run.name}: ngspice failed, see {run / 'run.log'}")
     return log, fell_back
