@@ -625,6 +625,7 @@ The whole runs then converted at every corner (schematic CFCs, extracted core, c
 | Corner | Wrapper START | Count error | Trim code | Trim order, fit | Ratio against 0.25 I2/I1 | Done | CPU |
 |---|---|---|---|---|---|---|---|
 | tt_27C_1v80 | 32 | 0.08 | 7 | 0 pairs, 0.59 codes | +15.4 % | 18.3 ms | 18.9 min |
+| tt_27C_1v80 | 16 | 0.15 | 7 | 0 pairs, 0.44 codes | +15.3 % | 17.2 ms | 18.0 min |
 | ss_0C_1v62 | 16 | 0.51 | 11 | 2 pairs, 3.19 codes | +15.4 % | 139.3 ms | 21.3 min (default solver) |
 | ff_70C_1v98 | 32 | 0.64 | 3 | 0 pairs, 0.69 codes | +17.0 % | 1.67 ms | 19.6 min |
 
