@@ -627,12 +627,16 @@ The whole runs then converted at every corner (schematic CFCs, extracted core, c
 | tt_27C_1v80 | 32 | 0.08 | 7 | 0 pairs, 0.59 codes | +15.4 % | 18.3 ms | 18.9 min |
 | tt_27C_1v80 | 16 | 0.15 | 7 | 0 pairs, 0.44 codes | +15.3 % | 17.2 ms | 18.0 min |
 | ss_0C_1v62 | 16 | 0.51 | 11 | 2 pairs, 3.19 codes | +15.4 % | 139.3 ms | 21.3 min (default solver) |
+| ss_0C_1v62, tighter stop | 16 | 0.16 | 7 | 0 pairs, 0.28 codes | +21.3 % | 138.7 ms | 21.1 min (default solver) |
 | ff_70C_1v98 | 32 | 0.64 | 3 | 0 pairs, 0.69 codes | +17.0 % | 1.67 ms | 19.6 min |
 
 The ss run costs more than its 20 minutes because the default solver is about a fifth slower than KLU, and its
 stop time lay 12 ms (21 periods) past done. The stop-time constants now follow the measured cal periods (574,
 69.8 and 6.17 µs) and readout-to-cal ratios (1.087, 1.136 and about 1.17) more closely. These constants must
-be measured again whenever the CFC changes its periods, or done will fall after the stop. The readout f2/f1
+be measured again whenever the CFC changes its periods, or done will fall after the stop. The two ss runs differ
+only in their stop time, yet the search chose codes 11 and 7. A different stop time changes the solver's
+step sequence, and the rings' period jumps within a 16-period window are as large as several trim steps, so
+the whole run's search rows move from run to run while the count stays within a count of 64 f2/f1. The readout f2/f1
 stands 15 to 17 % above a quarter of I2/I1 at every corner, of which the 16-period search leaves 4.4 to 5.9 %
 in cal. The rest is the difference between CFC1 on its own input diode at 2 x I1 in readout and on CFC2's bias
 in cal, which the two-point trim takes as gain only if it holds over temperature (f2f1_tracking).
