@@ -629,6 +629,7 @@ The whole runs then converted at every corner (schematic CFCs, extracted core, c
 | ss_0C_1v62 | 16 | 0.51 | 11 | 2 pairs, 3.19 codes | +15.4 % | 139.3 ms | 21.3 min (default solver) |
 | ss_0C_1v62, tighter stop | 16 | 0.16 | 7 | 0 pairs, 0.28 codes | +21.3 % | 138.7 ms | 21.1 min (default solver) |
 | ff_70C_1v98 | 32 | 0.64 | 3 | 0 pairs, 0.69 codes | +17.0 % | 1.67 ms | 19.6 min |
+| ff_70C_1v98 | 16 | 0.12 | 6 | 0 pairs, 0.55 codes | +15.3 % | 1.58 ms | 17.4 min |
 
 The ss run costs more than its 20 minutes because the default solver is about a fifth slower than KLU, and its
 stop time lay 12 ms (21 periods) past done. The stop-time constants now follow the measured cal periods (574,
