@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, read_table
+from measure import MeasureError, crossings, print_figures, read_table
 
 UNTRIMMED = 16
 CODES = range(32)
@@ -24,15 +24,17 @@ SKIP_PERIODS = 1
 # Step limit of the oscillator bench. At 1/25 of a period single periods scattered by 1 to 4 %, and a
 # sample at tt cost more CPU time, not less.
 STEPS_PER_PERIOD = 800
-# Supply charge of one period (three cells with the mid code and the comparators' share), from the
-# oscillator bench at ss, 0 C; it sizes the first run only
-PERIOD_CHARGE = 0.34e-12
+# Supply charge of one cal period at CFC2's ring current, by corner supply, from this bench's own periods
+# with a few percent to spare. It sizes the untrimmed run only, which ran three times too long at ss on the
+# earlier single figure.
+PERIOD_CHARGE = {1.62: 0.235e-12, 1.8: 0.21e-12, 1.98: 0.185e-12}
 # CFC2's ring runs at half its input current, since its input diode is at twice its sources' W/L
 CFC2_GAIN = 0.5
-# Trim step of the design, which places the first window of codes only
-DESIGN_LSB = 0.004
+# Trim step by corner supply, from this bench's fitted LSB; it places the first window of codes only
+DESIGN_LSB = {1.62: 0.0055, 1.8: 0.0074, 1.98: 0.0065}
 VREF2_TAP = 47 / 50
 TRACES = ["clk1", "clk2", "ring1", "ring2"]
+KLU = ".options klu\n"
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -45,7 +47,7 @@ set ngbehavior=hsa
 
 # Code search
 
-def guess_code(ratio, lsb=DESIGN_LSB):
+def guess_code(ratio, lsb):
     """Code expected to bring T1/T2 to 1 from the untrimmed ratio at the design's step, two codes inside the bank.
 
     T1/T2 falls as the code rises, since each code adds capacitance to CFC2.
@@ -175,7 +177,6 @@ def deck(schedule, stop, step, transient=True, states=None, cal=True, stopped=()
 .include "{os.environ['SIGNOFF_NETLIST']}"
 .include "{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 {solver(transient)}
-
 * supply, reference and cal
 vsupply vdda 0 {{vdd}}
 vreference reference 0 {{vref}}
@@ -221,7 +222,7 @@ cw_trim4 trim4 0 5f
 
 def solver(transient):
     """KLU for the transients only: the operating point fails under it and falls back to a transient one."""
-    return ".options klu" if transient else ""
+    return KLU if transient else ""
 
 
 def analysis(stop, step, transient):
@@ -240,20 +241,49 @@ def analysis(stop, step, transient):
 
 
 def simulate(folder, name, text):
-    """Run one deck in its own folder; a failed run or a transient operating point raises."""
+    """Run one deck in its own folder; a failed run or a transient operating point raises.
+
+    A run whose operating point fails is stopped as soon as ngspice says so and run again on the other solver
+    (KLU or the default), since a ring started from a transient operating point can crawl for many minutes and
+    each solver fails some mismatch samples at ss that the other solves.
+    """
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
-    (run / "deck.sp").write_text(text)
     (run / ".spiceinit").write_text(SPICEINIT)
     print(f"cfc_trim: running {name}", file=sys.stderr, flush=True)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|error)\b|fatal", log, re.MULTILINE):
+    log, fell_back = ngspice(run, text)
+    if fell_back:
+        other = text.replace(KLU, "") if KLU in text else text.replace("\n", "\n" + KLU, 1)
+        print(f"cfc_trim: {name}: the operating point failed, running again on the other solver",
+              file=sys.stderr, flush=True)
+        log, fell_back = ngspice(run, other)
+    if fell_back:
+        raise MeasureError(f"{name}: the operating point failed on both solvers and became a transient one")
+    if re.search(r"^\s*(Error|error)\b|fatal", log, re.MULTILINE):
         raise MeasureError(f"{name}: ngspice failed, see {run / 'run.log'}")
-    if re.search(r"transient op", log, re.IGNORECASE):
-        raise MeasureError(f"{name}: the operating point failed and became a transient one")
     return run, log
+
+
+def ngspice(run, text):
+    """Run deck.sp in run, stopping at a transient operating point; the log and whether it stopped there."""
+    (run / "deck.sp").write_text(text)
+    with open(run / "stdout.log", "w") as stdout:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run, stdout=stdout, stderr=subprocess.PIPE,
+                                   text=True)
+        errors, fell_back = [], False
+        for line in process.stderr:
+            errors.append(line)
+            if re.search(r"transient op", line, re.IGNORECASE):
+                fell_back = True
+                process.kill()
+                break
+        process.wait()
+    log = (run / "stdout.log").read_text() + "".join(errors)
+    (run / "run.log").write_text(log)
+    fell_back = fell_back or bool(re.search(r"transient op", log, re.IGNORECASE))
+    if process.returncode != 0 and not fell_back:
+        raise MeasureError(f"{run.name}: ngspice failed, see {run / 'run.log'}")
+    return log, fell_back
 
 
 def printed(log, name):
@@ -312,6 +342,10 @@ class Bench:
     def __init__(self, folder, vdd, vref):
         self.folder, self.vdd, self.vref = folder, vdd, vref
         self.period = None
+        supply = round(vdd, 2)
+        if supply not in PERIOD_CHARGE:
+            raise MeasureError(f"no period estimate for a supply of {vdd} V")
+        self.period_charge, self.lsb = PERIOD_CHARGE[supply], DESIGN_LSB[supply]
         self.ring_level = 0.5 * VREF2_TAP * vref
         self.extra_edges = 0
 
@@ -321,7 +355,7 @@ class Bench:
         current1 = abs(printed(log, "@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
         current2 = abs(printed(log, "@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
         check_operating_point(vref2, current1, current2, self.vref)
-        self.period = PERIOD_CHARGE / (CFC2_GAIN * current2)
+        self.period = self.period_charge / (CFC2_GAIN * current2)
         return vref2, current1, current2
 
     def run(self, name, codes, start=START_PERIODS, hold=HOLD_PERIODS):
@@ -352,7 +386,7 @@ def search(bench):
 
     record(bench.ratios("untrimmed", [UNTRIMMED]))
     bench.period = max(periods[UNTRIMMED])
-    guess = guess_code(ratios[UNTRIMMED])
+    guess = guess_code(ratios[UNTRIMMED], bench.lsb)
     record(bench.ratios("around_guess", neighbourhood(guess)))
     # run further windows until every neighbour of the best code has run
     # Each window adds at least one code, so the loop ends within the bank.
@@ -384,8 +418,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "0.4"))
-    bench = Bench(folder, vdd, vref)
     try:
+        bench = Bench(folder, vdd, vref)
         vref2, current1, current2 = bench.operating_point()
         ratios, periods, lsb, best = search(bench)
         codes, counts, steps = count_steps(ratios, best)
@@ -413,8 +447,11 @@ def main():
         figures[f"count_best{code - best:+d}".replace("+", "_p").replace("-", "_m")] = count
     for index, step in enumerate(steps):
         figures[f"count_step{codes[index] - best:+d}".replace("+", "_p").replace("-", "_m")] = step
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    try:
+        print_figures(figures)
+    except MeasureError as error:
+        print(f"cfc_trim: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

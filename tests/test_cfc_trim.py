@@ -1,6 +1,7 @@
 """CFC trim search tests"""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -77,10 +78,22 @@ def test_extra_clock_edges_counts_second_edges():
 
 def test_guess_code_sign_and_clamp():
     # CFC2 too fast (T1/T2 above 1) needs more capacitance, a higher code
-    assert guess_code(ratio_at(16)) == 21
-    assert guess_code(ratio_at(16, best=12.2)) == 12
-    assert guess_code(ratio_at(16, best=40)) == 29
-    assert guess_code(ratio_at(16, best=-9)) == 2
+    assert guess_code(ratio_at(16), LSB) == 21
+    assert guess_code(ratio_at(16, best=12.2), LSB) == 12
+    assert guess_code(ratio_at(16, best=40), LSB) == 29
+    assert guess_code(ratio_at(16, best=-9), LSB) == 2
+    # a coarser step of the corner moves the guess less
+    assert guess_code(ratio_at(16), 2 * LSB) == 19
+
+
+def test_bench_estimates_follow_the_corner(tmp_path):
+    print("test: period and step estimates by corner")
+    slow = cfc_trim.Bench(tmp_path, 1.62, 0.4)
+    fast = cfc_trim.Bench(tmp_path, 1.98, 0.4)
+    assert (slow.lsb, fast.lsb) == (cfc_trim.DESIGN_LSB[1.62], cfc_trim.DESIGN_LSB[1.98])
+    assert slow.period_charge > fast.period_charge
+    with pytest.raises(MeasureError):
+        cfc_trim.Bench(tmp_path, 1.7, 0.4)
 
 
 def test_best_code_and_lsb():
@@ -186,6 +199,7 @@ class MovingBench:
 
     def __init__(self):
         self.period = 1e-3
+        self.lsb = LSB
         self.windows = []
 
     def ratios(self, name, codes):
@@ -194,7 +208,7 @@ class MovingBench:
 
 
 def test_search_follows_a_moving_best_code(monkeypatch):
-    monkeypatch.setattr(cfc_trim, "guess_code", lambda ratio, lsb=LSB: 6)
+    monkeypatch.setattr(cfc_trim, "guess_code", lambda ratio, lsb: 6)
     bench = MovingBench()
     ratios, periods, lsb, best = cfc_trim.search(bench)
     assert best == 15
@@ -217,3 +231,39 @@ def test_core_separator_follows_the_netlist(tmp_path):
 def test_core_separator_of_a_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasureError):
         cfc_trim.core_separator(str(tmp_path / "missing.spice"))
+
+
+def fake_ngspice(folder, klu_fails=True, default_fails=False):
+    """An ngspice stand-in on PATH whose operating point fails under KLU, on the default solver, or neither."""
+    script = folder / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text(f"""#!/bin/sh
+if grep -q '^.options klu' deck.sp; then fails={int(klu_fails)}; else fails={int(default_fails)}; fi
+if [ $fails = 1 ]; then echo 'Note: Transient op started' >&2; sleep 30; fi
+echo 'v(vref2) = 0.376'
+""")
+    script.chmod(0o755)
+    return f"{script.parent}:{os.environ['PATH']}"
+
+
+def test_simulate_reruns_a_failed_klu_operating_point(monkeypatch, tmp_path):
+    print("test: a transient operating point under KLU is run again on the default solver")
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path))
+    run, log = cfc_trim.simulate(tmp_path, "untrimmed", "* deck\n.options klu\n.end\n")
+    assert "v(vref2) = 0.376" in log
+    assert ".options klu" not in (run / "deck.sp").read_text()
+
+
+def test_simulate_reruns_a_failed_default_operating_point_on_klu(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, klu_fails=False, default_fails=True))
+    run, log = cfc_trim.simulate(tmp_path, "op", "* deck\n.end\n")
+    assert "v(vref2) = 0.376" in log
+    assert (run / "deck.sp").read_text().startswith("* deck\n.options klu\n")
+
+
+def test_simulate_fails_when_both_solvers_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, default_fails=True))
+    with pytest.raises(MeasureError):
+        cfc_trim.simulate(tmp_path, "untrimmed", "* deck\n.options klu\n.end\n")
+    with pytest.raises(MeasureError):
+        cfc_trim.simulate(tmp_path, "op", "* deck\n.end\n")

@@ -725,3 +725,95 @@ the run: the benches ran 24 to 27 periods where 18 suffice, since the stop assum
 periods hold 0.22 to 0.25 pC. They now run 16 periods of 0.3 pC first, and the whole span only if clk1 has
 risen fewer than 18 times (19 to 25 rises in every run so far). The tracking bench then took 4.3, 3.9 and
 4.8 CPU min at tt, ss and ff, against 5.1, 4.5 and 5.7 in the last CI run.
+## Trim and settle runs crawled from a transient operating point
+
+In CI five of the ten trim samples at ss_0C_1v62 and the settle bench at ss ran past their time limits. The
+transients of the core and both CFCs run under KLU, and at ss (mismatch sample 2, and the settle bench's
+nominal run) KLU's operating point of the kicked rings fails gmin and source stepping and falls back to a
+transient one. That start left a divider tap at 1.05 V and two cells of one ring tripped, and the run took 3
+minutes 52 s of CPU without finishing the untrimmed window's 6.6 periods. The benches saw the fallback only
+in the log of a finished run. They now read ngspice's messages as it runs, stop it at the fallback and run the
+same deck again on the other solver. The default solver converges where KLU fails (sample 2 and the settle
+bench at ss), and KLU converges the operating-point check of sample 3 at ss, which fails on the default solver.
+Sample 2 at ss then gave its figures in 121 CPU s, about half again a KLU sample's cost, and the settle bench
+at ss took 28 CPU s.
+
+## The trim bench's first run was sized for another CFC
+
+The untrimmed run's length came from a period charge of 0.34 pC taken on an earlier CFC at ss, while the
+present rings need 0.198 to 0.217 pC (tt and ss, from the bench's own periods at CFC2's ring current). The
+first run therefore held 10.7 real periods at tt and 9.7 at ss in place of 6.2, at a step limit 1.7 times
+coarser than the later runs. The estimate is now taken by corner, a few percent on the slow side. The first
+window of codes was placed with a design step of 0.4 %, while the fitted steps are 0.59 to 0.78 %, so a best
+code of 18 was searched around 20 and a third run was needed. The step is now also taken by corner.
+
+| Corner | Before, samples 1 and 2 | After, samples 1 to 3 | Ratio error after, samples 1 to 3 |
+|---|---|---|---|
+| tt_27C_1v80 | 99, 113 s | 89, 102, 90 s | 0.149, 0.214, 0.044 % |
+| ss_0C_1v62 | samples 2 and 3 past 8 minutes in CI | 77, 121, 77 s | 0.192, 0.018, 0.049 % |
+| ff_70C_1v98 | | 74, 102, 99 s | 0.225, 0.102, 0.050 % |
+
+Samples 2 and 3 at ss ran their transients and their operating-point check on the other solver. The
+"after" figures come from the bench run outside signoff with signoff's headers and netlists for each seed.
+
+A sample still costs about twice its 40 s share. Its windows cannot be shortened: the first full ring period
+after a code change still moves by up to 0.15 %, and a step limit of 1/400 of a period in place of 1/800 saved
+only 20 % while moving the ratios by up to 0.07 % (ss, sample 1). Each ring period costs about 2.6 CPU s at
+1/800 (1,070 accepted steps, 3.7 Newton iterations a step, about 70 % of it in device evaluation), and
+six windows of 4.2 periods with two start-up periods a run need about 30 periods. Note also that the same code
+reads up to 1.1 % apart in two runs (tt, sample 1, code 20: 0.98764 and 0.99851), since each ring's period moves
+with the other ring's state and ring 1 settles over about three periods after the kick, so the trim figures
+move with the order in which the codes are run.
+
+## The whole run back in CI
+
+The whole run from a supply ramp spent most of its steps before power-good. The ramp pushes the divider taps
+up through the pockets' junctions to the deep n-well (t30 at 325 mV, 35 % high, 0.1 ms into the run at
+tt_27C_1v80), so the rings start at periods of 1 to 15 µs and only reach their 70 µs cal period near 1 ms.
+The first 1.5 ms took 88,386 accepted and 37,547 rejected steps and 340 CPU s, and the divider then needs
+hundreds of cal periods of START. The bench now starts the top as the power bench does, from its operating point
+at the full supply with the divider, the stack and the bias lines at DC and one cell of each ring kicked, and
+raises power-good four cal periods later. The wrapper's START only covers the gate lines' recovery from the
+kick (ring 1 settles within about three periods), and the settle bench holds the RTL's START against the
+divider's settling from power-up. The same 1.5 ms then took 25,584 accepted and 10,753 rejected steps and
+89 CPU s (4.2 s a cal period).
+
+What else sets the cost was measured on that 1.5 ms at tt:
+
+| Change | Accepted, rejected steps | CPU |
+|---|---|---|
+| As run: bridges, co-simulation, step limit 1/100 of a cal period | 25,584, 10,753 | 89 s |
+| Step limit 1/800 of a cal period | 32,034, 8,440 | 92 s |
+| Co-simulation output delay 1 ns in place of 100 ns | 26,017, 10,948 | 90 s |
+| Bridge delays 100 ns in place of 1 ns | 25,584, 10,753 | 87 s |
+| No bridges or co-simulation (CAL and TRIM from sources) | 11,401, 4,678 | 53 s |
+
+The bridges and the co-simulation still double the steps, and neither delay moves that, so the cost of a cal
+period stays near 4 CPU s. The stop time is now computed from each corner's cal period and readout-to-cal
+ratio, a few percent on the slow side of the measured ones, with four periods to spare after done.
+
+At ss_0C_1v62 KLU's operating point of the kicked top failed and fell back to a transient one, as in the trim
+bench, so the deck switches to the default solver at that corner before its transient, where true gmin
+stepping converges.
+
+The whole runs then converted at every corner (schematic CFCs, extracted core, controller in co-simulation):
+
+| Corner | Wrapper START | Count error | Trim code | Trim order, fit | Ratio against 0.25 I2/I1 | Done | CPU |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 32 | 0.08 | 7 | 0 pairs, 0.59 codes | +15.4 % | 18.3 ms | 18.9 min |
+| tt_27C_1v80 | 16 | 0.15 | 7 | 0 pairs, 0.44 codes | +15.3 % | 17.2 ms | 18.0 min |
+| ss_0C_1v62 | 16 | 0.51 | 11 | 2 pairs, 3.19 codes | +15.4 % | 139.3 ms | 21.3 min (default solver) |
+| ss_0C_1v62, tighter stop | 16 | 0.16 | 7 | 0 pairs, 0.28 codes | +21.3 % | 138.7 ms | 21.1 min (default solver) |
+| ff_70C_1v98 | 32 | 0.64 | 3 | 0 pairs, 0.69 codes | +17.0 % | 1.67 ms | 19.6 min |
+| ff_70C_1v98 | 16 | 0.12 | 6 | 0 pairs, 0.55 codes | +15.3 % | 1.58 ms | 17.4 min |
+
+The ss run costs more than its 20 minutes because the default solver is about a fifth slower than KLU, and its
+stop time lay 12 ms (21 periods) past done. The stop-time constants now follow the measured cal periods (574,
+69.8 and 6.17 µs) and readout-to-cal ratios (1.087, 1.136 and about 1.17) more closely. These constants must
+be measured again whenever the CFC changes its periods, or done will fall after the stop. The two ss runs differ
+only in their stop time, yet the search chose codes 11 and 7. A different stop time changes the solver's
+step sequence, and the rings' period jumps within a 16-period window are as large as several trim steps, so
+the whole run's search rows move from run to run while the count stays within a count of 64 f2/f1. The readout f2/f1
+stands 15 to 17 % above a quarter of I2/I1 at every corner, of which the 16-period search leaves 4.4 to 5.9 %
+in cal. The rest is the difference between CFC1 on its own input diode at 2 x I1 in readout and on CFC2's bias
+in cal, which the two-point trim takes as gain only if it holds over temperature (f2f1_tracking).
