@@ -15,6 +15,8 @@ NAMES = ["clk1", "clk2", "cell_out1", "cell_out2", "cell_cap1", "cell_cap2", "vr
 TIMED_SHARE = 0.5
 # The last few ring periods give the period and its spread at the end of the run
 LAST_PERIODS = 4
+# A period is clean when it is within this share of the one before; the run must end on enough of them
+STEP_TOLERANCE = 0.1
 TAP = 30
 VREF2_TAP = 47
 
@@ -38,11 +40,22 @@ def last_periods(ring_edges, count=LAST_PERIODS):
     return mean, float((tail.max() - tail.min()) / mean)
 
 
+def clean_tail(ring_edges, tolerance=STEP_TOLERANCE):
+    """Start of the last run of periods that each stay within tolerance of the one before, and its length."""
+    ring_edges = np.asarray(ring_edges, float)
+    periods = np.diff(ring_edges)
+    if periods.size < 2:
+        raise MeasureError(f"{periods.size} ring periods, too few to judge")
+    jumps = np.nonzero(np.abs(periods[1:] / periods[:-1] - 1) > tolerance)[0] + 1
+    first = int(jumps[-1]) if jumps.size else 0
+    return float(ring_edges[first]), int(periods.size - first)
+
+
 def analyse(table, vdd, vref):
     """Figures of the start-up from one record."""
     time = table["time"]
     figures = {}
-    spreads, extras, references = [], [], []
+    spreads, extras, references, cleans = [], [], [], []
     vref2 = VREF2_TAP * vref / 50
     for ring in (1, 2):
         clock_edges = crossings(time, table[f"clk{ring}"], vdd / 2)
@@ -54,18 +67,23 @@ def analyse(table, vdd, vref):
             raise MeasureError(f"ring {ring} never charged its capacitor to {TIMED_SHARE * vref2:.3g} V")
         edges, extra = clock_against_ring(clock_edges, ring_edges)
         period, spread = last_periods(ring_edges)
+        clean_from, clean = clean_tail(ring_edges)
         figures[f"clk{ring}_first_edge_us"] = 1e6 * clock_edges[0]
         figures[f"ring{ring}_timed_us"] = 1e6 * timed[0]
         figures[f"ring{ring}_periods"] = ring_edges.size - 1
         figures[f"clk{ring}_edges"] = edges
         figures[f"extra_edges{ring}"] = extra
+        figures[f"ring{ring}_clean_us"] = 1e6 * clean_from
+        figures[f"ring{ring}_clean_periods"] = clean
         figures[f"clk{ring}_period_us"] = 1e6 * period
         figures[f"clk{ring}_spread_pct"] = 100 * spread
         spreads.append(spread)
         extras.append(extra)
+        cleans.append(clean)
         references.append(table[f"vr{ring}"][-1] / vref2 - 1)
     figures["extra_edges"] = sum(extras)
     figures["period_spread_pct"] = 100 * max(spreads)
+    figures["clean_periods"] = min(cleans)
 
     # references against their ideal shares of V_REF at the end
     figures["vr_error_pct"] = 100 * worst(references)

@@ -144,3 +144,29 @@ def test_main_reads_and_rejects(tmp_path, monkeypatch, capsys):
     write_record(tmp_path, table)
     with pytest.raises(MeasureError):
         main()
+
+
+def test_clean_tail_finds_the_last_jump():
+    print("startup: periods of 1, 3, 1, then six of 2 growing slowly")
+    periods = [1.0, 3.0, 1.0] + [2.0 + 0.05 * k for k in range(6)]
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    start, count = startup_post.clean_tail(edges)
+    assert start == pytest.approx(5.0)
+    assert count == 6
+    assert startup_post.clean_tail(np.arange(5.0)) == (0.0, 4)
+    with pytest.raises(MeasureError):
+        startup_post.clean_tail([0.0, 1.0])
+
+
+def test_fewer_clean_periods_of_either_ring_is_reported():
+    for ring in (1, 2):
+        table = record()
+        time = table["time"]
+        # two pulses in one ring until 300 us
+        early = time < 300e-6
+        table[f"cell_out{ring}"] = np.where(early, square(time, 30e-6, 10e-6), table[f"cell_out{ring}"])
+        table[f"clk{ring}"] = np.where(early, square(time, 30e-6, 10e-6, phase=0.25), table[f"clk{ring}"])
+        figures = analyse(table, VDD, VREF)
+        assert figures["clean_periods"] == figures[f"ring{ring}_clean_periods"]
+        assert figures[f"ring{ring}_clean_periods"] < figures[f"ring{3 - ring}_clean_periods"]
+        assert figures[f"ring{ring}_clean_us"] == pytest.approx(300e-6 * 1e6, abs=11)
