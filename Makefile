@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
 
-.PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc clean
+.PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc startup clean
 
 all: unit
 
@@ -51,6 +51,10 @@ lock-corners:
 # CFC benches at the crossings of the specification's ranges, outside CI
 crossings-cfc:
 	signoff run signoff/extra/crossings_cfc.toml
+
+# whole analog top from a supply ramp at every corner, outside CI
+startup:
+	signoff run signoff/extra/startup.toml
 
 clean:
 	rm -rf build/cosim build/signoff build/layout build/pockets build/extracted

@@ -8,7 +8,7 @@
 * and only later on their timing capacitors. The run lasts a fixed number of each corner's cal periods.
 .param ramp=100u
 .param cal_period={vdd < 1.7 ? 600u : vdd < 1.9 ? 72u : 6.25u}
-.param run_periods=40
+.param run_periods={vdd < 1.7 ? 40 : vdd < 1.9 ? 48 : 320}
 .param stop_time={ramp + run_periods*cal_period}
 .param step_limit={cal_period/100}
 .csparam stop_time={stop_time}
