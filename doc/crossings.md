@@ -17,12 +17,21 @@ ss_0C_1v62 corner. The core's benches are kept in CI as signoff/crossings.toml; 
 | tail headroom (cfc_cell) | ≥ 118 mV | 179 | 200 | 183 |
 | tail share (cfc_cell) | 0.4 to 0.6 × IIN | 0.518 | 0.535 | 0.519 |
 | edge rise / fall into buf_2 (cfc_edge) | ≤ 30 ns | 0.20 / 0.13 | 0.30 / 0.18 | 0.48 / 0.42 |
-| f1 and extra clock edges (oscillator) | one edge a period | 343 kHz, 0 | no start | 218 kHz, 0 |
+| f1 and extra clock edges (oscillator) | one edge a period | 343 kHz, 0 | 1,988 Hz, 0 (fifth cut, gshunt) | 218 kHz, 0 |
 
 The core holds every row at the crossings, with temp_error at ss and low passives as close to its limit as at
-ss_0C_1v62 itself. The oscillator bench does not start at ss with low passives. The DC operating point of its
-kicked state fails gmin and source stepping there, and the transient operating point that ngspice puts in its
-place leaves the divider taps wrong (t22 at 1.37 V), so the 2 ns start stops with a time step too small on a
-comparator pocket diode (CFC1's cell 1 on the fourth cut, CFC2's cell 2 with the decoupled gate lines). Raising
-gminsteps, srcsteps and itl1 in the crossings configuration did not help. That case stays open in the
-pending list (crossings) until the oscillator deck's nodesets or the core's carry the kicked state there. The f1 figures at 70 °C are far above the f1_cold limit, which holds at 0 °C.
+ss_0C_1v62 itself. The f1 figures at 70 °C are far above the f1_cold limit, which holds at 0 °C.
+
+## The oscillator bench at ss with low passives
+
+The oscillator bench first did not start at ss_0C_1v62_rc_low. The DC operating point of its kicked state
+failed gmin and source stepping, and the transient operating point that ngspice put in its place left the
+divider taps near 1.38 V, so the run stopped with the time step too small. The core's nodesets were not at
+fault: the same failure comes and goes with a supply change of 0.1 µV or the last digit of a nodeset, and no
+set of nodesets passed every such case. A shunt of 1e-15 S from every node to ground (`gshunt`, the size of
+gmin) converged every case, so signoff/extra/crossings_cfc.toml now sets it. With it the bench starts at
+ss_0C_1v62_rc_low and gives f1 = 1,988 Hz and f2 = 2,154 Hz with no extra clock edge (`signoff sim
+signoff/extra/crossings_cfc.toml oscillator --corner ss_0C_1v62_rc_low`, schematic, fifth-cut CFC, 59 CPU s,
+2026-12-23), 0.04 % and 0.10 % from a run without the shunt that happened to converge. The ratio and divider
+benches give the same figures to five digits with and without it at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98
+(schematic core). The main configuration does not set the shunt yet.

@@ -817,3 +817,46 @@ the whole run's search rows move from run to run while the count stays within a 
 stands 15 to 17 % above a quarter of I2/I1 at every corner, of which the 16-period search leaves 4.4 to 5.9 %
 in cal. The rest is the difference between CFC1 on its own input diode at 2 x I1 in readout and on CFC2's bias
 in cal, which the two-point trim takes as gain only if it holds over temperature (f2f1_tracking).
+
+## The oscillator bench did not start at ss with low passives
+
+At ss_0C_1v62_rc_low the DC operating point of the oscillator bench's kicked state failed dynamic gmin, true
+gmin and source stepping, and ngspice's transient operating point left the divider taps near 1.38 V. The
+bench read I1 from that state, sized its step from it, and its main transient stopped at the first time point
+with the time step too small on a divider pocket diode.
+
+The nodesets were not the cause. The core's nodesets lie within 1e-4 of the solved taps, and the failure came
+and went with changes far below any physical effect. The first transient's operating point was repeated on
+signoff's own deck and start-up file at ss_0C_1v62_rc_low, over 16 supplies within 0.8 µV of 1.62 V and 16
+temperatures within 16 mK of 0 °C:
+
+| Core nodesets | Failed, supply steps | Failed, temperature steps |
+|---|---|---|
+| As drawn (taps and stack at k·V_REF/50) | 3 of 16 | 0 of 16 |
+| Taps alone | 3 of 16 | not run |
+| Stack alone | 0 of 16 | 1 of 16 |
+| Same values written as decimals | 1 of 16 | not run |
+| As drawn, with gshunt = 1e-15 | 0 of 16 | 0 of 16 |
+
+Even the last digit of a nodeset moved the outcome, so no choice of nodesets can be shown to fix it. The
+likely cause is the last gmin step, which leaves nodes that carry only femtoamperes (between off devices)
+with almost no conductance to the rest of the matrix. The failing node was not traced. A shunt of 1e-15 S from every node to ground, the size
+of gmin, converged every case above and the six corner combinations of tt, ss and ff with low and high
+passives. At 1.6 V it adds 1.6 fA a node, which is 1e-5 of I1 at ss, 0 °C. With it the ratio and divider
+benches (schematic core) gave the same figures to five digits at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98,
+and the oscillator bench at ss_0C_1v62_rc_low moved by 0.04 % in f1 and 0.10 % in f2 against a run without it
+that happened to converge. The CFC crossings configuration now sets gshunt = 1e-15, and the oscillator bench
+starts there (f1 = 1,988 Hz, no extra clock edge, 59 CPU s). The main configuration does not set it yet, so
+its benches can still meet the same failure by chance.
+
+## The rings start slowly and irregularly from a supply ramp
+
+The start-up bench (whole analog top from a 100 µs ramp, schematic) shows the rings starting at every corner,
+but not cleanly at first. Each comparator's reference VR follows VREF2 through its filter from zero, so for a
+while the cells trip on small capacitor voltages, two pulses travel round a ring, and periods jump between
+one and four times a base value. In that phase a ring period held two clock edges 7 times at ff_70C_1v98
+(between 1.2 and 1.8 ms) and 6 times at ss_0C_1v62 (between 11.8 and 16.5 ms). At tt_27C_1v80 none was seen.
+At ss VR was still at a quarter of VREF2 after 24 ms, and the rings had not reached clean periods when the
+run ended at the bench's 10 CPU-minute share. The filter and the rings are the CFC's, so the cure (a
+start-up path that precharges VR, or a controller that ignores edges until VR has settled) lies there. The
+controller's START, 0.9 s at ss, is much longer than the start, but no run has shown it clean at ss yet.
