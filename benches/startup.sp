@@ -3,9 +3,10 @@
 .include "analog/sultdc_analog.spice"
 
 * run length
-* VDDA and V_REF rise together over the ramp. Each comparator's reference VR then follows VREF2 through
-* its filter, whose time constant is about 20 periods of f2, so the rings first run on their gate delays
-* and only later on their timing capacitors. The run lasts a fixed number of each corner's cal periods.
+* VDDA and V_REF rise together over the ramp. Each comparator's reference VR then follows VREF2 through its
+* filter from zero, and the rings run irregularly until VR nears VREF2. The run lasts a fixed number of each
+* corner's cal periods: at tt and ff a little past the first eight clean periods, at ss the 24 ms that about
+* 10 CPU minutes allow, which ends before the rings run clean there.
 .param ramp=100u
 .param cal_period={vdd < 1.7 ? 600u : vdd < 1.9 ? 72u : 6.25u}
 .param run_periods={vdd < 1.7 ? 40 : vdd < 1.9 ? 48 : 320}
