@@ -854,8 +854,8 @@ its benches can still meet the same failure by chance.
 The start-up bench (whole analog top from a 100 µs ramp, schematic) shows the rings starting at every corner,
 but not cleanly at first. Each comparator's reference VR follows VREF2 through its filter from zero, so for a
 while the cells trip on small capacitor voltages, two pulses travel round a ring, and periods jump between
-one and four times a base value. In that phase a ring period held two clock edges 7 times at ff_70C_1v98
-(between 1.2 and 1.8 ms) and 6 times at ss_0C_1v62 (between 11.8 and 16.5 ms). At tt_27C_1v80 none was seen.
+one and four times a base value. In that phase some ring periods held more than one clock edge: 7 extra edges in 7
+periods at ff_70C_1v98 (between 1.2 and 1.8 ms) and 6 in 4 periods at ss_0C_1v62 (between 11.8 and 16.5 ms). At tt_27C_1v80 none was seen.
 At ss VR was still at a quarter of VREF2 after 24 ms, and the rings had not reached clean periods when the
 run ended at the bench's 10 CPU-minute share. The filter and the rings are the CFC's, so the cure (a
 start-up path that precharges VR, or a controller that ignores edges until VR has settled) lies there. The
