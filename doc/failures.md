@@ -847,7 +847,10 @@ benches (schematic core) gave the same figures to five digits at tt_27C_1v80, ss
 and the oscillator bench at ss_0C_1v62_rc_low moved by 0.04 % in f1 and 0.10 % in f2 against a run without it
 that happened to converge. The CFC crossings configuration now sets gshunt = 1e-15, and the oscillator bench
 starts there (f1 = 1,988 Hz, no extra clock edge, 59 CPU s). The main configuration does not set it yet, so
-its benches can still meet the same failure by chance.
+its benches can still meet the same failure by chance. The settle bench at ss_0C_1v62 (schematic core) is one
+of them: without the shunt its cal run's operating point failed under KLU and was run again on the other
+solver, and with it KLU converged at once, with the settling time and the tail time constant 0.2 and 0.3 %
+apart (161.9 and 162.3 ms, 53.6 and 53.7 ms).
 
 ## The rings start slowly and irregularly from a supply ramp
 
