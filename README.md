@@ -68,8 +68,9 @@ prints.
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the co-simulated controller and the drawn core, and runs the whole-circuit conversion at typical (signoff/extra/whole.toml), printing its trim code, res, sat, readout and the 64·f2/f1 it is judged against |
-| `make whole` | the whole-circuit conversion at every corner with its own rows, outside CI |
+| `make convert` | builds the co-simulated controller and the drawn core, and runs the whole-circuit conversion at typical, printing its trim code, res, sat, readout and the 64·f2/f1 it is judged against |
+| `make whole` | the whole-circuit conversion at every corner, one after the other (CI runs it within `signoff run`) |
+| `make startup` | the start-up bench at every corner: the whole analog top from a supply ramp (signoff/extra/startup.toml), outside CI |
 | `make lock-corners` | the lock bench at ss and ff, which CI leaves out |
 | `make crossings-cfc` | the CFC benches at the crossings of the specification's ranges (signoff/extra/crossings_cfc.toml) |
 | `make layout` | draws sensor_core into build/layout/sensor_core.gds and writes its extraction with the drawn pocket diodes to build/extracted/sensor_core_pockets.spice |
