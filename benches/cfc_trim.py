@@ -358,20 +358,28 @@ class Bench:
         self.period = self.period_charge / (CFC2_GAIN * current2)
         return vref2, current1, current2
 
-    def run(self, name, codes, start=START_PERIODS, hold=HOLD_PERIODS):
-        """One transient holding each code for a set number of expected periods after a start-up."""
+    def run(self, name, codes, start=START_PERIODS, hold=HOLD_PERIODS, steps=STEPS_PER_PERIOD, klu=True,
+            **options):
+        """One transient holding each code for a set number of expected periods after a start-up.
+
+        options go to the deck (states, cal, stopped, control). Edges are counted on running rings only.
+        """
         schedule, when = [], 0.0
         for index, code in enumerate(codes):
             schedule.append((when, code))
             when += ((start if index == 0 else 0) + hold) * self.period
-        run, _ = simulate(self.folder, name, deck(schedule, when, self.period / STEPS_PER_PERIOD))
+        text = deck(schedule, when, self.period / steps, **options)
+        if not klu:
+            text = text.replace(KLU, "")
+        run, _ = simulate(self.folder, name, text)
         table = read_table(run / "run.dat", TRACES)
-        self.extra_edges += extra_clock_edges(table, self.vdd / 2, self.ring_level)
+        if not options.get("stopped"):
+            self.extra_edges += extra_clock_edges(table, self.vdd / 2, self.ring_level)
         windows = [(start * self.period if index == 0 else at, code) for index, (at, code) in enumerate(schedule)]
         return table, windows, when
 
-    def ratios(self, name, codes):
-        table, schedule, stop = self.run(name, codes)
+    def ratios(self, name, codes, **options):
+        table, schedule, stop = self.run(name, codes, **options)
         return window_ratios(table, schedule, stop, self.ring_level)
 
 

@@ -90,22 +90,13 @@ def spread_pct(ratios):
 # Runs
 
 class Lock(trim.Bench):
-    def transient(self, name, codes, states=None, cal=True, stopped=(), control=""):
-        """One run holding each code for HOLD_PERIODS after the start; T1/T2 and both periods for each code."""
-        schedule, when = [], 0.0
-        for index, code in enumerate(codes):
-            schedule.append((when, code))
-            when += ((START_PERIODS if index == 0 else 0) + HOLD_PERIODS) * self.period
-        text = trim.deck(schedule, when, self.period / STEPS_PER_PERIOD, states=states, cal=cal,
-                         stopped=stopped, control=control)
-        # Run without KLU, since at ss_0C_1v62 an untrimmed run took over 5 CPU minutes with it and 23 s without.
-        text = text.replace("\n.options klu\n", "\n")
-        run, _ = trim.simulate(self.folder, name, text)
-        table = read_table(run / "run.dat", trim.TRACES)
-        if not stopped:
-            self.extra_edges += trim.extra_clock_edges(table, self.vdd / 2, self.ring_level)
-        windows = [(START_PERIODS * self.period if index == 0 else at, code) for index, (at, code) in enumerate(schedule)]
-        return table, windows, when
+    def transient(self, name, codes, **options):
+        """One run holding each code for HOLD_PERIODS after the start, at the lock bench's own step limit.
+
+        KLU is left out, since at ss_0C_1v62 an untrimmed run took over 5 CPU minutes with it and 23 s without.
+        """
+        return self.run(name, codes, start=START_PERIODS, hold=HOLD_PERIODS, steps=STEPS_PER_PERIOD, klu=False,
+                        **options)
 
     def currents_at(self, temperature):
         """I1 and I2 at the operating point at another temperature."""

@@ -113,6 +113,12 @@ altermod xtop.xcfc2.xring.xcell1.xpk:diodeint rs=0
 altermod xtop.xcfc2.xring.xcell2.xpk:diodeint rs=0
 altermod xtop.xcfc2.xring.xcell3.xpk:diodeint rs=0
 
+* keep the truncation-error tolerance of the other benches
+* ngspice cuts trtol from 7 to 1 for the whole circuit once any XSPICE device is present, which doubled the
+* steps here. The bridges and the co-simulated controller hold no analog state, so the analog part keeps the
+* step control of the ring benches.
+set xtrtol=7
+
 * take the default solver at ss
 * KLU's operating point of the kicked top fails at ss_0C_1v62 and falls back to a transient one, from which
 * the rings crawl; the default solver converges there.
