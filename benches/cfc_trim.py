@@ -384,7 +384,7 @@ class Bench:
 
 
 def search(bench):
-    """Untrimmed code first, then the five codes around the estimate, then around the best for as long as it moves."""
+    """Untrimmed code first, then the other codes around the estimate, then around the best for as long as it moves."""
     ratios, periods = {}, {}
 
     def record(found):
@@ -395,7 +395,9 @@ def search(bench):
     record(bench.ratios("untrimmed", [UNTRIMMED]))
     bench.period = max(periods[UNTRIMMED])
     guess = guess_code(ratios[UNTRIMMED], bench.lsb)
-    record(bench.ratios("around_guess", neighbourhood(guess)))
+
+    # run the untrimmed code once
+    record(bench.ratios("around_guess", [code for code in neighbourhood(guess) if code not in ratios]))
     # run further windows until every neighbour of the best code has run
     # Each window adds at least one code, so the loop ends within the bank.
     for window in range(1, len(CODES) + 1):

@@ -93,10 +93,11 @@ class Lock(trim.Bench):
     def transient(self, name, codes, **options):
         """One run holding each code for HOLD_PERIODS after the start, at the lock bench's own step limit.
 
-        KLU is left out, since at ss_0C_1v62 an untrimmed run took over 5 CPU minutes with it and 23 s without.
+        KLU is left out at the low supply only, since at ss_0C_1v62 an untrimmed run took over 5 CPU minutes with
+        it and 23 s without, while at tt and ff it saves about a fifth.
         """
-        return self.run(name, codes, start=START_PERIODS, hold=HOLD_PERIODS, steps=STEPS_PER_PERIOD, klu=False,
-                        **options)
+        return self.run(name, codes, start=START_PERIODS, hold=HOLD_PERIODS, steps=STEPS_PER_PERIOD,
+                        klu=self.vdd > 1.7, **options)
 
     def currents_at(self, temperature):
         """I1 and I2 at the operating point at another temperature."""
@@ -160,8 +161,9 @@ def main():
         # find the best code in cal
         untrimmed = bench.ratios("untrimmed", [trim.UNTRIMMED])
         bench.period = max(untrimmed[trim.UNTRIMMED][1:])
-        guess = trim.guess_code(untrimmed[trim.UNTRIMMED][0])
-        around = {}
+        guess = trim.guess_code(untrimmed[trim.UNTRIMMED][0], bench.lsb)
+        # keep the untrimmed window, so that code 16 runs once
+        around = {trim.UNTRIMMED: untrimmed[trim.UNTRIMMED][0]}
         for window in range(SEARCH_WINDOWS):
             codes = [code for code in range(guess - 1, guess + 2) if code in trim.CODES and code not in around]
             if not codes:

@@ -216,6 +216,16 @@ def test_search_follows_a_moving_best_code(monkeypatch):
     assert bench.windows == [[cfc_trim.UNTRIMMED], [4, 5, 6, 7, 8], [14, 15, 17, 18], [13]]
 
 
+def test_search_runs_the_untrimmed_code_once(monkeypatch):
+    print("test: a guess of 15 leaves code 16 out of the second run")
+    monkeypatch.setattr(cfc_trim, "guess_code", lambda ratio, lsb: 15)
+    bench = MovingBench()
+    ratios, periods, lsb, best = cfc_trim.search(bench)
+    assert best == 15
+    assert bench.windows == [[cfc_trim.UNTRIMMED], [13, 14, 15, 17]]
+    assert all(code in ratios for code in range(13, 18))
+
+
 def test_core_separator_follows_the_netlist(tmp_path):
     print("test: pocket paths in the schematic and in the flat extraction")
     flat = tmp_path / "flat.spice"
