@@ -237,7 +237,7 @@ def analysis(stop, step, transient):
         return "\n".join(lines) + "\n"
     saved = "v(clk1) v(clk2) v(xcfc1.c1) v(xcfc2.c1)"
     # Gear, since trapezoidal ringing on the output stage's nanosecond edges trips it early now and then
-    return f"option method=gear\nsave {saved}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata run.dat {saved}\n"
+    return f"option method=gear\nsave {saved}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\nrusage all\nwrdata run.dat {saved}\n"
 
 
 def simulate(folder, name, text):

@@ -15,7 +15,9 @@
 .param cal_periods={2 + start_periods + 6*(16 + 6)}
 .param read_periods={16 + 64 + 6}
 .param stop_time={good_at + (cal_periods + read_ratio*read_periods + 4)*cal_period}
-.param step_limit={cal_period/100}
+* The step limit is the ring benches' 1/800 of a period, which the truncation-error tolerance below needs
+* to keep the output stages to one edge a period.
+.param step_limit={cal_period/800}
 .csparam half_supply={vdd/2}
 .csparam stop_time={stop_time}
 .csparam step_limit={step_limit}
@@ -113,10 +115,10 @@ altermod xtop.xcfc2.xring.xcell1.xpk:diodeint rs=0
 altermod xtop.xcfc2.xring.xcell2.xpk:diodeint rs=0
 altermod xtop.xcfc2.xring.xcell3.xpk:diodeint rs=0
 
-* keep the truncation-error tolerance of the other benches
+* keep the ring benches' truncation-error tolerance
 * ngspice cuts trtol from 7 to 1 for the whole circuit once any XSPICE device is present, which doubled the
-* steps here. The bridges and the co-simulated controller hold no analog state, so the analog part keeps the
-* step control of the ring benches.
+* steps here. The bridges and the co-simulated controller hold no analog state, so the analog part takes the
+* step control of the ring benches, trtol 7 under a step limit of 1/800 of a period.
 set xtrtol=7
 
 * take the default solver at ss
