@@ -817,3 +817,39 @@ the whole run's search rows move from run to run while the count stays within a 
 stands 15 to 17 % above a quarter of I2/I1 at every corner, of which the 16-period search leaves 4.4 to 5.9 %
 in cal. The rest is the difference between CFC1 on its own input diode at 2 x I1 in readout and on CFC2's bias
 in cal, which the two-point trim takes as gain only if it holds over temperature (f2f1_tracking).
+
+## XSPICE devices cut the whole run's truncation tolerance
+
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as one XSPICE device is in it (its log says
+"Reducing trtol to 1 for xspice 'A' devices"). The whole bench carries the clock bridges, the co-simulated
+controller and the output bridges, so its transistors ran under a truncation tolerance seven times tighter than
+in every ring bench. That, not the bridges' events, doubled its steps. Copies of the bench over the first 0.8 ms at
+tt_27C_1v80 showed it (ngspice's own counters):
+
+| Copy of the bench | Accepted, rejected steps | Transient CPU |
+|---|---|---|
+| As run (trtol forced to 1) | 12,256, 4,845 | 39.6 s |
+| Only CAL and TRIM bridged to the analog side | 12,256, 4,845 | 38.9 s |
+| Output bridges' edges 1 ns in place of 20 ns | 12,544, 4,957 | 40.3 s |
+| CAL and TRIM through d_to_real and real_to_v in place of dac_bridge | 12,196, 4,827 | 38.0 s |
+| No output bridges, CAL and TRIM from sources | 7,732, 2,936 | 25.5 s |
+| No bridges or co-simulation | 5,933, 2,234 | 24.1 s |
+| As run with `set xtrtol=7` | 6,413, 2,489 | 28.7 s |
+
+Note that the copies without the output bridges also held CAL high from the start, so part of their saving is the
+circuit's own and not the solver's. The control variable `xtrtol` gives the tolerance back. At the whole run's
+old step limit of 1/100 of a cal period, trtol 7 let the output stages fire twice: the tt run counted 12 short clock
+periods and failed four search rows, and the ss run lost every search window to extra edges (cal match 47.9 %).
+At the ring benches' step limit of 1/800 of a period the edges came out clean. The whole run now takes
+`set xtrtol=7` and 1/800 of a cal period.
+
+| Corner | Step control | Transient CPU | Accepted, rejected steps | Short clock periods | Count error | Trim code | Search rows |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | trtol 1, 1/100 (before) | 16.2 min | 296,425, 119,505 | 6 on clk2 | 0.89 | 18 | order, step, fit, drift missed |
+| tt_27C_1v80 | trtol 7, 1/100 | not kept | not kept | 12 | 0.40 | 16 | order, step, fit, drift missed |
+| tt_27C_1v80 | trtol 7, 1/800 | 11.8 min | 278,984, 41,023 | 0 | 0.81 | 7 | all met but ratio against current |
+| ss_0C_1v62 | trtol 7, 1/100 | 15.0 min | 144,218, 53,167 | over 250 | 0.82 | 15 | order, step, fit, cal match, drift missed |
+
+The tt run before the change already counted extra clk2 edges (a 21 µs and a 55 µs period in place of one
+of 76 µs, three times), so the whole run's search rows on the fifth cut had been read through double edges.
+All of these runs are schematic CFCs and the extracted core, with the controller in co-simulation.
