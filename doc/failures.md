@@ -849,7 +849,14 @@ At the ring benches' step limit of 1/800 of a period the edges came out clean. T
 | tt_27C_1v80 | trtol 7, 1/100 | not kept | not kept | 12 | 0.40 | 16 | order, step, fit, drift missed |
 | tt_27C_1v80 | trtol 7, 1/800 | 11.8 min | 278,984, 41,023 | 0 | 0.81 | 7 | all met but ratio against current |
 | ss_0C_1v62 | trtol 7, 1/100 | 15.0 min | 144,218, 53,167 | over 250 | 0.82 | 15 | order, step, fit, cal match, drift missed |
+| ss_0C_1v62 | trtol 1, 1/100 (before, default solver) | 21.1 min | | | 0.16 | 7 | order and fit missed in another run |
+| ss_0C_1v62 | trtol 7, 1/800 (default solver) | 14.2 min | 272,066, 37,581 | 0 | 0.05 | 7 | all met but ratio against current |
+| ff_70C_1v98 | trtol 1, 1/100 (before) | 17.4 min | | | 0.12 | 6 | all met but ratio against current |
+| ff_70C_1v98 | trtol 7, 1/800 | 11.3 min | 268,386, 33,428 | 0 | 0.64 | 3 | all met but ratio against current |
 
 The tt run before the change already counted extra clk2 edges (a 21 µs and a 55 µs period in place of one
 of 76 µs, three times), so the whole run's search rows on the fifth cut had been read through double edges.
 All of these runs are schematic CFCs and the extracted core, with the controller in co-simulation.
+The "before" rows at ss and ff are the earlier runs recorded above, whose CPU came from the process and not
+from ngspice's counters. With the new step control the three corners cost 37.3 CPU minutes in all, against 56.5,
+and the readout f2/f1 stands 15.2, 17.9 and 17.0 % above a quarter of I2/I1 (whole_ratio_vs_current).
