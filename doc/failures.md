@@ -860,3 +860,48 @@ All of these runs are schematic CFCs and the extracted core, with the controller
 The "before" rows at ss and ff are the earlier runs recorded above, whose CPU came from the process and not
 from ngspice's counters. With the new step control the three corners cost 37.3 CPU minutes in all, against 56.5,
 and the readout f2/f1 stands 15.2, 17.9 and 17.0 % above a quarter of I2/I1 (whole_ratio_vs_current).
+
+## CI over its 120 CPU minutes
+
+The searches ran some windows twice. The trim search ran code 16 alone for its first guess and then again
+inside the window of codes around that guess, and the lock bench's search did the same with nine-period
+windows. Both now keep the untrimmed window and run the other codes only. On mismatch samples 1 to 3 at
+tt_27C_1v80 (cfc_trim, schematic CFCs, extracted core) this gave:
+
+| Sample | Best code, before and after | Ratio error, before and after | Fitted step, before and after | Flat steps, before and after | CPU, before and after |
+|---|---|---|---|---|---|
+| 1 | 17, 17 | 0.087, 0.083 % | 0.564, 0.546 % | 0, 1 | 89.1, 79.9 s |
+| 2 | 15, 15 | 0.153, 0.153 % | 0.571, 0.576 % | 0, 1 | 73.6, 63.5 s |
+| 3 | 17, 17 | 0.173, 0.109 % | 0.442, 0.469 % | 0, 0 | 73.4, 64.5 s |
+
+CPU here is the bench's own figure for its ngspice processes; ngspice's counters give 76.7, 60.7 and 61.8 s
+after. Code 16 now reads from the untrimmed run, which starts from the kick, instead of from a run in which
+it follows code 15. The two readings differ by 0.07 to 0.18 % (1.00198 against 1.00336 in sample 1), about a
+third of a step. That is the order effect that the trim note above describes, and it is why a count step next
+to code 16 can now fall outside half to 1.5 LSB. The ratio at the best code moved by less than 0.07 %.
+
+The lock bench as merged stopped at its first guess, since the trim search's guess had gained the design step
+as an argument. It now passes the bench's step, and it takes KLU again at tt and ff, where its recorded runs
+used it. Only ss_0C_1v62 stays on the default solver.
+
+Each bench's CPU is given below in minutes. "Counters" is ngspice's own transient time summed over the
+bench's runs (`rusage all`), "process" the CPU time of the ngspice processes, and "recorded" a figure from an
+earlier run in these notes.
+
+| Bench | Corner | Before | After | Source of the after figure |
+|---|---|---|---|---|
+| whole | tt_27C_1v80 | 16.2 (counters) | 11.8 | counters |
+| whole | ss_0C_1v62 | 21.1 (recorded) | 14.2 | counters |
+| whole | ff_70C_1v98 | 17.4 (recorded) | 11.3 | counters |
+| lock | tt_27C_1v80 | 13.9 (recorded, KLU); as merged it stopped | 12.7 | counters, 37 runs (13.1 by process) |
+| cfc_trim, 10 samples | tt_27C_1v80 | 13.0 (samples 1 to 3 at 78.7 s) | 11.5 | process, samples 1 to 3 at 69.3 s |
+| cfc_trim, 10 samples | ss_0C_1v62 | 15.3 (recorded, 77 to 121 s) | about 13.2 | estimate at the tt saving |
+| cfc_trim, 10 samples | ff_70C_1v98 | 15.4 (recorded, 74 to 102 s) | about 13.2 | estimate at the tt saving |
+| tracking | tt, ss, ff | 4.3, 3.9, 4.8 (recorded) | unchanged | |
+| power | tt_27C_1v80 | 7.3 (recorded) | unchanged | |
+| all other benches and configurations | | about 23 (recorded) | unchanged | |
+
+The estimate for CI is about 131 CPU minutes against 120, down from about 160: cfc_trim 38, whole 37.3, lock 13.1,
+tracking 13 and about 30 for the rest. The ring benches cost 1.7 to 2.6 CPU s a ring period at the step control that
+their figures need, and the lock bench runs 16 paired runs of eleven periods in each mode, so it cannot reach a
+few minutes without fewer or shorter runs, which would change what lock_phase and lock_pull measure.
