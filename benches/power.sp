@@ -86,6 +86,7 @@ altermod xtop.xcfc2.xring.xcell2.xpk:diodeint rs=0
 altermod xtop.xcfc2.xring.xcell3.xpk:diodeint rs=0
 
 tran $&step_limit $&t_stop 0 $&step_limit
+rusage all
 
 * ring periods on each CFC's first timing capacitor
 * The clock outputs may carry second edges; the capacitor crosses half of VREF2 once a period.

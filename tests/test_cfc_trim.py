@@ -182,6 +182,29 @@ def test_decks_reset_pockets_first_and_solve_apart(monkeypatch, tmp_path):
 
 
 
+def test_run_passes_its_deck_options_and_step_limit(monkeypatch, tmp_path):
+    print("test: a run without KLU, with a stopped ring and 400 steps a period")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(schematic_netlist(tmp_path)))
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    decks = []
+
+    def stop(folder, name, text):
+        decks.append(text)
+        raise MeasureError("stopped before ngspice")
+
+    monkeypatch.setattr(cfc_trim, "simulate", stop)
+    bench = cfc_trim.Bench(tmp_path, 1.8, 0.4)
+    bench.period = 1e-4
+    for klu in (True, False):
+        with pytest.raises(MeasureError):
+            bench.run("lone", [16], start=2, hold=9, steps=400, klu=klu, stopped=("xcfc1",))
+    with_klu, without = decks
+    assert ".options klu" in with_klu and ".options klu" not in without
+    assert "\ntran 2.5e-07 0.0011 0 2.5e-07\n" in without
+    assert "vdda vdda out1 cfc_k4" in without
+
+
 def test_transient_deck_kicks_both_rings_and_saves_their_capacitors(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(schematic_netlist(tmp_path)))

@@ -132,3 +132,15 @@ def test_net_ratios_of_garbled_input_fail():
         net_ratios([(1.0, 1.0, 1.0)], 0.0, [1.0])
     with pytest.raises(MeasureError):
         net_ratios([(1.0, 1.0, 1.0)], 1.0, [float("nan")])
+
+
+def test_lock_runs_take_klu_except_at_the_low_supply(monkeypatch, tmp_path):
+    print("lock: its own start, hold and step limit, KLU at 1.8 and 1.98 V only")
+    import lock
+    calls = []
+    monkeypatch.setattr(lock.trim.Bench, "run", lambda self, name, codes, **options: calls.append(options))
+    for vdd in (1.62, 1.8, 1.98):
+        lock.Lock(tmp_path, vdd, 0.4).transient("run", [16], stopped=("xcfc2",))
+    assert [call["klu"] for call in calls] == [False, True, True]
+    assert all(call["start"] == lock.START_PERIODS and call["hold"] == lock.HOLD_PERIODS
+               and call["steps"] == lock.STEPS_PER_PERIOD and call["stopped"] == ("xcfc2",) for call in calls)
