@@ -898,10 +898,10 @@ earlier run in these notes.
 | cfc_trim, 10 samples | ss_0C_1v62 | 15.3 (recorded, 77 to 121 s) | about 13.5 | estimate at the tt saving |
 | cfc_trim, 10 samples | ff_70C_1v98 | 15.3 (recorded, 74 to 102 s) | about 13.5 | estimate at the tt saving |
 | tracking | tt, ss, ff | 4.3, 3.9, 4.8 (recorded) | unchanged | |
-| power | tt_27C_1v80 | 7.3 (recorded) | unchanged | |
+| power | tt_27C_1v80 | 7.3 (recorded on an earlier cut) | 1.4 | counters, deck unchanged but for the counters (85.97 nW) |
 | all other benches and configurations | | about 23 (last CI run) | unchanged | |
 
-The estimate for CI is about 132 CPU minutes against 120, down from about 160: cfc_trim 38.5, whole 37.3, lock 13.1,
-tracking 13 and about 30 for the rest. The ring benches cost 1.7 to 2.6 CPU s a ring period at the step control that
+The estimate for CI is about 126 CPU minutes against 120, down from about 160: cfc_trim 38.5, whole 37.3, lock 13.1,
+tracking 13, power 1.4 and about 23 for the rest. The ring benches cost 1.7 to 2.6 CPU s a ring period at the step control that
 their figures need, and the lock bench runs 16 paired runs of eleven periods in each mode, so it cannot reach a
 few minutes without fewer or shorter runs, which would change what lock_phase and lock_pull measure.
