@@ -899,7 +899,9 @@ earlier run in these notes.
 | cfc_trim, 10 samples | ff_70C_1v98 | 15.3 (recorded, 74 to 102 s) | about 13.5 | estimate at the tt saving |
 | tracking | tt, ss, ff | 4.3, 3.9, 4.8 (recorded) | unchanged | |
 | power | tt_27C_1v80 | 7.3 (recorded on an earlier cut) | 1.4 | counters, deck unchanged but for the counters (85.97 nW) |
-| all other benches and configurations | | about 23 (last CI run) | unchanged | |
+| oscillator | tt, ss, ff | | 1.0, 0.9, 1.1 | wall time of single-thread runs, deck unchanged |
+| supply | tt, ss | | 1.7, 1.6 | wall time of single-thread runs, deck unchanged |
+| all other benches and configurations, oscillator and supply included | | about 23 (last CI run) | unchanged | |
 
 The estimate for CI is about 126 CPU minutes against 120, down from about 160: cfc_trim 38.5, whole 37.3, lock 13.1,
 tracking 13, power 1.4 and about 23 for the rest. The ring benches cost 1.7 to 2.6 CPU s a ring period at the step control that
