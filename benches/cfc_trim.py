@@ -237,7 +237,7 @@ def analysis(stop, step, transient):
         return "\n".join(lines) + "\n"
     saved = "v(clk1) v(clk2) v(xcfc1.c1) v(xcfc2.c1)"
     # Gear, since trapezoidal ringing on the output stage's nanosecond edges trips it early now and then
-    return f"option method=gear\nsave {saved}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata run.dat {saved}\n"
+    return f"option method=gear\nsave {saved}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\nrusage all\nwrdata run.dat {saved}\n"
 
 
 def simulate(folder, name, text):
@@ -358,25 +358,33 @@ class Bench:
         self.period = self.period_charge / (CFC2_GAIN * current2)
         return vref2, current1, current2
 
-    def run(self, name, codes, start=START_PERIODS, hold=HOLD_PERIODS):
-        """One transient holding each code for a set number of expected periods after a start-up."""
+    def run(self, name, codes, start=START_PERIODS, hold=HOLD_PERIODS, steps=STEPS_PER_PERIOD, klu=True,
+            **options):
+        """One transient holding each code for a set number of expected periods after a start-up.
+
+        options go to the deck (states, cal, stopped, control). Edges are counted on running rings only.
+        """
         schedule, when = [], 0.0
         for index, code in enumerate(codes):
             schedule.append((when, code))
             when += ((start if index == 0 else 0) + hold) * self.period
-        run, _ = simulate(self.folder, name, deck(schedule, when, self.period / STEPS_PER_PERIOD))
+        text = deck(schedule, when, self.period / steps, **options)
+        if not klu:
+            text = text.replace(KLU, "")
+        run, _ = simulate(self.folder, name, text)
         table = read_table(run / "run.dat", TRACES)
-        self.extra_edges += extra_clock_edges(table, self.vdd / 2, self.ring_level)
+        if not options.get("stopped"):
+            self.extra_edges += extra_clock_edges(table, self.vdd / 2, self.ring_level)
         windows = [(start * self.period if index == 0 else at, code) for index, (at, code) in enumerate(schedule)]
         return table, windows, when
 
-    def ratios(self, name, codes):
-        table, schedule, stop = self.run(name, codes)
+    def ratios(self, name, codes, **options):
+        table, schedule, stop = self.run(name, codes, **options)
         return window_ratios(table, schedule, stop, self.ring_level)
 
 
 def search(bench):
-    """Untrimmed code first, then the five codes around the estimate, then around the best for as long as it moves."""
+    """Untrimmed code first, then the other codes around the estimate, then around the best for as long as it moves."""
     ratios, periods = {}, {}
 
     def record(found):
@@ -387,7 +395,9 @@ def search(bench):
     record(bench.ratios("untrimmed", [UNTRIMMED]))
     bench.period = max(periods[UNTRIMMED])
     guess = guess_code(ratios[UNTRIMMED], bench.lsb)
-    record(bench.ratios("around_guess", neighbourhood(guess)))
+
+    # run the untrimmed code once
+    record(bench.ratios("around_guess", [code for code in neighbourhood(guess) if code not in ratios]))
     # run further windows until every neighbour of the best code has run
     # Each window adds at least one code, so the loop ends within the bank.
     for window in range(1, len(CODES) + 1):

@@ -182,6 +182,29 @@ def test_decks_reset_pockets_first_and_solve_apart(monkeypatch, tmp_path):
 
 
 
+def test_run_passes_its_deck_options_and_step_limit(monkeypatch, tmp_path):
+    print("test: a run without KLU, with a stopped ring and 400 steps a period")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(schematic_netlist(tmp_path)))
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    decks = []
+
+    def stop(folder, name, text):
+        decks.append(text)
+        raise MeasureError("stopped before ngspice")
+
+    monkeypatch.setattr(cfc_trim, "simulate", stop)
+    bench = cfc_trim.Bench(tmp_path, 1.8, 0.4)
+    bench.period = 1e-4
+    for klu in (True, False):
+        with pytest.raises(MeasureError):
+            bench.run("lone", [16], start=2, hold=9, steps=400, klu=klu, stopped=("xcfc1",))
+    with_klu, without = decks
+    assert ".options klu" in with_klu and ".options klu" not in without
+    assert "\ntran 2.5e-07 0.0011 0 2.5e-07\n" in without
+    assert "vdda vdda out1 cfc_k4" in without
+
+
 def test_transient_deck_kicks_both_rings_and_saves_their_capacitors(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(schematic_netlist(tmp_path)))
@@ -214,6 +237,16 @@ def test_search_follows_a_moving_best_code(monkeypatch):
     assert best == 15
     assert all(code in ratios for code in range(13, 18))
     assert bench.windows == [[cfc_trim.UNTRIMMED], [4, 5, 6, 7, 8], [14, 15, 17, 18], [13]]
+
+
+def test_search_runs_the_untrimmed_code_once(monkeypatch):
+    print("test: a guess of 15 leaves code 16 out of the second run")
+    monkeypatch.setattr(cfc_trim, "guess_code", lambda ratio, lsb: 15)
+    bench = MovingBench()
+    ratios, periods, lsb, best = cfc_trim.search(bench)
+    assert best == 15
+    assert bench.windows == [[cfc_trim.UNTRIMMED], [13, 14, 15, 17]]
+    assert all(code in ratios for code in range(13, 18))
 
 
 def test_core_separator_follows_the_netlist(tmp_path):

@@ -863,3 +863,92 @@ At ss VR was still at a quarter of VREF2 after 24 ms, and the rings had not reac
 run ended at the bench's 10 CPU-minute share. The filter and the rings are the CFC's, so the cure (a
 start-up path that precharges VR, or a controller that ignores edges until VR has settled) lies there. The
 controller's START, 0.9 s at ss, is much longer than the start, but no run has shown it clean at ss yet.
+## XSPICE devices cut the whole run's truncation tolerance
+
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as one XSPICE device is in it (its log says
+"Reducing trtol to 1 for xspice 'A' devices"). The whole bench carries the clock bridges, the co-simulated
+controller and the output bridges, so its transistors ran under a truncation tolerance seven times tighter than
+in every ring bench. That, not the bridges' events, doubled its steps. Copies of the bench over the first 0.8 ms at
+tt_27C_1v80 showed it (ngspice's own counters):
+
+| Copy of the bench | Accepted, rejected steps | Transient CPU |
+|---|---|---|
+| As run (trtol forced to 1) | 12,256, 4,845 | 39.6 s |
+| Only CAL and TRIM bridged to the analog side | 12,256, 4,845 | 38.9 s |
+| Output bridges' edges 1 ns in place of 20 ns | 12,544, 4,957 | 40.3 s |
+| CAL and TRIM through d_to_real and real_to_v in place of dac_bridge | 12,196, 4,827 | 38.0 s |
+| No output bridges, CAL and TRIM from sources | 7,732, 2,936 | 25.5 s |
+| No bridges or co-simulation | 5,933, 2,234 | 24.1 s |
+| As run with `set xtrtol=7` | 6,413, 2,489 | 28.7 s |
+
+Note that the copies without the output bridges also held CAL high from the start, so part of their saving is the
+circuit's own and not the solver's. The control variable `xtrtol` gives the tolerance back. At the whole run's
+old step limit of 1/100 of a cal period, trtol 7 let the output stages fire twice: the tt run counted 12 short clock
+periods and failed four search rows, and the ss run lost every search window to extra edges (cal match 47.9 %).
+At the ring benches' step limit of 1/800 of a period the edges came out clean. The whole run now takes
+`set xtrtol=7` and 1/800 of a cal period.
+
+| Corner | Step control | Transient CPU | Accepted, rejected steps | Short clock periods | Count error | Trim code | Search rows |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | trtol 1, 1/100 (before) | 16.2 min | 296,425, 119,505 | 6 on clk2 | 0.89 | 18 | order, step, fit, drift missed |
+| tt_27C_1v80 | trtol 7, 1/100 | not kept | not kept | 12 | 0.40 | 16 | order, step, fit, drift missed |
+| tt_27C_1v80 | trtol 7, 1/800 | 11.8 min | 278,984, 41,023 | 0 | 0.81 | 7 | all met but ratio against current |
+| ss_0C_1v62 | trtol 7, 1/100 | 15.0 min | 144,218, 53,167 | over 250 | 0.82 | 15 | order, step, fit, cal match, drift missed |
+| ss_0C_1v62 | trtol 1, 1/100 (before, default solver) | 21.1 min | | | 0.16 | 7 | order and fit missed in another run |
+| ss_0C_1v62 | trtol 7, 1/800 (default solver) | 14.2 min | 272,066, 37,581 | 0 | 0.05 | 7 | all met but ratio against current |
+| ff_70C_1v98 | trtol 1, 1/100 (before) | 17.4 min | | | 0.12 | 6 | all met but ratio against current |
+| ff_70C_1v98 | trtol 7, 1/800 | 11.3 min | 268,386, 33,428 | 0 | 0.64 | 3 | all met but ratio against current |
+
+The tt run before the change already counted extra clk2 edges (a 21 µs and a 55 µs period in place of one
+of 76 µs, three times), so the whole run's search rows on the fifth cut had been read through double edges.
+All of these runs are schematic CFCs and the extracted core, with the controller in co-simulation.
+The "before" rows at ss and ff are the earlier runs recorded above, whose CPU came from the process and not
+from ngspice's counters. With the new step control the three corners cost 37.3 CPU minutes in all, against 56.5,
+and the readout f2/f1 stands 15.2, 17.9 and 17.0 % above a quarter of I2/I1 (whole_ratio_vs_current).
+
+## CI over its 120 CPU minutes
+
+The searches ran some windows twice. The trim search ran code 16 alone for its first guess and then again
+inside the window of codes around that guess, and the lock bench's search did the same with nine-period
+windows. Both now keep the untrimmed window and run the other codes only. On mismatch samples 1 to 3 at
+tt_27C_1v80 (cfc_trim, schematic CFCs, extracted core) this gave:
+
+| Sample | Best code, before and after | Ratio error, before and after | Fitted step, before and after | Flat steps, before and after | CPU, before and after |
+|---|---|---|---|---|---|
+| 1 | 17, 17 | 0.087, 0.083 % | 0.564, 0.546 % | 0, 1 | 89.1, 79.9 s |
+| 2 | 15, 15 | 0.153, 0.153 % | 0.571, 0.576 % | 0, 1 | 73.6, 63.5 s |
+| 3 | 17, 17 | 0.173, 0.109 % | 0.442, 0.469 % | 0, 0 | 73.4, 64.5 s |
+
+CPU here is the bench's own figure for its ngspice processes; ngspice's counters give 76.7, 60.7 and 61.8 s
+after. Code 16 now reads from the untrimmed run, which starts from the kick, instead of from a run in which
+it follows code 15. The two readings differ by 0.07 to 0.18 % (1.00198 against 1.00336 in sample 1), about a
+third of a step. That is the order effect that the trim note above describes, and it is why a count step next
+to code 16 can now fall outside half to 1.5 LSB. The ratio at the best code moved by less than 0.07 %.
+
+The lock bench as merged stopped at its first guess, since the trim search's guess had gained the design step
+as an argument. It now passes the bench's step, and it takes KLU again at tt and ff, where its recorded runs
+used it. Only ss_0C_1v62 stays on the default solver.
+
+Each bench's CPU is given below in minutes. "Counters" is ngspice's own transient time summed over the
+bench's runs (`rusage all`), "process" the CPU time of the ngspice processes, and "recorded" a figure from an
+earlier run in these notes.
+
+| Bench | Corner | Before | After | Source of the after figure |
+|---|---|---|---|---|
+| whole | tt_27C_1v80 | 16.2 (counters) | 11.8 | counters |
+| whole | ss_0C_1v62 | 21.1 (recorded) | 14.2 | counters |
+| whole | ff_70C_1v98 | 17.4 (recorded) | 11.3 | counters |
+| lock | tt_27C_1v80 | 13.9 (recorded, KLU); as merged it stopped | 12.7 | counters, 37 runs (13.1 by process) |
+| cfc_trim, 10 samples | tt_27C_1v80 | 13.0 (samples 1 to 3 at 78.7 s) | 11.5 | process, samples 1 to 3 at 69.3 s |
+| cfc_trim, 10 samples | ss_0C_1v62 | 15.3 (recorded, 77 to 121 s) | about 13.5 | estimate at the tt saving |
+| cfc_trim, 10 samples | ff_70C_1v98 | 15.3 (recorded, 74 to 102 s) | about 13.5 | estimate at the tt saving |
+| tracking | tt, ss, ff | 4.3, 3.9, 4.8 (recorded) | unchanged | |
+| power | tt_27C_1v80 | 7.3 (recorded on an earlier cut) | 1.4 | counters, deck unchanged but for the counters (85.97 nW) |
+| oscillator | tt, ss, ff | | 1.0, 0.9, 1.1 | wall time of single-thread runs, deck unchanged |
+| supply | tt, ss | | 1.7, 1.6 | wall time of single-thread runs, deck unchanged |
+| all other benches and configurations, oscillator and supply included | | about 23 (last CI run) | unchanged | |
+
+The estimate for CI is about 126 CPU minutes against 120, down from about 160: cfc_trim 38.5, whole 37.3, lock 13.1,
+tracking 13, power 1.4 and about 23 for the rest. The ring benches cost 1.7 to 2.6 CPU s a ring period at the step control that
+their figures need, and the lock bench runs 16 paired runs of eleven periods in each mode, so it cannot reach a
+few minutes without fewer or shorter runs, which would change what lock_phase and lock_pull measure.
