@@ -70,8 +70,8 @@ xcfilter VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * charging source of a ring, self-cascoded like the diode
 * One source is shared by the ring's three cells and steered to whichever of them charges. It never stops,
-* so its gate charge stays put: a source of each cell's own, turned off and on by the switches, kicked about
-* 10 fC onto the gate line at every edge, and in cal both rings share that line.
+* so its gate charge stays put: a source of each cell's own, turned off and on by the switches, moved about
+* 10 fC on the gate line every period, and in cal both rings share that line.
 .subckt cfc_source VDDA PG NB SRC
 xsourceupper s1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=8 ad=4.79 as=4.79 pd=33.58 ps=33.58
 xsourcelower s2 PG s1 VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
@@ -99,7 +99,7 @@ xreset VC IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 * Two fingers on a shared drain halve the drain junction.
 xpairc XC VC CS CS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xpairr DC VR CS CS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* cascodes on the pair drains, gates on the diode line
+* cascodes on the pair drains, gates on the filtered gate line
 * They keep the pair's drain and gate-drain capacitance off X, so that X stays a few fF. The diode line
 * sits near VDDA - 0.8 V, which leaves the pair and the tail in saturation at every corner.
 xcascc X PG XC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
