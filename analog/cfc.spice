@@ -99,7 +99,7 @@ xreset VC IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 * Two fingers on a shared drain halve the drain junction.
 xpairc XC VC CS CS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xpairr DC VR CS CS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* cascodes on the pair drains, gates on the filtered gate line
+* cascodes on the pair drains, gates on the diode line
 * They keep the pair's drain and gate-drain capacitance off X, so that X stays a few fF. The diode line
 * sits near VDDA - 0.8 V, which leaves the pair and the tail in saturation at every corner.
 xcascc X PG XC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -221,19 +221,19 @@ xdriven OUT Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * Cell 1 is reset from the output stage's buffered edge, not from O3: its reset and feed-forward kicked O3
 * back across the stage's threshold and gave a second clock edge.
 xsource VDDA PG NB SRC cfc_source
-xcell1 VDDA VSS OUT O1 C1 SRC PF NB VR cfc_delay
+xcell1 VDDA VSS OUT O1 C1 SRC PG NB VR cfc_delay
 xtrim C1 VSS T0 T1 T2 T3 T4 cfc_trim
-xcell2 VDDA VSS O1 O2 C2 SRC PF NB VR cfc_delay
-xcell3 VDDA VSS O2 O3 C3 SRC PF NB VR cfc_delay
+xcell2 VDDA VSS O1 O2 C2 SRC PG NB VR cfc_delay
+xcell3 VDDA VSS O2 O3 C3 SRC PG NB VR cfc_delay
 
 * output stage
 xregen VDDA VSS O3 OUT PF NB cfc_regen
 
-* filtered gate line of the cells' cascodes and second stages and of the output stage
-* Their drains and sources swing at every edge, and the output stage's wide starving device alone kicked 11 fC
-* onto the gate line. A 0.42 x 8 um pfet on the tail line, hundreds of megaohms at tt, and 2 pF hold the
-* kicks here for many periods at every corner. The line carries no DC current, so it sits at the gate
-* line's level.
+* filtered gate line of the output stage
+* The stage's wide starving device swings at every edge and kicked 11 fC onto the gate line. A 0.42 x 8 um
+* pfet on the tail line, hundreds of megaohms at tt, and 2 pF hold the kicks here for many periods at every
+* corner. The line carries no DC current, so it sits at the gate line's level. The cells stay on the gate
+* line itself: with their cascodes on this line the kicked start failed its first time step at ff, 0 C.
 xisolate PF NB PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdecouple PF VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
