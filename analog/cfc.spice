@@ -72,12 +72,9 @@ xcfilter VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * One source is shared by the ring's three cells and steered to whichever of them charges. It never stops,
 * so its gate charge stays put: a source of each cell's own, turned off and on by the switches, moved about
 * 10 fC on the gate line every period, and in cal both rings share that line.
-.subckt cfc_source VDDA PG NB SRC
+.subckt cfc_source VDDA PG SRC
 xsourceupper s1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=8 ad=4.79 as=4.79 pd=33.58 ps=33.58
-xsourcelower s2 PG s1 VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
-* cascode on the tail line
-* It holds the source's drain still while SRC follows the charging capacitor and the handover between cells.
-xsourcecascode SRC NB s2 VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsourcelower SRC PG s1 VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
 .ends cfc_source
 
 * delay cell
@@ -182,13 +179,20 @@ xs4 b4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02
 * came back within 10 ns (an extra clock edge at ss), and S's swing kicked the slow input back across
 * its threshold through the switches' gates (a short period at ff). Four fingers keep their drains small,
 * since S now slews them, and the first inverter and the feedback pair conduct for as long as it slews.
-xstarveup S PG phigh VDDA sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
+xstarveup S PS phigh VDDA sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
 xstarvedown S NB nlow VSS sky130_fd_pr__nfet_01v8 w=17 l=1 nf=4 ad=2.47 as=3.7 pd=9.16 ps=13.74
 * starving devices of the feedback pair, about IIN (p) and 2 x IIN (n)
 * The feedback devices must not return to the main path's starved rails: there each edge needs one rail's
 * current to beat the other's, and the ratio of the two moves across corners.
-xfeedup fhigh PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfeedup fhigh PS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfeeddown flow NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=4 ad=2.47 as=2.47 pd=17.58 ps=17.58
+
+* own gate line of the pull-up side, filtered from the diode line
+* The wide starving device's drain swings across the supply at every edge and kicked 11 fC onto the gate
+* line. A 0.42 x 8 um pfet on the tail line, a few hundred megaohms, and 2 pF hold its kicks here, many
+* periods long at every corner. The line carries no DC current, so it sits at the diode line's level.
+xisolate PS NB PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdecouple PS VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Schmitt inverter
 xschp1 pm IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -220,22 +224,14 @@ xdriven OUT Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 .subckt cfc_ring VDDA VSS VR T0 T1 T2 T3 T4 PG NB O1 O2 O3 C1 C2 C3 OUT
 * Cell 1 is reset from the output stage's buffered edge, not from O3: its reset and feed-forward kicked O3
 * back across the stage's threshold and gave a second clock edge.
-xsource VDDA PG NB SRC cfc_source
+xsource VDDA PG SRC cfc_source
 xcell1 VDDA VSS OUT O1 C1 SRC PG NB VR cfc_delay
 xtrim C1 VSS T0 T1 T2 T3 T4 cfc_trim
 xcell2 VDDA VSS O1 O2 C2 SRC PG NB VR cfc_delay
 xcell3 VDDA VSS O2 O3 C3 SRC PG NB VR cfc_delay
 
 * output stage
-xregen VDDA VSS O3 OUT PF NB cfc_regen
-
-* filtered gate line of the output stage
-* The stage's wide starving device swings at every edge and kicked 11 fC onto the gate line. A 0.42 x 8 um
-* pfet on the tail line, hundreds of megaohms at tt, and 2 pF hold the kicks here for many periods at every
-* corner. The line carries no DC current, so it sits at the gate line's level. The cells stay on the gate
-* line itself: with their cascodes on this line the kicked start failed its first time step at ff, 0 C.
-xisolate PF NB PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdecouple PF VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xregen VDDA VSS O3 OUT PG NB cfc_regen
 
 * estimated wire loads
 cw_o1 O1 VSS 2f

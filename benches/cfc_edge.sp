@@ -27,7 +27,7 @@ cw_out out 0 5f
 * lone cell on its own bias block, reset by the converter's output
 xbias_alone vdda 0 iin_alone bias_alone bias_alone 0 pg_alone nb_alone cfc_bias
 xfilter_alone vdda 0 vref2 vr_alone cfc_filter
-xsource_alone vdda_cell pg_alone nb_alone src_alone cfc_source
+xsource_alone vdda_cell pg_alone src_alone cfc_source
 xcell_alone vdda_cell 0 out out_alone c_alone src_alone pg_alone nb_alone vr_alone cfc_delay
 cw_alone out_alone 0 5f
 
