@@ -817,3 +817,100 @@ the whole run's search rows move from run to run while the count stays within a 
 stands 15 to 17 % above a quarter of I2/I1 at every corner, of which the 16-period search leaves 4.4 to 5.9 %
 in cal. The rest is the difference between CFC1 on its own input diode at 2 x I1 in readout and on CFC2's bias
 in cal, which the two-point trim takes as gain only if it holds over temperature (f2f1_tracking).
+
+## The power bench's rise with the larger feedback capacitor
+
+The power bench at tt_27C_1v80 read 86.0 nW on the fifth cut as merged (cal 86.5 nW, readout 82.6 nW, 3.72 pC a
+clk1 period in readout; schematic CFCs, extracted core). A copy of the bench with the output stage's feedback
+capacitor back at 3 x 3 um read 70.5 nW, so the capacitor accounts for the rise. A one-ring copy (cfc at 5.67 nA
+from an ideal current source, tt, 27 °C, kept for diagnosis only) split the supply charge by block: the output
+stage drew 0.51 pC a period with the 4 x 4 um capacitor and 0.41 pC with 3 x 3 um, of 1.65 and 1.54 pC for the
+whole converter. Most of the stage's charge flows in the few microseconds before OUT rises. While O3 climbs
+through mid-supply both input paths of the Schmitt inverter conduct their starved currents, which are of the
+same size, and S only moves on their difference, so the larger capacitor lengthens that crowbar.
+
+That is 0.1 pC a ring period, as the oscillator bench showed, and not the 0.3 pC that the power bench lost. The
+rest comes from the power bench's step limit of 1/20 of a cal period (3.6 µs at tt). A copy with every time
+point written out showed second clock edges 1 to 4 µs after a first one (clk1 at 918 to 924 µs, clk2 at 991 to
+995 µs and six more), and at 1.632 ms one clk2 edge drew 10 µA for 0.6 µs, 6.6 pC, through its buf_2 while
+OUT2 sat at mid-supply over steps of 30 to 320 ns. The same deck at 1/400 of a cal period gave one rising edge
+a period on both clocks, no such event, and 75.3 nW on the sixth cut against 78.3 nW at the bench's own limit.
+The bench's edge figures follow the same steps: in two copies run without signoff's ngspice start-up file
+(which moved the core's currents by 26 %, so their levels do not count) the rising-edge energy read 19.7 pJ at
+the bench's limit and 0.20 pJ at 1/400 of a cal period, with the average power within 1 %. The tracking, lock
+and oscillator benches, at 1/400 to 1/600 of a period, never showed a second edge.
+
+## The kick on the gate line cut at its source
+
+A one-ring copy of the bench above, with each group of gates on the gate line fed through its own zero-volt
+source, gave the charge that each group moves on the line over a period (tt_27C_1v80, schematic, diagnosis
+only). A group on a filtered line moves nothing on the gate line itself.
+
+| Group on the gate line | Fifth cut | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| Charging sources | 14.3 fC (10 fC each) | 2.3 fC (one source) | 0.44 fC (cascoded) | 0.97 fC (cascoded) |
+| Output stage's pull-up starving devices | 11.0 fC | filtered line | filtered line | filtered line |
+| Comparator cascodes | 2.7 fC | 2.8 fC | filtered line | 2.7 fC |
+| Second-stage starving devices | 1.2 fC | 1.0 fC | filtered line | 1.1 fC |
+| Tail reference | 0.8 fC | 0.4 fC | 0.03 fC | 0.35 fC |
+| Peak-to-peak ripple on BIAS | 1.34 mV | 0.23 mV | 0.045 mV | 0.21 mV |
+
+Each cell's own source stopped whenever its switches opened, and its drain ran up to VDDA and back, so its gate
+charge moved at every edge. The sources and the output stage's 32 um starving device kicked the line by about
+the same amount, partly against each other.
+
+1. One source is shared by the ring's three cells. Only one cell charges at a time, so the source's current is
+   steered from the tripped cell to the next one as the next cell's input falls, and the source never stops.
+   The output stage's pull-up starving devices hang on a line of their own, fed from the gate line through a
+   0.42 x 8 um pfet with its gate on the tail line and held by a 30 x 30 um MIM capacitor.
+2. A 4 x 1 um pfet cascode on the tail line sits between the source and the shared node, so the source's
+   drain stays still while that node follows the capacitors, and the cells' cascodes and second stages move to
+   the filtered line too, one line for each ring. The tracking bench's kicked start then failed its first time
+   step at ff_70C_1v98, 0 °C, on a comparator pocket, with or without nodesets on the new nodes, and started
+   again once the cells were back on the gate line. Dropped.
+3. Attempt 2 with the cells on the gate line: the source's cascode and the output stage's filtered line stay.
+   Its start failed at ss_0C_1v62, 0 °C, on the tracking bench, where the other four temperatures ran.
+   Dropped.
+
+The CFC is attempt 1, the only one whose kicked start ran at every corner and temperature. The ports of cfc and
+cfc_k4 are unchanged. cfc_delay takes the ring's source node as a new port (SRC), and the source is the new
+subcircuit cfc_source (VDDA PG SRC). The cascoded source of attempts 2 and 3 halved the remaining coupling at
+tt, so it is the next step once the kicked start is made robust, for example with nodesets on the new nodes
+in every bench that starts the rings.
+
+Sharing the source also removed most of f2/f1's bow over temperature. The likely reason, not yet separated
+by a run of its own, is the charge that a cell's own source held on its drain at VDDA while the cell waited and
+dumped onto the timing capacitor at reset release, since that charge does not follow the source's current.
+
+| Bench, corner | Figure | Fifth cut | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|---|
+| power, tt_27C_1v80 | average power | 86.0 nW | 76.4 nW | 78.3 nW | 78.8 nW |
+| tracking, tt_27C_1v80 | extra clock edges | 0 | 0 | 0 | 0 |
+| tracking, ss_0C_1v62 | extra clock edges | 0 | 0 | 0 | no start at 0 °C |
+| tracking, ff_70C_1v98 | extra clock edges | 0 | 0 | no start at 0 °C | 0 |
+| tracking, tt_27C_1v80 | period spread | 0.36 % | 0.23 % | 0.24 % | 0.31 % |
+| tracking, ss_0C_1v62 | period spread | 0.48 % | 0.28 % | 0.27 % | no start |
+| tracking, ff_70C_1v98 | period spread | 0.53 % | 0.29 % | no start | 0.37 % |
+| tracking, tt_27C_1v80 | f2f1 tracking error | 3.60 °C | 1.31 °C | 0.90 °C | 1.01 °C |
+| tracking, ss_0C_1v62 | f2f1 tracking error | 3.88 °C | 1.49 °C | 0.86 °C | no start |
+| tracking, ff_70C_1v98 | f2f1 tracking error | 3.56 °C | 0.89 °C | no start | 0.83 °C |
+| lock, tt_27C_1v80 | lock_phase in cal, readout (half LSB) | 2.14, 0.66 | 1.50, 0.73 | 1.02, 0.50 | 0.89, 0.50 |
+| lock, ff_70C_1v98 | lock_phase in cal, readout (half LSB) | 2.94, 0.44 | 1.44, 0.58 | not run | not run |
+| lock, tt_27C_1v80 | lock_pull (quarter LSB) | 0.71 | 0.22 | 0.26 | 0.35 |
+| lock, ff_70C_1v98 | lock_pull (quarter LSB) | 2.21 | 0.59 | not run | not run |
+| lock, tt_27C_1v80 | trim step fitted (% a code) | 0.581 | 0.423 | 0.459 | 0.489 |
+
+Every figure is from the schematic CFCs with the extracted core. The lone runs' own spread, which the bench
+divides out, was 0.38 half LSB at tt on attempt 1 and 0.28 on attempt 2. The lock bench as merged stops at its
+first code guess, since the trim bench's guess now takes the design step as an argument. These lock figures
+come from a copy of the bench that passes that step (bench.lsb) and is otherwise unchanged.
+
+The oscillator bench at tt_27C_1v80 (0 °C, 21 clk1 rises, ngspice's own counters) cost about the same before
+and after. The attempt 1 run shared the machine with two other runs, which likely explains its higher CPU at
+fewer steps:
+
+| CFC | Equations | Accepted steps | Rejected steps | CPU | CPU a clk1 period |
+|---|---|---|---|---|---|
+| Fifth cut | 1,648 | 20,016 | 3,733 | 63.2 s | 3.0 s |
+| Attempt 2 | 1,624 | 19,931 | 3,665 | 61.8 s | 2.9 s |
+| Attempt 1 | 1,612 | 19,731 | 3,609 | 73.6 s | 3.5 s |
