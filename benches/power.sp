@@ -12,7 +12,9 @@
 .param t_settle={6*cal_period}
 .param t_cal={t_settle + 13*cal_period}
 .param t_read={t_cal + 16*cal_period}
-.param step_limit={cal_period/20}
+* The ring benches' step limit of 1/800 of a period, since at 1/20 the output stages fired twice on some
+* edges and their crowbar charge read as power.
+.param step_limit={cal_period/800}
 .csparam t_settle={t_settle}
 .csparam t_cal={t_cal}
 .csparam t_stop={t_read}

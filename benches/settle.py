@@ -88,8 +88,9 @@ def start_needed(settle_time, tau, period):
 def held_cells():
     lines = []
     for ring in (1, 2):
+        lines.append(f"xsource{ring} vdda pg{ring} src{ring} cfc_source")
         for cell in (1, 2, 3):
-            lines.append(f"xcell{ring}{cell} vdda 0 vdda o{ring}{cell} c{ring}{cell} pg{ring} nb{ring} vr{ring} cfc_delay")
+            lines.append(f"xcell{ring}{cell} vdda 0 vdda o{ring}{cell} c{ring}{cell} src{ring} pg{ring} nb{ring} vr{ring} cfc_delay")
         lines.append(f"xregen{ring} vdda 0 vdda out{ring} pg{ring} nb{ring} cfc_regen")
     return "\n".join(lines)
 

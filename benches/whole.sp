@@ -7,14 +7,15 @@
 * time point. The stop time counts the wrapper's clk1 periods (reset, START, six windows of 16 with their
 * pauses and drains, then SETTLE and the 64-period readout) at each corner's cal period and readout-to-cal
 * period ratio, both a few percent on the slow side of the settle bench's and this bench's own periods,
-* with four periods to spare for reading the word after done.
+* with twelve periods to spare for reading the word after done, since each cut of the CFC moves its
+* period by a few percent.
 .param start_periods=16
 .param cal_period={vdd < 1.7 ? 580u : vdd < 1.9 ? 72u : 6.25u}
 .param read_ratio={vdd < 1.7 ? 1.10 : vdd < 1.9 ? 1.17 : 1.20}
 .param good_at={4*cal_period}
 .param cal_periods={2 + start_periods + 6*(16 + 6)}
 .param read_periods={16 + 64 + 6}
-.param stop_time={good_at + (cal_periods + read_ratio*read_periods + 4)*cal_period}
+.param stop_time={good_at + (cal_periods + read_ratio*read_periods + 12)*cal_period}
 * The step limit is the ring benches' 1/800 of a period, which the truncation-error tolerance below needs
 * to keep the output stages to one edge a period.
 .param step_limit={cal_period/800}

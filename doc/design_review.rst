@@ -208,8 +208,10 @@ Third round: the landed converter
    * - 29
      - CI did not fit its machine
      - The project stops landing
-     - The divider's settling measured by its own bench (settle) and held against START; the whole run presets
-       the divider and starts with a short START; KLU in the transients; lock at tt in CI
+     - The divider's settling from a supply ramp measured by its own bench (settle) and held against START; the
+       whole run starts from the kicked operating point with a short START, and ngspice's trtol, which XSPICE
+       devices pull down to 1, is set back to 7 under a step limit of 1/800 of a period; trim and lock share one
+       run method and run no code twice; lock at tt in CI
      - CPU minutes of the full CI run, stated in the README
    * - 30
      - The slope row was not shown out of reach
@@ -219,6 +221,8 @@ Third round: the landed converter
    * - 31
      - The two rings disturb each other and start irregularly
      - Puts cfc_ratio_error and the search at risk
-     - Clean rings first (one edge a period); coupling measured by the lock bench
+     - Clean rings first (one edge a period); the coupling path found on the shared gate line, which each
+       converter now decouples with 10 pF; one charging source a ring steered between its cells, so that its
+       gate charge stays put, and the output stage's starving devices on a filtered line of their own
      - oscillator and tracking extra_edges and period_spread rows; lock bench alone-against-beside periods and
        its reltol repeat

@@ -1048,3 +1048,12 @@ fewer steps:
 | Fifth cut | 1,648 | 20,016 | 3,733 | 63.2 s | 3.0 s |
 | Attempt 2 | 1,624 | 19,931 | 3,665 | 61.8 s | 2.9 s |
 | Attempt 1 | 1,612 | 19,731 | 3,609 | 73.6 s | 3.5 s |
+
+## The power bench counted second clock edges
+
+At a step limit of 1/20 of a cal period the output stages fired twice on some edges in the power bench, and
+their crowbar charge read as power: 86.0 nW at tt_27C_1v80 on the fifth cut and 76.4 nW on the sixth. The bench
+now runs at the ring benches' limit of 1/800 of a period, where every ring period gives one edge, and reads
+75.6 nW on the sixth cut (power bench, tt_27C_1v80, schematic CFCs, extracted core, 94 CPU s). The 4 x 4 um
+feedback capacitor of the fifth cut still costs the output stage about 0.1 pC a ring period while O3 crosses
+mid-supply, which is why the figure sits above the fourth cut's 68.7 nW.
