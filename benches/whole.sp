@@ -10,8 +10,8 @@
 * with twelve periods to spare for reading the word after done, since each cut of the CFC moves its
 * period by a few percent.
 .param start_periods=16
-.param cal_period={vdd < 1.7 ? 580u : vdd < 1.9 ? 72u : 6.25u}
-.param read_ratio={vdd < 1.7 ? 1.10 : vdd < 1.9 ? 1.17 : 1.20}
+.param cal_period={vdd < 1.7 ? 580u : vdd < 1.9 ? 72u : 7.5u}
+.param read_ratio={vdd < 1.7 ? 1.10 : vdd < 1.9 ? 1.17 : 1.26}
 .param good_at={4*cal_period}
 .param cal_periods={2 + start_periods + 6*(16 + 6)}
 .param read_periods={16 + 64 + 6}
