@@ -28,12 +28,12 @@ CFC2 to CFC1 from one shared current, then counts f2 over 2^N periods of f1, so 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 0d75d40 on 2026-12-23 (the
-final commit differs from it only in this table and the pending list's reasons). It took 19 minutes of wall
-time and 92 CPU minutes on eight cores, time-outs included. The core is held on its extracted layout with the
-drawn pocket diodes; the CFCs, the interface cells and the wires between blocks are schematic. The Python
-model and the controller's bench, reset test and flow are not built yet. Rows still open stand in
-signoff/pending with their reasons, and CI prints that list; the run ends SIGNOFF OPEN.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 00851a3 on 2026-12-23 (the final
+commit differs from it only in documents). It took 20.5 minutes of wall time and 114 CPU minutes on eight cores.
+The core is held on its extracted layout with the drawn pocket diodes; the CFCs, the interface cells and the
+wires between blocks are schematic. The Python model and the controller's bench, reset test and flow are not
+built yet. Rows still open stand in signoff/pending with their reasons, and CI prints that list; the run ends
+SIGNOFF OPEN.
 
 | Row (bench) | Limit | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 | Source | Status |
 |---|---|---|---|---|---|---|
@@ -41,22 +41,36 @@ signoff/pending with their reasons, and CI prints that list; the run ends SIGNOF
 | slope (ratio) | ≥ 0.009 /°C | 0.00921 | 0.00930 | 0.00914 | extracted layout | met |
 | pocket_leakage (divider, 70 °C) | ≤ 1 % | 0.22 | 0.38 | 0.13 | extracted layout | met |
 | vds1_tracking (ratio, own row) | ≤ 3 % | 0.94 | 1.08 | 0.81 | extracted layout | met |
-| f1_cold (oscillator, 0 °C) | ≥ 500 Hz | | 1600 | | schematic | met |
-| power (power) | ≤ 100 nW | 68.7 | | | schematic | met |
-| cfc_ratio_error (cfc_trim, 10 samples) | ≤ 0.4 % | worst 0.51 | 5 samples timed out | worst 0.28 | schematic | open |
-| convert_typical, convert_corners (whole) | ≤ 1 count | not in CI | not in CI | not in CI | | open |
-| supply_sensitivity (supply, stretch) | ≤ 4 °C/V | 0.74 | 0.25 | 9.55 | schematic | printed |
-| f2f1_tracking (tracking, own row) | ≤ 0.3 °C | 52.1 | 3.97 | 4.70 | schematic | open |
-| lock_phase (lock, own row) | ≤ 0.5 half LSB | 4.57 | | | schematic | open |
+| f1_cold (oscillator, 0 °C) | ≥ 500 Hz | | 1561 | | schematic | met |
+| power (power) | ≤ 100 nW | 75.6 | | | schematic | met |
+| cfc_ratio_error (cfc_trim, worst of 10 samples) | ≤ 0.4 % | 0.230 | 0.254, 2 samples without a figure | 0.154, 3 samples without a figure | schematic | open |
+| convert_typical, convert_corners (whole) | ≤ 1 count | 0.23 | 0.04 | 0.14 | schematic | met from power-good (see below) |
+| supply_sensitivity (supply, stretch) | ≤ 4 °C/V | 1.02 | 0.52 | 1.81 | schematic | printed |
+| f2f1_tracking (tracking, own row) | ≤ 0.3 °C | 1.31 | 1.49 | 0.89 | schematic | open |
+| oscillator_period_spread (tracking, own row) | ≤ 0.2 % | 0.23 | 0.28 | 0.29 | schematic | open |
+| cfc_decision_share (cfc_cell, own row) | ≤ 5 % | 18.3 | 15.5 | 25.0 | schematic | open |
+| lock_phase (lock, own row) | ≤ 0.5 half LSB | 0.95 | | | schematic | open |
+| lock_pull (lock, own row) | ≤ 1 quarter LSB | 0.38 | | | schematic | met |
+| whole_readout_drift (whole, own row) | ≤ 0.2 % | −0.006 | 2.74 | 0.15 | schematic | open at ss |
+| whole_ratio_vs_current (whole, own row) | ≤ 8 % | 15.9 | 19.4 | 12.2 | schematic | open |
+| start_margin (settle, own row) | ≥ 0 periods | 1397 | 1032 | 1367 | schematic | met |
 | search_code, inaccuracy, model_agreement | model | | | | | not built |
 | logic_bench, logic_reset, flow rows | logic | | | | | not built |
 
-The whole-circuit conversion is outside CI (signoff/extra/whole.toml, `make whole`), since on the present
-CFC a ring period costs several CPU seconds and one conversion from power-up takes over an hour a corner. On
-the previous CFC it converted within 0.63, 0.17 and 0.38 counts at tt, ss and ff. The CFCs' comparator
-decision still takes 15 to 25 % of each ramp and moves with current and temperature, so f2/f1 does not yet
-track I2/I1 to the 0.3 °C the design needs, and at tt one ring gives an extra clock edge at 20 °C. The
-crossings of the specification's ranges are in doc/crossings.md, the lock bench at every corner in
+Margins follow from the limits in the second column. Five of the thirty trim samples gave no figure: three
+at ff, whose untrimmed run was sized for the fifth cut's shorter period, and two at ss, whose kicked operating
+point failed on both solvers (doc/failures.md). The whole bench starts the analog top from its DC
+operating point with one cell of each ring kicked and raises power-good four cal periods later, so the
+conversion rows hold from power-good, not from a supply ramp (pending row whole_power_up). A supply ramp costs
+hundreds of CPU seconds before the rings reach their cal period and the divider then needs up to 520 cal
+periods, which the settle bench holds against START. The start-up bench (`make startup`, outside CI, results in
+doc/results/startup.md, run on the fifth cut) shows both rings starting from the ramp at every corner, with a
+few extra edges at ss and ff while each comparator's reference climbs through its filter.
+
+The sixth cut of the CFCs shares one charging source a ring, steered between its cells, which took most of
+the temperature bow out of f2/f1 (3.6 °C on the fifth cut) and halved the pull between the rings. The
+comparator decision still takes 15 to 25 % of each ramp, which leaves about 1 °C of f2/f1 tracking error.
+The crossings of the specification's ranges are in doc/crossings.md, the lock bench at its corners in
 doc/results/lock.md, and the design failures with their attempts in doc/failures.md.
 
 ## Use

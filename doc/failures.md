@@ -1057,3 +1057,14 @@ now runs at the ring benches' limit of 1/800 of a period, where every ring perio
 75.6 nW on the sixth cut (power bench, tt_27C_1v80, schematic CFCs, extracted core, 94 CPU s). The 4 x 4 um
 feedback capacitor of the fifth cut still costs the output stage about 0.1 pC a ring period while O3 crosses
 mid-supply, which is why the figure sits above the fourth cut's 68.7 nW.
+
+## Trim samples without a figure on the sixth cut
+
+In the CI run at commit 00851a3 five of the thirty trim samples gave no figure. Three at ff_70C_1v98 ended
+with two ring edges where three were needed, since the sixth cut's ring period there is about 15 % longer
+than the period charge that sizes the untrimmed run (0.185 pC at 1.98 V). Two at ss_0C_1v62 (samples 3 and 7)
+failed the kicked state's operating point on both solvers. With the estimate at 0.22 pC for 1.98 V and gshunt
+= 1e-15 (the size of gmin, which the crossing runs already need) in the configuration, all seven ss samples
+and all six ff samples run to a figure, 0.049 to 0.193 % at ss and 0.012 to 0.161 % at ff (cfc_trim,
+schematic CFCs, extracted core, outside CI). In a full CI run with that change whole_readout_drift was met
+at every corner, so its pending row has to go in the same change; the change is not in this landing.
