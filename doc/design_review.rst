@@ -196,9 +196,11 @@ Third round: the landed converter
    * - 27
      - power, cfc_ratio_error and supply had no figure, since their operating point failed on the whole top
      - Two binding rows unmeasured
-     - Benches of the core and two CFCs start from the kicked state; power starts the whole top from the supply
-       ramp and measures after the divider settles
-     - power (tt), cfc_trim (10 samples at every corner), supply at every corner
+     - Benches of the core and two CFCs start from the kicked state; power and whole also start the whole top
+       from its operating point with one cell of each ring kicked, since a supply ramp costs hundreds of CPU
+       seconds before the rings reach their period; the start from a ramp is shown by the start-up bench
+     - power (tt), cfc_trim (10 samples at every corner), supply at every corner; startup (make startup,
+       outside CI)
    * - 28
      - The whole run at ss was void through a co-simulation time reversal
      - Blocks convert_corners
