@@ -1,5 +1,9 @@
 * I2/I1 of the current-generator core over temperature
 
+* pocket junction scale, 1 but in the leakage crossing
+.param pocket_leak = 1
+.csparam pocket_leak = {pocket_leak}
+
 * supply and reference
 vsupply vdda 0 {vdd}
 vreference reference 0 {vref}
@@ -24,15 +28,26 @@ xlower2 i2 i2 mid2 vdda sky130_fd_pr__pfet_01v8 w=33 l=1 ad=9.57 as=9.57 pd=66.5
 .save i(vmeas1) i(vmeas2) v(vref) v(xcore.xstv.s1) v(xcore.xatv.d2) v(i1)
 
 .control
-* zero the pocket diodes' series resistance
+* zero the pocket diodes' series resistance, scale their saturation currents
 * The kit's rs of about 1e-10 ohm swamps every sub-nA node in double precision; without it nothing physical changes.
+* The saturation currents are read from the kit's model before any change and scaled by pocket_leak. Each
+* altermod call carries one parameter, since ngspice applied only the first of several.
+let js = pocket_leak * @xcore.xatv.xpk1:diodeint[js]
+let jsw = pocket_leak * @xcore.xatv.xpk1:diodeint[jsw]
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50
   altermod xcore.xdiv.xpk{$k}:diodeint rs=0
+  altermod xcore.xdiv.xpk{$k}:diodeint is=$&js
+  altermod xcore.xdiv.xpk{$k}:diodeint isw=$&jsw
 end
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   altermod xcore.xstv.xpk{$k}:diodeint rs=0
+  altermod xcore.xstv.xpk{$k}:diodeint is=$&js
+  altermod xcore.xstv.xpk{$k}:diodeint isw=$&jsw
 end
 altermod xcore.xatv.xpk1:diodeint rs=0
+altermod xcore.xatv.xpk1:diodeint is=$&js
+altermod xcore.xatv.xpk1:diodeint isw=$&jsw
+echo "pocket_js = $&js"
 
 * take I1 at the corner's own temperature
 op
