@@ -75,6 +75,8 @@ echo "i1_70c_a = $&i1_70"
 let slope = (r60 - r0) / 60
 let tread = 60 * (ratio - r0) / (r60 - r0)
 let terr = vecmax(abs(tread - tsweep))
+let terr_c = tread - tsweep
+wrdata ratio_sweep.txt ratio terr_c
 echo "temp_error_c = $&terr"
 echo "slope_per_c = $&slope"
 let r27 = ratio[27]
