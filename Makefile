@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
 
-.PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc startup clean
+.PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc startup logic reset flow clean
 
 all: unit
 
@@ -13,6 +13,16 @@ $(COSIM): sim/ctrl_cosim.sv rtl/sultdc_ctrl.sv scripts/build_cosim.sh
 	sh scripts/build_cosim.sh
 
 cosim: $(COSIM)
+
+# controller's logic bench, reset test and OpenROAD flow
+logic:
+	signoff sim signoff/sultdc.toml logic --corner tt_27C_1v80
+
+reset:
+	signoff sim signoff/sultdc.toml reset --corner tt_27C_1v80
+
+flow:
+	signoff sim signoff/sultdc.toml flow --corner tt_27C_1v80
 
 # sensor_core drawn, then Magic's extraction with the pocket diodes
 layout:
@@ -57,4 +67,4 @@ startup:
 	signoff run signoff/extra/startup.toml
 
 clean:
-	rm -rf build/cosim build/signoff build/layout build/pockets build/extracted
+	rm -rf build/cosim build/signoff build/layout build/pockets build/extracted build/logic build/reset build/flow

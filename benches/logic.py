@@ -222,7 +222,7 @@ def main():
     print(f"logic: res and dout equal to the model's in {exact_cases} of {len(listed)} cases")
     if misses:
         print("logic: listed misses: " + ", ".join(misses))
-    print(f"logic.failures = {failures}")
+    print(f"failures = {failures}")
 
 
 if __name__ == "__main__":
