@@ -94,7 +94,7 @@ def cases():
     listed.append(Case("pgood_drop_readout", ratio=0.996, nsel=1,
                        drop=(start_ns + 6800.0 * T1_CAL + 41.0, 25.0 * T1_CAL)))
     listed.append(Case("pgood_drop_drain", ratio=1.001,
-                       drop=(start_ns + 2052.5 * T1_CAL, 3.0 * T1_CAL)))
+                       drop=(start_ns + 2056.5 * T1_CAL, 3.0 * T1_CAL)))
 
     # Co-simulation wrapper's short windows
     for index in range(4):
@@ -161,7 +161,11 @@ def parse(text):
 
 
 def check(case, run):
-    """Mismatches against the model; res and dout may be one count off, codes and sat never."""
+    """Mismatches against the model, and whether res and dout were exact.
+
+    Codes and sat must equal the model's. A window count, res and dout may be one count off,
+    which a clk2 phase that the model does not know can give.
+    """
     params = CONFIGS[case.config]
     if run.result is None:
         return (run.errors or ["no result line"]), False
