@@ -1,0 +1,1 @@
+"""sultdc behavioural model"""
