@@ -236,7 +236,7 @@ def window_average(time, value, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise MeasureError("fewer than two points inside the window")
-    return float(np.trapz(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def ring_figures(table, vdd, first=WINDOW_FIRST, last=WINDOW_LAST):

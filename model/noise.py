@@ -16,7 +16,7 @@ def period_sigma(frequency, current_density, current, period):
     if not (current > 0 and period > 0) or np.any(~np.isfinite(density)):
         raise ValueError("the noise, current or period is not usable")
     weight = np.sinc(frequency * period) ** 2
-    return float(np.sqrt(np.trapz(density ** 2 * weight, frequency)) / current)
+    return float(np.sqrt(np.trapezoid(density ** 2 * weight, frequency)) / current)
 
 
 def count_sigma(ratio, n, period_sigma1, period_sigma2):
