@@ -406,8 +406,9 @@ def main():
             "noise": {"period_sigma1": sigma1, "period_sigma2": sigma2, "f2f1": agreement_ring["f2f1"]},
         }
         block_data.save(blocks, folder / "blocks.json")
-        if os.environ.get("MODEL_BLOCKS"):
-            block_data.save(blocks, os.environ["MODEL_BLOCKS"])
+        # keep a copy for the temperature sweeps when asked
+        if os.environ.get("MODEL_BLOCKS_DIR"):
+            block_data.save(blocks, Path(os.environ["MODEL_BLOCKS_DIR"]) / f"{blocks['corner']}.json")
         simulation_cpu = child_cpu()
 
         # model at its corner
@@ -416,6 +417,7 @@ def main():
         draws = draw_mismatch(np.random.default_rng(SEED), DRAWS)
         model_f2f1 = chain.ratio(AGREEMENT_TEMPERATURE) * chain.cfc_quotient(AGREEMENT_TEMPERATURE)
         inaccuracy = {n: three_sigma(chain.errors(draws, SEED + n, n)) for n in (10, 13)}
+        uncorrected = three_sigma(chain.errors(draws, SEED + 10, 10, correct=False))
         causes = shares(chain, draws, SEED + 10, 10)
         search = search_error(chain, draws, SEED)
         tracking = tracking_error(rings)
@@ -448,7 +450,7 @@ def main():
                         f"f2f1_t{celsius}": ring["f2f1"], f"i2i1_t{celsius}": ring["i2i1"]})
     for celsius, error in tracking.items():
         if celsius not in (0, 60):
-            figures[f"tracking_t{celsius}_c"] = error
+            figures[f"tracking_t{int(celsius)}_c"] = error
     figures["tracking_error_c"] = max(abs(error) for error in tracking.values())
     figures["extra_edges"] = sum(ring["extra_edges"] for ring in rings) + agreement_ring["extra_edges"]
     figures["period_spread_pct"] = max(ring["spread_pct"] for ring in rings)
@@ -464,6 +466,7 @@ def main():
         "inaccuracy_3sigma_c": inaccuracy[10],
         "inaccuracy_3sigma_n10_c": inaccuracy[10],
         "inaccuracy_3sigma_n13_c": inaccuracy[13],
+        "inaccuracy_uncorrected_3sigma_c": uncorrected,
         "mismatch_draws": DRAWS,
         "mismatch_seed": SEED,
     })

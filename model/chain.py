@@ -119,8 +119,8 @@ class Chain:
 
     # One conversion
 
-    def convert(self, celsius, draw, rng, n, causes=CAUSES):
-        """Corrected f2/f1 that the host reads from one conversion: D/2^N over (1 + res/2^10)."""
+    def convert(self, celsius, draw, rng, n, causes=CAUSES, correct=True):
+        """f2/f1 that the host reads from one conversion: D/2^N, over (1 + res/2^10) when corrected."""
         cal = self.cal_ratio(celsius, draw, causes)
         if "trim" in causes:
             found = controller.search(lambda code: float(cal[code]), STEP_LOG2, rng.random())
@@ -137,7 +137,7 @@ class Chain:
             ratio = ratio * (1 + rng.normal(0, self.noise_sigma(n)))
         if "quantization" in causes:
             ratio = controller.readout(ratio, n, rng.random()) / 2.0 ** n
-        return ratio / (1 + res / 2.0 ** STEP_LOG2)
+        return ratio / (1 + res / 2.0 ** STEP_LOG2) if correct else ratio
 
     def noise_sigma(self, n):
         """Relative noise of f2/f1 over a readout window of 2^n periods of f1, white-noise estimate."""
@@ -148,14 +148,13 @@ class Chain:
 
     # Temperature error after the two-point trim
 
-    def errors(self, draws, seed, n, causes=CAUSES, span=SPAN):
+    def errors(self, draws, seed, n, causes=CAUSES, span=SPAN, correct=True):
         """Reading minus temperature for each draw over span, trimmed at 0 and 60 C on its own conversions."""
         rng = np.random.default_rng(seed)
         result = np.empty((len(draws), len(span)))
         for index, draw in enumerate(draws):
-            low = self.convert(TRIM_LOW, draw, rng, n, causes)
-            high = self.convert(TRIM_HIGH, draw, rng, n, causes)
-            readings = np.array([self.convert(t, draw, rng, n, causes) for t in span])
+            low, high = (self.convert(t, draw, rng, n, causes, correct) for t in (TRIM_LOW, TRIM_HIGH))
+            readings = np.array([self.convert(t, draw, rng, n, causes, correct) for t in span])
             result[index] = TRIM_LOW + (TRIM_HIGH - TRIM_LOW) * (readings - low) / (high - low) - span
         return result
 
