@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
 
-.PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc startup clean
+.PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc startup sweeps clean
 
 all: unit
 
@@ -56,5 +56,16 @@ crossings-cfc:
 startup:
 	signoff run signoff/extra/startup.toml
 
+# model temperature sweeps at every corner, from the model bench's block data, outside CI
+MODEL_CORNERS := tt_27C_1v80 ss_0C_1v62 ff_70C_1v98
+
+build/model/%.json: $(wildcard analog/*.spice) benches/model.py
+	mkdir -p build/model
+	MODEL_BLOCKS_DIR=build/model signoff sim signoff/sultdc.toml model --corner $*
+
+sweeps: cosim layout $(MODEL_CORNERS:%=build/model/%.json)
+	$(PYTHON) -m model.sweeps build/model doc/results
+	$(PYTHON) -m model.plot
+
 clean:
-	rm -rf build/cosim build/signoff build/layout build/pockets build/extracted
+	rm -rf build/cosim build/signoff build/layout build/pockets build/extracted build/model

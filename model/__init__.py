@@ -1,1 +1,1 @@
-"""sultdc behavioural model"""
+# sultdc model

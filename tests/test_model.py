@@ -281,3 +281,21 @@ def test_diode_mismatch_is_mostly_trimmed():
     gain = chain.mirror_gain(1e-3, 27.0, 1.3)
     assert abs(1 - gain) > 0.02
     assert np.max(np.abs(error)) < 0.2
+
+
+# Sweeps
+
+def test_sweeps_record_a_missing_corner_as_a_failure(tmp_path):
+    print("sweeps with one corner's block data missing")
+    from model import sweeps
+    folder = tmp_path / "blocks"
+    folder.mkdir()
+    for corner in sweeps.CORNERS[:2]:
+        data = synthetic_blocks()
+        data["corner"] = corner
+        blocks.save(data, folder / f"{corner}.json")
+    results = tmp_path / "results"
+    assert sweeps.main([str(folder), str(results), "--draws", "5"]) == 1
+    report = (results / "sweeps.md").read_text()
+    assert "## Failures" in report and sweeps.CORNERS[2] in report
+    assert len((results / "sweeps_envelope.csv").read_text().splitlines()) == 2 + 2 * 2 * 71
