@@ -41,7 +41,9 @@ TRIM_CODES = (0, 31)
 TRIM_HOLD = 5
 RING_LEVEL = 0.2
 ELECTRON = 1.602176634e-19
-DRAWS = 400
+DRAWS = 200
+# Readings every 2 C in the bench; the sweeps take every degree
+SPAN = np.arange(0.0, 71.0, 2.0)
 SEED = 20261222
 NOISE_FREQUENCIES = "dec 10 0.01 10meg"
 TRACES = ["clk1", "clk2", "ring1", "ring2", "current1", "current2"]
@@ -416,9 +418,9 @@ def main():
         chain = Chain(blocks)
         draws = draw_mismatch(np.random.default_rng(SEED), DRAWS)
         model_f2f1 = chain.ratio(AGREEMENT_TEMPERATURE) * chain.cfc_quotient(AGREEMENT_TEMPERATURE)
-        inaccuracy = {n: three_sigma(chain.errors(draws, SEED + n, n)) for n in (10, 13)}
-        uncorrected = three_sigma(chain.errors(draws, SEED + 10, 10, correct=False))
-        causes = shares(chain, draws, SEED + 10, 10)
+        inaccuracy = {n: three_sigma(chain.errors(draws, SEED + n, n, span=SPAN)) for n in (10, 13)}
+        uncorrected = three_sigma(chain.errors(draws, SEED + 10, 10, span=SPAN, correct=False))
+        causes = shares(chain, draws, SEED + 10, 10, span=SPAN)
         search = search_error(chain, draws, SEED)
         tracking = tracking_error(rings)
     except (MeasureError, block_data.BlockDataError, OSError, KeyError, ValueError) as error:

@@ -86,6 +86,7 @@ class Chain:
         self.vref2 = blocks["vref2"]
         self.delay_share = blocks["delay_share1"]
         self.noise = blocks["noise"]
+        self.searches = {}
 
     # Blocks against temperature
 
@@ -119,12 +120,25 @@ class Chain:
 
     # One conversion
 
-    def convert(self, celsius, draw, rng, n, causes=CAUSES, correct=True):
+    def search(self, celsius, draw, rng, role):
+        """Code and res of the search at one temperature, kept for later runs over the same draws.
+
+        The search runs the controller edge by edge and takes milliseconds, so each draw, temperature and role
+        (trim point or reading) is searched once, with the window phase drawn then, and every cause run that
+        includes the trim reuses it.
+        """
+        key = (draw, float(celsius), role)
+        if key not in self.searches:
+            cal = self.cal_ratio(celsius, draw)
+            found = controller.search(lambda code: float(cal[code]), STEP_LOG2, rng.random())
+            self.searches[key] = (found.code, found.res)
+        return self.searches[key]
+
+    def convert(self, celsius, draw, rng, n, causes=CAUSES, correct=True, role="reading"):
         """f2/f1 that the host reads from one conversion: D/2^N, over (1 + res/2^10) when corrected."""
         cal = self.cal_ratio(celsius, draw, causes)
         if "trim" in causes:
-            found = controller.search(lambda code: float(cal[code]), STEP_LOG2, rng.random())
-            code, res = found.code, found.res
+            code, res = self.search(celsius, draw, rng, role)
         else:
             code, res = MID_CODE, 0
         ratio = self.ratio(celsius, draw, causes) * self.cfc_quotient(celsius, causes) * cal[code]
@@ -153,7 +167,7 @@ class Chain:
         rng = np.random.default_rng(seed)
         result = np.empty((len(draws), len(span)))
         for index, draw in enumerate(draws):
-            low, high = (self.convert(t, draw, rng, n, causes, correct) for t in (TRIM_LOW, TRIM_HIGH))
+            low, high = (self.convert(t, draw, rng, n, causes, correct, "trim") for t in (TRIM_LOW, TRIM_HIGH))
             readings = np.array([self.convert(t, draw, rng, n, causes, correct) for t in span])
             result[index] = TRIM_LOW + (TRIM_HIGH - TRIM_LOW) * (readings - low) / (high - low) - span
         return result
@@ -167,11 +181,11 @@ def three_sigma(errors):
     return float(np.max(np.abs(errors.mean(axis=0)) + 3 * errors.std(axis=0, ddof=1)))
 
 
-def shares(chain, draws, seed, n):
+def shares(chain, draws, seed, n, span=SPAN):
     """3-sigma figure of each cause alone."""
     result = {}
     for cause in CAUSES:
-        result[cause] = three_sigma(chain.errors(draws, seed, n, causes=(cause,)))
+        result[cause] = three_sigma(chain.errors(draws, seed, n, causes=(cause,), span=span))
     return result
 
 

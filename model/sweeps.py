@@ -12,7 +12,7 @@ from .chain import CAUSES, SPAN, Chain, draw_mismatch, search_error, shares, thr
 
 CORNERS = ("tt_27C_1v80", "ss_0C_1v62", "ff_70C_1v98")
 READOUTS = (10, 13)
-DRAWS = 1000
+DRAWS = 500
 SEED = 20261222
 BLOCK_FIGURES = ("i2i1_0c", "i2i1_70c", "slope_per_c", "vds1_0c_mv", "vds1_70c_mv", "a_bulk", "trim_lsb_pct",
                  "f2f1_0c", "f2f1_27c", "f2f1_70c", "period_sigma1_ppm", "period_sigma2_ppm")

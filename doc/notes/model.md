@@ -31,7 +31,7 @@ The nominal f2/f1 is I2/I1 from the core run times the transistors' (f2/f1)/(I2/
 
 ## Mismatch
 
-The mismatch figures are the plan's budgets, not a mismatch run: σ(V_TH) of 0.3 mV for M1 and for M2, 2.5 % of V_DS1 from the divider and stack, 0.72 mV for one self-cascoded pfet unit of the CFC mirrors (A_VT of 5.86 mV·µm on 8.25 × 8 µm), 1.5 mV of comparator offset a cell and a 10 % spread of each ring's fixed delay. A slope factor n of 1.3 is used for both device types. The bench draws 400 sets with seed 20261222, and the sweeps draw 1000.
+The mismatch figures are the plan's budgets, not a mismatch run: σ(V_TH) of 0.3 mV for M1 and for M2, 2.5 % of V_DS1 from the divider and stack, 0.72 mV for one self-cascoded pfet unit of the CFC mirrors (A_VT of 5.86 mV·µm on 8.25 × 8 µm), 1.5 mV of comparator offset a cell and a 10 % spread of each ring's fixed delay. A slope factor n of 1.3 is used for both device types. The bench draws 200 sets with seed 20261222 and reads every 2 °C, and the sweeps draw 500 and read every degree.
 
 ## Figures
 
