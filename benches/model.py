@@ -1,6 +1,5 @@
 """Model bench: block simulations, then the model at its corner"""
 
-import math
 import os
 import re
 import sys
@@ -20,8 +19,8 @@ from measure import MeasureError, crossings, print_figures, read_table
 sys.path.insert(0, str(ROOT))
 
 from model import blocks as block_data
-from model.cfc import CFC1_RING_GAIN, CFC2_RING_GAIN, MID_CODE, NOMINAL_K, bank_capacitance, fit_period_law, \
-    fit_swing, lsb, delay_share
+from model.cfc import CFC1_RING_GAIN, CFC2_RING_GAIN, MID_CODE, NOMINAL_K, delay_share, \
+    fit_period_law, fit_swing, lsb
 from model.chain import Chain, draw_mismatch, search_error, shares, three_sigma
 from model.noise import count_sigma, period_sigma
 from model.sensor import fit_kit_law

@@ -1,13 +1,13 @@
 """Full conversion chain under mismatch"""
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.interpolate import CubicSpline, PchipInterpolator
 
 from . import controller
 from .cfc import MID_CODE, mirror_gain, period_scale
-from .sensor import pair_mismatch_gain, ratio_with_vds1_error, thermal_voltage
+from .sensor import pair_mismatch_gain, ratio_with_vds1_error
 
 STEP_LOG2 = 10
 TRIM_LOW, TRIM_HIGH = 0.0, 60.0
