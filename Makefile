@@ -69,7 +69,7 @@ startup:
 # model temperature sweeps at every corner, from the model bench's block data, outside CI
 MODEL_CORNERS := tt_27C_1v80 ss_0C_1v62 ff_70C_1v98
 
-build/model/%.json: $(wildcard analog/*.spice) benches/model.py
+build/model/%.json: $(wildcard analog/*.spice) benches/model_bench.py
 	mkdir -p build/model
 	MODEL_BLOCKS_DIR=build/model signoff sim signoff/sultdc.toml model --corner $*
 

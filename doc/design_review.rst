@@ -228,3 +228,72 @@ Third round: the landed converter
        gate charge stays put, and the output stage's starving devices on a filtered line of their own
      - oscillator and tracking extra_edges and period_spread rows; lock bench alone-against-beside periods and
        its reltol repeat
+
+Fourth round: the repaired CFC, the corners and the drawn core
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 32
+     - CI took 263 CPU minutes on another machine of the same kind and its whole runs passed their time limits,
+       against 114 on the machine that landed it
+     - Nothing lands on a slower machine
+     - Every bench's time limit at least three times its time here, CI at most 120 CPU minutes here; the model
+       bench takes over the tracking bench's ring runs
+     - FOURTH_RUN_32
+   * - 33
+     - f2/f1 bows against I2/I1 between the tracking row's temperatures as much as at them (up to −1.93 °C at tt)
+     - Sinks the binding inaccuracy row
+     - The input mirrors by unit count (finding 39); the model carries the transistors' (f2/f1)/(I2/I1) against
+       temperature at its corner into the inaccuracy
+     - FOURTH_RUN_33
+   * - 34
+     - whole_readout_drift at ss (2.74 %) does not come from the filtered pull-up line that its pending row named
+     - A readout that drifts reads several °C wrong
+     - f2/f1 printed in windows of eight clk1 periods after CAL falls beside the trim code, and the cause traced
+     - FOURTH_RUN_34
+   * - 35
+     - Without gshunt the operating point fails by chance and the transient one that replaces it is false
+     - Wrong or missing figures at random
+     - gshunt = 1e-15 in the main configuration, with its figures shown unmoved
+     - FOURTH_RUN_35
+   * - 36
+     - cfc_ratio_error had a figure for 25 of its 30 samples
+     - A binding row not judged at two corners
+     - Each sample's run sized from the CFC's measured period at its corner; gshunt
+     - FOURTH_RUN_36
+   * - 37
+     - The pending list said what was no longer true, and the failure notes had grown into a diary
+     - A reader cannot tell what is open
+     - Each pending row true and said once; one short note a failure, with its cause, fix and run
+     - signoff/pending as printed by CI; the design failures
+   * - 38
+     - Power-up to a calibrated count rested on three benches that each start elsewhere
+     - The power-up item is not shown at ss in one run
+     - One recorded run a corner from a supply ramp with the RTL's own START through the search and a readout
+     - FOURTH_RUN_38
+   * - 39
+     - The CFCs' input mirrors were ratioed by device width, which gave CFC1 a 10 % gain error and most of the
+       bow of finding 33
+     - Sinks the binding inaccuracy row
+     - Every current ratio in the CFC's bias from one self-cascoded unit repeated as separate instances
+     - FOURTH_RUN_39
+   * - 40
+     - The output stage's gate line PS is fed through a pfet below threshold at every corner, so after power-up at
+       ss it stays about 100 mV off PG for seconds
+     - A wrong count after each wake-up at ss
+     - FOURTH_FIX_40
+     - FOURTH_RUN_40
+   * - 41
+     - temp_error at ss holds by 0.05 °C on the stack pockets' modelled leakage
+     - The binding temp_error row stands on the junction model
+     - A crossing with every pocket junction at twice the kit's saturation currents, pending with its figure
+       (1.79 °C, schematic); the cure needs the core redrawn with less pocket area per unit of I1
+     - signoff/crossings.toml, corner ss_0C_1v62_leak2, row temp_error

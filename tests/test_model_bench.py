@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
 import test_model  # noqa: E402,F401  (installs the controller stub where model.controller is absent)
 
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 MeasureError = bench.MeasureError

@@ -1,6 +1,6 @@
 # Model and its bench
 
-The model (model/) turns the block simulations of one corner into the converter's reading error after the two-point trim at 0 and 60 °C. The model bench (benches/model.py) runs those block simulations through the configuration's header and netlists, writes them to blocks.json in its run folder, and runs the model on them. You run it at one corner with `signoff sim signoff/sultdc.toml model --corner tt_27C_1v80` after `make cosim layout`.
+The model (model/) turns the block simulations of one corner into the converter's reading error after the two-point trim at 0 and 60 °C. The model bench (benches/model_bench.py) runs those block simulations through the configuration's header and netlists, writes them to blocks.json in its run folder, and runs the model on them. You run it at one corner with `signoff sim signoff/sultdc.toml model --corner tt_27C_1v80` after `make cosim layout`.
 
 ## Block simulations
 
@@ -41,7 +41,7 @@ The 3σ figure is the largest |mean| + 3σ of the reading error over 0 to 70 °C
 
 - The first core run held both rings with their comparator inputs on VDDA. Its operating point failed gmin, true gmin and source stepping at tt, 27 °C, and the transient operating point that replaced it gave 1 µA of I1. The core is now taken from the first point of a short transient from the kicked state at each temperature, which converged at every corner (model bench, tt_27C_1v80).
 - The core also failed its operating point with both CFCs' gate lines moved to VDDA through CAL, so .noise cannot use the CFCs as its load. The noise deck holds each CFC input at its running voltage instead and adds the mirrors' shot noise by equation.
-- The bench script shares its name with the model package, and benches/cfc_trim.py puts the benches folder first on the path, so `import model` found the script. The project root is put first on the path after cfc_trim is imported.
+- The bench script was named as the model package, and benches/cfc_trim.py puts the benches folder first on the path, so `import model` found the script, in the bench and in the test run alike. The script is benches/model_bench.py.
 - numpy 2 has no trapz; the bench and the noise estimate use trapezoid.
 - The count LSB is about 0.5 °C, not the plan's 0.12 °C. With CFC1 at k·I1, D = 2^N·I2/(4·I1) is near 2^N, so one count is 1/1024 of a ratio whose slope is about 0.002 /°C. Readout quantization and the quantization of res (over 2^10 periods) together take 0.8 to 0.9 °C of the 3σ figure at N = 10 at every corner.
 - The tracking error from the model bench's ring runs reads 1.08, 1.39 and 1.25 °C at tt, ss and ff (sixth-cut CFC), against 1.31, 1.49 and 0.89 °C from the tracking deck it replaces. The runs differ in KLU, in the clock and input wire loads of cfc_trim's decks, and in reading the input currents at the ports rather than at the CFC's diode. Which of these moves the figure has not been traced.
