@@ -4,8 +4,9 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
+POWERUP_COSIM := build/cosim/ctrl_powerup.vvp
 
-.PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc startup clean
+.PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc startup powerup clean
 
 all: unit
 
@@ -13,6 +14,11 @@ $(COSIM): sim/ctrl_cosim.sv rtl/sultdc_ctrl.sv scripts/build_cosim.sh
 	sh scripts/build_cosim.sh
 
 cosim: $(COSIM)
+
+# controller with the product's START, for the power-up run
+$(POWERUP_COSIM): benches/powerup_ctrl.sv rtl/sultdc_ctrl.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s ctrl_powerup -o $@ benches/powerup_ctrl.sv rtl/sultdc_ctrl.sv
 
 # sensor_core drawn, then Magic's extraction with the pocket diodes
 layout:
@@ -55,6 +61,11 @@ crossings-cfc:
 # whole analog top from a supply ramp at every corner, outside CI
 startup:
 	signoff run signoff/extra/startup.toml
+
+# whole analog top and controller from a supply ramp to a calibrated count at every corner, outside CI
+# Each corner takes a few CPU hours on one core.
+powerup: $(POWERUP_COSIM) layout
+	signoff run signoff/extra/powerup.toml -j 3
 
 clean:
 	rm -rf build/cosim build/signoff build/layout build/pockets build/extracted

@@ -1,16 +1,32 @@
 * cfc relaxation-oscillator current-to-frequency converter
 
-* input diode, gate-line select and tail reference
-.subckt cfc_bias VDDA VSS IIN BIAS BIASX CAL PG NB diode_w=16.5 diode_l=8
-* Each source is a self-cascoded pair of one gate: the wide lower device holds the upper one's
-* V_SD near 3 V_T, so the copy needs neither a cascode line nor the headroom of a stacked diode.
-* The lower device has eight times the upper one's W/L. At the sources' size, 16.5 x 8 um, W*L >= 130 um2
-* gives 0.5 mV sigma.
-xdiodeupper n1 BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w={diode_w} l={diode_l} ad={0.29*diode_w} as={0.29*diode_w} pd={2*diode_w+0.58} ps={2*diode_w+0.58}
-xdiodelower BIAS BIAS n1 VDDA sky130_fd_pr__pfet_01v8 w={diode_w} l={diode_l/8} ad={0.29*diode_w} as={0.29*diode_w} pd={2*diode_w+0.58} ps={2*diode_w+0.58}
+* mirror unit
+* Every ratio of the CFC's mirrors is a count of this self-cascoded pair: the wide lower device holds the
+* upper one's V_SD near 3 V_T, so a copy needs neither a cascode line nor the headroom of a stacked diode.
+* The kit's pfet does not scale with width at these currents, so no mirror may use a wider device or m.
+.subckt cfc_unit VDDA G D
+xupper m G VDDA VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=8 ad=2.39 as=2.39 pd=17.08 ps=17.08
+xlower D G m VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=1 ad=2.39 as=2.39 pd=17.08 ps=17.08
+.ends cfc_unit
+
+* input diode of one unit
+.subckt cfc_diode1 VDDA IIN BIAS
+xunit1 VDDA BIAS BIAS cfc_unit
 * metal strap closing the diode on the input
 rstrap IIN BIAS sky130_fd_pr__res_generic_m1 w=0.5 l=2
+.ends cfc_diode1
 
+* input diode of four units
+.subckt cfc_diode4 VDDA IIN BIAS
+xunit1 VDDA BIAS BIAS cfc_unit
+xunit2 VDDA BIAS BIAS cfc_unit
+xunit3 VDDA BIAS BIAS cfc_unit
+xunit4 VDDA BIAS BIAS cfc_unit
+rstrap IIN BIAS sky130_fd_pr__res_generic_m1 w=0.5 l=2
+.ends cfc_diode4
+
+* bias line decoupling, gate-line select and tail reference
+.subckt cfc_bias VDDA VSS BIAS BIASX CAL PG NB
 * gate-line decoupling, five 30 x 30 um units, about 10 pF
 * The sources' gate charge moves as each cell switches, which left 9 mV of ripple on the line for a third
 * of a period. In cal both rings hang on CFC2's line, so the ripple pulled one ring's charging current at
@@ -32,11 +48,10 @@ xownp BIAS CAL PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xothn BIASX CAL PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xothp BIASX CALB PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* tail reference at IIN/2
-* A self-cascoded copy of the input diode at half its width, so that the tail line follows IIN at every
-* corner; a plain device here sat 33 to 55 mV off the diode's threshold.
-xrefupper r1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=8 ad=2.39 as=2.39 pd=17.08 ps=17.08
-xreflower NB PG r1 VDDA sky130_fd_pr__pfet_01v8 w=8.25 l=1 ad=2.39 as=2.39 pd=17.08 ps=17.08
+* tail reference of one unit, half a ring's source
+* A self-cascoded copy, so that the tail line follows the gate line at every corner; a plain device here
+* sat 33 to 55 mV off the diode's threshold.
+xref VDDA PG NB cfc_unit
 * 8.5 x 16 um: master of the tails, W*L >= 130 um2
 xtailref NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=16 ad=2.47 as=2.47 pd=17.58 ps=17.58
 * Decouple the tail line against kicks from the starved switches, since it recovers through 1/gm of
@@ -68,13 +83,13 @@ xrfilter15 VR VSS r14 VR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 
 xcfilter VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends cfc_filter
 
-* charging source of a ring, self-cascoded like the diode
+* charging source of a ring, two units
 * One source is shared by the ring's three cells and steered to whichever of them charges. It never stops,
 * so its gate charge stays put: a source of each cell's own, turned off and on by the switches, moved about
 * 10 fC on the gate line every period, and in cal both rings share that line.
 .subckt cfc_source VDDA PG SRC
-xsourceupper s1 PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=8 ad=4.79 as=4.79 pd=33.58 ps=33.58
-xsourcelower SRC PG s1 VDDA sky130_fd_pr__pfet_01v8 w=16.5 l=1 ad=4.79 as=4.79 pd=33.58 ps=33.58
+xunit1 VDDA PG SRC cfc_unit
+xunit2 VDDA PG SRC cfc_unit
 .ends cfc_source
 
 * delay cell
@@ -189,9 +204,10 @@ xfeeddown flow NB VSS VSS sky130_fd_pr__nfet_01v8 w=8.5 l=4 ad=2.47 as=2.47 pd=1
 
 * own gate line of the pull-up side, filtered from the diode line
 * The wide starving device's drain swings across the supply at every edge and kicked 11 fC onto the gate
-* line. A 0.42 x 8 um pfet on the tail line, a few hundred megaohms, and 2 pF hold its kicks here, many
-* periods long at every corner. The line carries no DC current, so it sits at the diode line's level.
-xisolate PS NB PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* line; a 0.42 x 8 um pfet and 2 pF hold its kicks here. Its gate is on VSS: on the tail line it sat below
+* threshold at every corner (1.2 TOhm at ss, 0 C), and after a supply ramp PS stood about 100 mV off PG
+* for longer than a second. The line carries no DC current, so it sits at the diode line's level.
+xisolate PS VSS PG VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdecouple PS VDDA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Schmitt inverter
@@ -245,18 +261,20 @@ cw_src SRC VSS 5f
 
 * converter for I2
 .subckt cfc VDDA VSS IIN BIAS BIASX CAL T0 T1 T2 T3 T4 VREF2 OUT
-* The input diode is at twice the sources' W/L, so the ring runs at IIN/2 and its supply current halves.
+* Four units in the diode against two in the source run the ring at IIN/2, so its supply current halves.
 * f2 at ff, 70 C stays under half a megahertz and f1 well above the f1_cold limit.
-xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias diode_w=33 diode_l=8
+xdiode VDDA IIN BIAS cfc_diode4
+xbias VDDA VSS BIAS BIASX CAL PG NB cfc_bias
 xfilter VDDA VSS VREF2 VR cfc_filter
 xring VDDA VSS VR T0 T1 T2 T3 T4 PG NB O1 O2 O3 C1 C2 C3 OUT cfc_ring
 .ends cfc
 
 * converter for I1, at four times the current gain of cfc
 .subckt cfc_k4 VDDA VSS IIN BIAS BIASX CAL T0 T1 T2 T3 T4 VREF2 OUT
-* The input diode is at half the sources' W/L, so the ring runs at 2 x IIN, near CFC2 at I2/2 in readout.
+* One unit in the diode against two in the source run the ring at 2 x IIN, near CFC2 at I2/2 in readout.
 * Its own mismatch is a gain, which the two-point trim removes.
-xbias VDDA VSS IIN BIAS BIASX CAL PG NB cfc_bias diode_w=8.25 diode_l=8
+xdiode VDDA IIN BIAS cfc_diode1
+xbias VDDA VSS BIAS BIASX CAL PG NB cfc_bias
 xfilter VDDA VSS VREF2 VR cfc_filter
 xring VDDA VSS VR T0 T1 T2 T3 T4 PG NB O1 O2 O3 C1 C2 C3 OUT cfc_ring
 .ends cfc_k4

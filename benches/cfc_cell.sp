@@ -25,7 +25,11 @@ xclk out 0 0 vdda vdda clk sky130_fd_sc_hd__buf_2
 cw_out out 0 5f
 
 * lone cell on its own bias block, reset by the converter's output
-xbias_alone vdda 0 iin_alone bias_alone bias_alone 0 pg_alone nb_alone cfc_bias
+* input diode of two units, so that the lone ring source carries IIN
+xdiode_alone1 vdda bias_alone bias_alone cfc_unit
+xdiode_alone2 vdda bias_alone bias_alone cfc_unit
+rstrap_alone iin_alone bias_alone sky130_fd_pr__res_generic_m1 w=0.5 l=2
+xbias_alone vdda 0 bias_alone bias_alone 0 pg_alone nb_alone cfc_bias
 xfilter_alone vdda 0 vref2 vr_alone cfc_filter
 xsource_alone vdda_cell pg_alone src_alone cfc_source
 xcell_alone vdda_cell 0 out out_alone c_alone src_alone pg_alone nb_alone vr_alone cfc_delay

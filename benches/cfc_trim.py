@@ -230,7 +230,7 @@ def analysis(stop, step, transient):
         # A plain operating point of the rings has only metastable solutions and fails at gmin = 1e-15, so the
         # start of a short transient from the kicked state, with the divider at DC, stands in for it.
         probes = {"v(vref2)": "v(vref2)"}
-        probes.update({f"@m.{ring}.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]": f"op_{ring}" for ring in RINGS})
+        probes.update({f"@r.{ring}.xdiode.rstrap[i]": f"op_{ring}" for ring in RINGS})
         lines = ["* check the operating point with the divider at DC", f"save {' '.join(probes)}", "tran 1n 2n"]
         for index, probe in enumerate(probes):
             lines += [f"let start{index} = {probe}[0]", f"echo {probe} = $&start{index}"]
@@ -352,8 +352,8 @@ class Bench:
     def operating_point(self):
         _, log = simulate(self.folder, "op", deck([(0.0, UNTRIMMED)], 0, 0, transient=False))
         vref2 = printed(log, "v(vref2)")
-        current1 = abs(printed(log, "@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
-        current2 = abs(printed(log, "@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
+        current1 = abs(printed(log, "@r.xcfc1.xdiode.rstrap[i]"))
+        current2 = abs(printed(log, "@r.xcfc2.xdiode.rstrap[i]"))
         check_operating_point(vref2, current1, current2, self.vref)
         self.period = self.period_charge / (CFC2_GAIN * current2)
         return vref2, current1, current2

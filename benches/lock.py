@@ -103,7 +103,7 @@ class Lock(trim.Bench):
         """I1 and I2 at the operating point at another temperature."""
         text = trim.deck([(0.0, trim.UNTRIMMED)], 0, 0, transient=False, control=f"option temp={temperature:.4g}\n")
         _, log = trim.simulate(self.folder, "op_readout", text)
-        return tuple(abs(trim.printed(log, f"@m.{ring}.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]"))
+        return tuple(abs(trim.printed(log, f"@r.{ring}.xdiode.rstrap[i]"))
                      for ring in trim.RINGS)
 
     def ratios(self, name, codes, **options):

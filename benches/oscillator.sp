@@ -59,9 +59,9 @@ end
 * read I1 from the kicked state
 * A plain operating point of the rings has only metastable solutions and fails at gmin = 1e-15, so the
 * start of a short transient, with the divider at DC, stands in for it.
-save @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]
+save @r.xcfc1.xdiode.rstrap[i]
 tran 1n 2n
-let i1_start = abs(@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])
+let i1_start = abs(@r.xcfc1.xdiode.rstrap[i][0])
 
 * size the run to six start-up periods and a window of ten periods of f1
 * The gate lines and I1 settle by about 2 % over the first six periods after the kick, so the window

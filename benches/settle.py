@@ -114,8 +114,10 @@ xcore vref vdda 0 i1 i2 vref2 sensor_core
 * CFC loads of the core, CFC1 in cal
 * Each CFC's input diodes, gate-line select, VREF2 filter, cells and output stage, with every cell held in
 * reset by its input. A running ring would set the run's steps for hundreds of periods.
-xbias1 vdda 0 i1 bias1 bias2 vdda pg1 nb1 cfc_bias diode_w=8.25 diode_l=8
-xbias2 vdda 0 i2 bias2 bias2 0 pg2 nb2 cfc_bias diode_w=33 diode_l=8
+xdiode1 vdda i1 bias1 cfc_diode1
+xbias1 vdda 0 bias1 bias2 vdda pg1 nb1 cfc_bias
+xdiode2 vdda i2 bias2 cfc_diode4
+xbias2 vdda 0 bias2 bias2 0 pg2 nb2 cfc_bias
 xfilter1 vdda 0 vref2 vr1 cfc_filter
 xfilter2 vdda 0 vref2 vr2 cfc_filter
 {held_cells()}

@@ -63,10 +63,10 @@ echo supply: running at 1.62 V
 
 * read I1 from the kicked state, as the oscillator bench does
 * A plain operating point of the rings fails at ss_0C_1v62, so the start of a short transient stands in.
-save @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] @m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] v(vref2)
+save @r.xcfc1.xdiode.rstrap[i] @r.xcfc2.xdiode.rstrap[i] v(vref2)
 tran 1n 2n
-let i1_pa = abs(@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])*1e12
-let i2_pa = abs(@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])*1e12
+let i1_pa = abs(@r.xcfc1.xdiode.rstrap[i][0])*1e12
+let i2_pa = abs(@r.xcfc2.xdiode.rstrap[i][0])*1e12
 let vref2_mv = v(vref2)[0]*1000
 print vref2_mv i1_pa i2_pa
 
@@ -108,10 +108,10 @@ echo supply: running at 1.98 V
 
 * read I1 from the kicked state, as the oscillator bench does
 * A plain operating point of the rings fails at ss_0C_1v62, so the start of a short transient stands in.
-save @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] @m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] v(vref2)
+save @r.xcfc1.xdiode.rstrap[i] @r.xcfc2.xdiode.rstrap[i] v(vref2)
 tran 1n 2n
-let i1_pa = abs(@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])*1e12
-let i2_pa = abs(@m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])*1e12
+let i1_pa = abs(@r.xcfc1.xdiode.rstrap[i][0])*1e12
+let i2_pa = abs(@r.xcfc2.xdiode.rstrap[i][0])*1e12
 let vref2_mv = v(vref2)[0]*1000
 print vref2_mv i1_pa i2_pa
 

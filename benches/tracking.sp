@@ -69,9 +69,9 @@ foreach celsius 0 20 40 60 70
   * read I1 from the kicked state
   * A plain operating point of the rings has only metastable solutions and fails at gmin = 1e-15, so the
   * start of a short transient, with the divider at DC, stands in for it.
-  save @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] v(vref2) v(xcore.t30)
+  save @r.xcfc1.xdiode.rstrap[i] v(vref2) v(xcore.t30)
   tran 1n 2n
-  let i1_start = abs(@m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id][0])
+  let i1_start = abs(@r.xcfc1.xdiode.rstrap[i][0])
   let vref2_mv = v(vref2)[0]*1000
   let t30_mv = v(xcore.t30)[0]*1000
   echo vref2_t{$celsius}_mv = $&vref2_mv
@@ -95,7 +95,7 @@ foreach celsius 0 20 40 60 70
   set whole_span = "$&span"
   set whole_step = "$&step"
   set whole_limit = "$&limit"
-  save v(clk1) v(clk2) v(xcfc1.c2) v(xcfc2.c2) @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] @m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id]
+  save v(clk1) v(clk2) v(xcfc1.c2) v(xcfc2.c2) @r.xcfc1.xdiode.rstrap[i] @r.xcfc2.xdiode.rstrap[i]
   tran $&step $&stop 0 $&limit
   let half = supply_level/2
   let clock_above = v(clk1) gt $&half
@@ -130,8 +130,8 @@ foreach celsius 0 20 40 60 70
   let f2_over_f1 = f2_hz/f1_hz
 
   * I2/I1 averaged over the same window
-  meas tran i1_mean avg @m.xcfc1.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] from=window_start to=window_end
-  meas tran i2_mean avg @m.xcfc2.xbias.xdiodeupper.msky130_fd_pr__pfet_01v8[id] from=window_start to=window_end
+  meas tran i1_mean avg @r.xcfc1.xdiode.rstrap[i] from=window_start to=window_end
+  meas tran i2_mean avg @r.xcfc2.xdiode.rstrap[i] from=window_start to=window_end
   let i2_over_i1 = i2_mean/i1_mean
   echo f1_t{$celsius}_hz = $&f1_hz
   echo f2_t{$celsius}_hz = $&f2_hz
