@@ -24,11 +24,12 @@ SKIP_PERIODS = 1
 # Step limit of the oscillator bench. At 1/25 of a period single periods scattered by 1 to 4 %, and a
 # sample at tt cost more CPU time, not less.
 STEPS_PER_PERIOD = 800
-# Supply charge of one cal period at CFC2's ring current, by corner supply, from this bench's own periods
-# with a few percent to spare. It sizes the untrimmed run only, which ran three times too long at ss on the
-# earlier single figure.
-PERIOD_CHARGE = {1.62: 0.235e-12, 1.8: 0.21e-12, 1.98: 0.185e-12}
-# CFC2's ring runs at half its input current, since its input diode is at twice its sources' W/L
+# Supply charge of one cal period at CFC2's ring current, by corner supply, a few percent above the periods
+# of the ring benches. It sizes the first untrimmed run only: a run that holds too few ring periods is run
+# again at the period it measured, and every later run is sized from the untrimmed run's own periods.
+PERIOD_CHARGE = {1.62: 0.245e-12, 1.8: 0.225e-12, 1.98: 0.23e-12}
+UNTRIMMED_ATTEMPTS = 3
+# CFC2's ring runs at half its input current: four units in its diode against two in its source
 CFC2_GAIN = 0.5
 # Trim step by corner supply, from this bench's fitted LSB; it places the first window of codes only
 DESIGN_LSB = {1.62: 0.0055, 1.8: 0.0074, 1.98: 0.0065}
@@ -338,6 +339,13 @@ def window_ratios(table, schedule, stop, level, skip=SKIP_PERIODS):
     return results
 
 
+def longest_period(table, level, fallback):
+    """Longest ring period seen on either ring's first timing capacitor, or fallback with fewer than two crossings."""
+    found = [np.diff(edges).max() for edges in (crossings(table["time"], table[ring], level) for ring in ("ring1", "ring2"))
+             if edges.size >= 2]
+    return float(max(found)) if len(found) == 2 else fallback
+
+
 class Bench:
     def __init__(self, folder, vdd, vref):
         self.folder, self.vdd, self.vref = folder, vdd, vref
@@ -382,6 +390,20 @@ class Bench:
         table, schedule, stop = self.run(name, codes, **options)
         return window_ratios(table, schedule, stop, self.ring_level)
 
+    def untrimmed(self, attempts=UNTRIMMED_ATTEMPTS):
+        """The untrimmed code, run again at the measured period while a run holds too few ring periods."""
+        for attempt in range(attempts):
+            table, schedule, stop = self.run(f"untrimmed{attempt}", [UNTRIMMED])
+            try:
+                return window_ratios(table, schedule, stop, self.ring_level)
+            except MeasureError as error:
+                # Take a tenth more than the longest period seen, or twice the estimate if a ring ran no period.
+                measured = 1.1 * longest_period(table, self.ring_level, 2.0 * self.period / 1.1)
+                print(f"cfc_trim: untrimmed run {attempt}: {error}; {1e6 * self.period:.4g} us a period was "
+                      f"estimated, {1e6 * measured:.4g} us taken", file=sys.stderr, flush=True)
+                self.period = max(measured, self.period)
+        raise MeasureError(f"the untrimmed code held too few ring periods in {attempts} runs")
+
 
 def search(bench):
     """Untrimmed code first, then the other codes around the estimate, then around the best for as long as it moves."""
@@ -392,7 +414,7 @@ def search(bench):
             ratios[code], periods[code] = ratio, (period1, period2)
             print(f"cfc_trim: code {code:2d}  T1/T2 = {ratio:.5f}", file=sys.stderr, flush=True)
 
-    record(bench.ratios("untrimmed", [UNTRIMMED]))
+    record(bench.untrimmed())
     bench.period = max(periods[UNTRIMMED])
     guess = guess_code(ratios[UNTRIMMED], bench.lsb)
 
@@ -451,6 +473,7 @@ def main():
         "clock_extra_edges": bench.extra_edges,
         "cfc1_period_us": 1e6 * periods[best][0],
         "cfc2_period_us": 1e6 * periods[best][1],
+        "period_charge_fc": 1e15 * CFC2_GAIN * current2 * periods[UNTRIMMED][1],
         "cpu_s": child_cpu(),
     }
     for code, count in zip(codes, counts):

@@ -159,7 +159,7 @@ def main():
         vref2, current1, current2 = bench.operating_point()
 
         # find the best code in cal
-        untrimmed = bench.ratios("untrimmed", [trim.UNTRIMMED])
+        untrimmed = bench.untrimmed()
         bench.period = max(untrimmed[trim.UNTRIMMED][1:])
         guess = trim.guess_code(untrimmed[trim.UNTRIMMED][0], bench.lsb)
         # keep the untrimmed window, so that code 16 runs once

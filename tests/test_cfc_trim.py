@@ -229,6 +229,9 @@ class MovingBench:
         self.windows.append(list(codes))
         return {code: (ratio_at(code, best=15.2), 1.1e-3, 1.1e-3 / ratio_at(code, best=15.2)) for code in codes}
 
+    def untrimmed(self):
+        return self.ratios("untrimmed0", [cfc_trim.UNTRIMMED])
+
 
 def test_search_follows_a_moving_best_code(monkeypatch):
     monkeypatch.setattr(cfc_trim, "guess_code", lambda ratio, lsb: 6)
@@ -300,3 +303,54 @@ def test_simulate_fails_when_both_solvers_fail(monkeypatch, tmp_path):
         cfc_trim.simulate(tmp_path, "untrimmed", "* deck\n.options klu\n.end\n")
     with pytest.raises(MeasureError):
         cfc_trim.simulate(tmp_path, "op", "* deck\n.end\n")
+
+
+def sized_bench(monkeypatch, tmp_path, period1, period2, vdd=1.98):
+    """A bench whose rings run at fixed periods, and whose runs last as long as the bench sizes them."""
+    bench = cfc_trim.Bench(tmp_path, vdd, 0.4)
+    bench.period = 1e-6
+    runs = []
+
+    def run(name, codes, **options):
+        stop = (cfc_trim.START_PERIODS + cfc_trim.HOLD_PERIODS) * bench.period
+        runs.append((name, stop))
+        table = clocks(period1, period2, stop)
+        return table, [(cfc_trim.START_PERIODS * bench.period, codes[0])], stop
+
+    monkeypatch.setattr(bench, "run", run)
+    return bench, runs
+
+
+def test_untrimmed_run_is_sized_again_from_its_periods(monkeypatch, tmp_path):
+    print("test: periods three times the estimate are run again at the measured period")
+    bench, runs = sized_bench(monkeypatch, tmp_path, 3.0e-6, 3.3e-6)
+    found = bench.untrimmed()
+    assert [name for name, _ in runs] == ["untrimmed0", "untrimmed1"]
+    assert bench.period == pytest.approx(1.1 * 3.3e-6, rel=0.01)
+    ratio, period1, period2 = found[cfc_trim.UNTRIMMED]
+    assert ratio == pytest.approx(3.0 / 3.3, rel=1e-3)
+    assert (period1, period2) == (pytest.approx(3.0e-6, rel=1e-3), pytest.approx(3.3e-6, rel=1e-3))
+
+
+def test_untrimmed_run_takes_the_slower_ring_in_either_order(monkeypatch, tmp_path):
+    print("test: the slower ring sizes the second run, whichever it is")
+    for period1, period2 in ((3.3e-6, 3.0e-6), (3.0e-6, 3.3e-6)):
+        bench, runs = sized_bench(monkeypatch, tmp_path, period1, period2)
+        bench.untrimmed()
+        assert bench.period == pytest.approx(1.1 * 3.3e-6, rel=0.01)
+
+
+def test_untrimmed_run_sized_right_runs_once(monkeypatch, tmp_path):
+    print("test: an estimate that holds enough periods runs once")
+    bench, runs = sized_bench(monkeypatch, tmp_path, 0.5e-6, 0.55e-6)
+    bench.untrimmed()
+    assert len(runs) == 1 and bench.period == 1e-6
+
+
+def test_untrimmed_run_without_periods_fails(monkeypatch, tmp_path):
+    print("test: rings that never complete a period fail after the last attempt")
+    bench, runs = sized_bench(monkeypatch, tmp_path, 1.0, 1.0)
+    with pytest.raises(MeasureError):
+        bench.untrimmed()
+    assert len(runs) == cfc_trim.UNTRIMMED_ATTEMPTS
+    assert bench.period == pytest.approx(8e-6)
