@@ -10,7 +10,7 @@
 * with twelve periods to spare for reading the word after done, since each cut of the CFC moves its
 * period by a few percent.
 .param start_periods=16
-.param cal_period={vdd < 1.7 ? 580u : vdd < 1.9 ? 72u : 7.5u}
+.param cal_period={vdd < 1.7 ? 610u : vdd < 1.9 ? 75u : 7.8u}
 .param read_ratio={vdd < 1.7 ? 1.10 : vdd < 1.9 ? 1.17 : 1.26}
 .param good_at={4*cal_period}
 .param cal_periods={2 + start_periods + 6*(16 + 6)}

@@ -14,6 +14,7 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 READOUT_PERIODS = 64
 SETTLE_PERIODS = 16
 GUARD_PERIODS = 2
+DRIFT_WINDOW_PERIODS = 8
 # Readout f2/f1 over I2/I1: CFC1's ring runs at 2 x I1 and CFC2's at I2/2
 READOUT_GAIN = 0.25
 DIGITAL = ["cal", *(f"trim{bit}" for bit in range(5)), "done", "sat", *(f"dout{bit}" for bit in range(16)), *(f"res{bit}" for bit in range(8))]
@@ -74,6 +75,33 @@ def trim_fit_error(windows):
     return float(np.max(np.abs((periods - offset) / slope - codes)))
 
 
+def drift_windows(table, edges1, cal_fall, threshold, periods=DRIFT_WINDOW_PERIODS):
+    """(start, trim code, f2/f1) in windows of clk1 periods from the fall of cal to the end of the record."""
+    after = edges1[edges1 > cal_fall]
+    code = sum((table[f"trim{bit}"] > threshold).astype(int) << bit for bit in range(5))
+    windows = []
+    for first in range(0, after.size - periods, periods):
+        start, stop = after[first], after[first + periods]
+        held = np.unique(code[(table["time"] >= start) & (table["time"] <= stop)])
+        if held.size != 1:
+            raise MeasureError(f"the trim code changed between {start:.6g} s and {stop:.6g} s after cal fell")
+        windows.append((float(start), int(held[0]), frequency_ratio(table["clk2_edges"], edges1, start, stop)))
+    if not windows:
+        raise MeasureError(f"fewer than {periods} clk1 periods after cal fell")
+    return windows
+
+
+def print_drift(windows, cal_fall, stream=None):
+    """One line a window: periods after cal fell, time, trim code and f2/f1 against the first window."""
+    stream = stream or sys.stderr
+    print("whole: f2/f1 in windows of eight clk1 periods after cal fell", file=stream)
+    print("whole:  periods    ms after cal  code  f2/f1      change %", file=stream)
+    for index, (start, code, ratio) in enumerate(windows):
+        change = 100.0 * (ratio / windows[0][2] - 1.0)
+        print(f"whole: {index * DRIFT_WINDOW_PERIODS:4d}-{(index + 1) * DRIFT_WINDOW_PERIODS:<4d} "
+              f"{1e3 * (start - cal_fall):10.4f}  {code:4d}  {ratio:.6f}  {change:+8.3f}", file=stream)
+
+
 def window_mean(time, value, start, stop):
     """Time average of a sampled signal over [start, stop], with linear interpolation at both ends."""
     if not time[0] <= start < stop <= time[-1]:
@@ -117,6 +145,9 @@ def analyse(table, vdd, temp_c, vref):
     middle = after_cal[SETTLE_PERIODS + READOUT_PERIODS // 2]
     first_half = frequency_ratio(table["clk2_edges"], edges1, start, middle)
     second_half = frequency_ratio(table["clk2_edges"], edges1, middle, stop)
+
+    # trace the readout in short windows
+    print_drift(drift_windows(table, edges1, cal_falls[-1], threshold), cal_falls[-1])
 
     # read the latched outputs
     when = min(done_at + 0.5 * (stop - start) / READOUT_PERIODS, time[-1])

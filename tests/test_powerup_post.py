@@ -70,9 +70,9 @@ def test_count_error_and_extra_edges():
     print("test: a count two off and an extra clk2 edge after the search's start")
     figures = analyse(record(count=69), VDD, START)
     assert figures["count_error"] == pytest.approx(1.8, abs=0.02)
-    figures = analyse(record(extra_at=1.0e-3 + 2.3e-6), VDD, START)
+    figures = analyse(record(extra_at=105 * 10e-6 / 1.05), VDD, START)
     assert figures["extra_edges"] == 1 and figures["extra_edges_search"] == 1
-    figures = analyse(record(extra_at=0.1e-3 + 2.3e-6), VDD, START)
+    figures = analyse(record(extra_at=11 * 10e-6 / 1.05), VDD, START)
     assert figures["extra_edges"] == 1 and figures["extra_edges_search"] == 0
 
 

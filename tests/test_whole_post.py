@@ -150,3 +150,35 @@ def test_main_reads_a_conversion_and_fails_without_it(tmp_path, monkeypatch, cap
     np.savetxt(tmp_path / "whole.dat", np.column_stack(columns))
     assert main() == 0
     assert "count_error = " in capsys.readouterr().out
+
+
+def test_drift_windows_follow_the_readout():
+    print("test: eight-period windows after cal fell hold the final code and follow a 1 % drift")
+    import whole_post
+    table = conversion(drift=0.01)
+    time = table["time"]
+    edges1 = whole_post.crossings(time, table["clk1"], VDD / 2)
+    table["clk2_edges"] = whole_post.crossings(time, table["clk2"], VDD / 2)
+    cal_fall = whole_post.crossings(time, table["cal"], VDD / 2, rising=False)[-1]
+    windows = whole_post.drift_windows(table, edges1, cal_fall, VDD / 2)
+    assert [code for _, code, _ in windows] == [21] * len(windows)
+    assert len(windows) >= 8
+    assert windows[0][2] == pytest.approx(3.7, rel=2e-3)
+    assert windows[-1][2] / windows[0][2] - 1 == pytest.approx(0.01 * (windows[-1][0] - windows[0][0]) / 0.08, rel=0.2)
+    whole_post.print_drift(windows, cal_fall)
+
+
+def test_drift_windows_fail_on_a_code_change_or_no_periods():
+    print("test: a code change inside a window, or no periods after cal fell, fails")
+    import whole_post
+    table = conversion()
+    time = table["time"]
+    edges1 = whole_post.crossings(time, table["clk1"], VDD / 2)
+    table["clk2_edges"] = whole_post.crossings(time, table["clk2"], VDD / 2)
+    cal_fall = whole_post.crossings(time, table["cal"], VDD / 2, rising=False)[-1]
+    changed = dict(table)
+    changed["trim0"] = np.where(time > cal_fall + 0.02, 0.0, table["trim0"])
+    with pytest.raises(MeasureError):
+        whole_post.drift_windows(changed, edges1, cal_fall, VDD / 2)
+    with pytest.raises(MeasureError):
+        whole_post.drift_windows(table, edges1, time[-1], VDD / 2)
