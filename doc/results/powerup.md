@@ -1,0 +1,54 @@
+# Power-up to a calibrated count
+
+The power-up bench (benches/powerup.sp) runs the whole analog top and the co-simulated controller from zero
+supply to a latched count. VDDA and V_REF ramp together from 0 to their corner values in 200 µs, and
+power-good rises 200 µs after the ramp ends. The controller is the RTL with its own START of 1,536 cal
+periods (benches/powerup_ctrl.sv, a copy of the whole bench's wrapper that leaves START at its default), with
+the whole bench's 16-period search windows, SETTLE of 16 and 64-period readout. Nothing is kicked: the
+operating point at zero supply is trivial, and the rings start on their own during the ramp. The core is its
+extracted layout with the drawn pocket diodes, and the CFCs are schematic.
+
+The transient is never stopped inside the co-simulation. It runs to a stop time computed from each corner's
+cal period (600, 75 and 7.8 µs at ss, tt and ff): reset, START, six windows of 22 periods, then SETTLE and the
+readout at 1.2 times the cal period, with 12 % to spare. The step limit is 1/800 of the cal period, as in the
+ring benches. The controller's outputs stand at their full level from time zero, since its bridges have no
+supply of their own.
+
+You run it at every corner with `make powerup` (signoff/extra/powerup.toml, outside CI, three cores), or at one
+corner with
+
+    make build/cosim/ctrl_powerup.vvp layout
+    signoff sim signoff/extra/powerup.toml powerup --corner CORNER -j 1 --out build/powerup/CORNER
+
+Each corner takes about one to two CPU hours (about 1,900 cal periods at 1.8 to 2.6 CPU s each). The post
+script (benches/powerup_post.py) prints the figures below from the run's record.
+
+| Figure | Meaning |
+|---|---|
+| trim_code | Trim code held when cal falls for the last time |
+| readout_count, ratio_64, count_error | Latched count, 64 f2/f1 over the same readout window, and their difference |
+| ratio_vs_current_pct | Readout f2/f1 against I2/(4 I1) over the readout window |
+| ps_offset1_search_mv, ps_offset2_search_mv | Each CFC's output-stage gate line PS against its diode line PG at the search's start (the clk1 edge 2 + START after power-good) |
+| ps_offset1_done_mv, ps_offset2_done_mv | The same at done |
+| extra_edges, extra_edges_search | Clock edges other than exactly one in each ring period, both rings, over the whole run and from the search's start |
+| good_ms, search_ms, done_ms, stop_ms | Times of power-good, the search's start, done and the run's end |
+
+The rows in signoff/extra/powerup.toml ask for a count within one of 64 f2/f1, PS within 0.3 mV of PG at the
+search's start, and no extra clock edge from the search's start on.
+
+## Figures
+
+Repaired CFC (mirrors by unit count, output stage's isolating device with its gate on VSS), gshunt = 1e-15,
+one `signoff sim` run a corner started on 2026-12-23.
+
+| Figure | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
+|---|---|---|---|
+| Run folder | build/powerup/tt_27C_1v80 | build/powerup/ss_0C_1v62 | build/powerup/ff_70C_1v98 |
+| Status | running | running | running |
+
+The three runs were started at 15:56 UTC, one core each, and had taken 72 CPU minutes each at 17:08 UTC
+without finishing (the ff run was estimated at about 63 CPU minutes from a 0.8 ms run of the same deck). Each
+run's log is build/powerup/CORNER.log, and its deck, ngspice log, record (powerup.dat) and post log are in
+build/powerup/CORNER/spec/powerup/CORNER/. To fill in the figures once a run has ended, read the `row` lines
+and the post's figures at the end of build/powerup/CORNER.log, and the user time that /usr/bin/time adds
+there.
