@@ -4,8 +4,9 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
+POWERUP_COSIM := build/cosim/ctrl_powerup.vvp
 
-.PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc startup logic reset flow sweeps clean
+.PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc startup logic reset flow sweeps powerup clean
 
 all: unit
 
@@ -23,6 +24,11 @@ reset:
 
 flow:
 	signoff sim signoff/sultdc.toml flow --corner tt_27C_1v80
+
+# controller with the product's START, for the power-up run
+$(POWERUP_COSIM): benches/powerup_ctrl.sv rtl/sultdc_ctrl.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s ctrl_powerup -o $@ benches/powerup_ctrl.sv rtl/sultdc_ctrl.sv
 
 # sensor_core drawn, then Magic's extraction with the pocket diodes
 layout:
@@ -76,6 +82,11 @@ build/model/%.json: $(wildcard analog/*.spice) benches/model_bench.py
 sweeps: cosim layout $(MODEL_CORNERS:%=build/model/%.json)
 	$(PYTHON) -m model.sweeps build/model doc/results
 	$(PYTHON) -m model.plot
+
+# whole analog top and controller from a supply ramp to a calibrated count at every corner, outside CI
+# Each corner takes a few CPU hours on one core.
+powerup: $(POWERUP_COSIM) layout
+	signoff run signoff/extra/powerup.toml -j 3
 
 clean:
 	rm -rf build/cosim build/signoff build/layout build/pockets build/extracted build/logic build/reset build/flow build/model
