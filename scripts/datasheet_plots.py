@@ -59,8 +59,35 @@ def plot_temperature_error():
     save(figure, "temperature_error.png")
 
 
+def plot_tracking():
+    rows = read_table(RESULTS / "tracking.csv")
+    figure, axes = new_axes("CFC gain against k = 4: f2/f1 over I2/(4 I1) - 1", "Temperature (°C)", "Gain error (%)")
+    for corner in CORNERS:
+        points = [(float(row["temp_c"]), float(row["gain_error_pct"])) for row in rows if row["corner"] == corner]
+        if len(points) < 2:
+            raise ValueError(f"tracking.csv: {corner} has {len(points)} points")
+        axes.plot(*zip(*points), "o-", color=COLOURS[corner], label=corner)
+    axes.legend(fontsize=7)
+    save(figure, "cfc_tracking.png")
+
+
+def plot_trim_steps():
+    rows = read_table(RESULTS / "trim_steps.csv")
+    figure, axes = new_axes("CFC2 period step per trim code", "Code (step to the next)", "Step (%)")
+    for corner in CORNERS:
+        points = [(int(row["code"]), float(row["step_pct"])) for row in rows if row["corner"] == corner]
+        if len(points) != 31:
+            raise ValueError(f"trim_steps.csv: {corner} has {len(points)} steps, not 31")
+        axes.plot(*zip(*points), ".-", color=COLOURS[corner], label=corner)
+    axes.set_ylim(bottom=0)
+    axes.legend(fontsize=7)
+    save(figure, "trim_steps.png")
+
+
 def main():
     plot_temperature_error()
+    plot_tracking()
+    plot_trim_steps()
 
 
 if __name__ == "__main__":
