@@ -28,7 +28,8 @@ Findings
      - Trim range covers only about 2 sigma of the CFC mismatch
      - Blocks cfc_ratio_error at random
      - Sources and tails of at least 130 um2, sat raised for a pinned code
-     - cfc_trim at 10 samples and three corners prints the untrimmed error; the logic bench's pinned cases are not built yet
+     - cfc_trim at 10 samples and three corners prints the untrimmed error; logic bench cases pinned at 00000 and
+       11111 with sat (row logic_bench)
    * - 3
      - The MIM unit is larger than 2 fF, so the LSB and residual grow
      - Degrades the 0.4 % margin
@@ -63,7 +64,8 @@ Findings
      - Reading the count races the clk2 window in cal mode
      - Wrong bit or garbage res
      - Count read, and trim changed, only after the stopped flag returns through two clk1 flops
-     - co-simulation smoke test; the logic bench at clk2/clk1 = 1 ± 0.5 % is not built yet
+     - co-simulation smoke test; logic bench cases at clk2/clk1 = 1 ± 0.5 % and random phase (row logic_bench), and
+       the planted fault that reads the count before the flag returns
    * - 10
      - Short benches cannot start from a supply ramp, and a START of 64 was too short
      - False failures or a broken CI budget
@@ -162,7 +164,8 @@ Cases on the whole circuit, locking and temperature
      - No row checks on transistors that f2/f1 follows I2/I1 over temperature, which cal cannot remove
      - f2/f1 and I2/I1 from the same runs at 0, 20, 40, 60 and 70 °C, each read as temperature after the two-point
        trim; the model is to take the same data
-     - tracking bench, row f2f1_tracking; the model's use of it is not built yet
+     - model bench, whose ring runs give row f2f1_tracking and whose model carries (f2/f1)/(I2/I1) against
+       temperature into row inaccuracy
 
 Third round: the landed converter
 ---------------------------------
@@ -181,7 +184,7 @@ Third round: the landed converter
      - Sinks inaccuracy and temp_error through the CFCs
      - Cascoded comparator with a small output node, tails at IIN/2, CFC1 at 4 x I1 in readout (cfc_k4) so that
        both rings run near one current
-     - cfc_cell decision_share and delay_share rows; tracking bench, row f2f1_tracking at every corner
+     - cfc_cell decision_share and delay_share rows; model bench, row f2f1_tracking at every corner
    * - 25
      - The comparator tails ran at 0.06 to 0.16 x IIN
      - Slows and skews every cell
@@ -192,7 +195,7 @@ Third round: the landed converter
      - The output stage switches one way only at ss and ff and gives double edges in the ring
      - Wrong counts
      - Schmitt feedback devices with their own starving devices; cell 1 reset from the buffered output
-     - cfc_edge both edges at every corner; oscillator and tracking extra_edges rows
+     - cfc_edge both edges at every corner; oscillator and model bench extra_edges rows
    * - 27
      - power, cfc_ratio_error and supply had no figure, since their operating point failed on the whole top
      - Two binding rows unmeasured
@@ -226,7 +229,7 @@ Third round: the landed converter
      - Clean rings first (one edge a period); the coupling path found on the shared gate line, which each
        converter now decouples with 10 pF; one charging source a ring steered between its cells, so that its
        gate charge stays put, and the output stage's starving devices on a filtered line of their own
-     - oscillator and tracking extra_edges and period_spread rows; lock bench alone-against-beside periods and
+     - oscillator and model bench extra_edges and period_spread rows; lock bench alone-against-beside periods and
        its reltol repeat
 
 Fourth round: the repaired CFC, the corners and the drawn core
@@ -247,28 +250,31 @@ Fourth round: the repaired CFC, the corners and the drawn core
      - Nothing lands on a slower machine
      - Every bench's time limit at least three times its time here, CI at most 120 CPU minutes here; the model
        bench takes over the tracking bench's ring runs
-     - FOURTH_RUN_32
+     - The CI run on a fresh clone named in the README, with its wall time and CPU minutes; each bench's time limit beside its
+       CPU time in the configuration's comments
    * - 33
      - f2/f1 bows against I2/I1 between the tracking row's temperatures as much as at them (up to −1.93 °C at tt)
      - Sinks the binding inaccuracy row
      - The input mirrors by unit count (finding 39); the model carries the transistors' (f2/f1)/(I2/I1) against
        temperature at its corner into the inaccuracy
-     - FOURTH_RUN_33
+     - model bench, rows inaccuracy and f2f1_tracking at every corner; the CFC gain plot in the datasheet
    * - 34
      - whole_readout_drift at ss (2.74 %) does not come from the filtered pull-up line that its pending row named
      - A readout that drifts reads several °C wrong
      - f2/f1 printed in windows of eight clk1 periods after CAL falls beside the trim code, and the cause traced
-     - FOURTH_RUN_34
+     - whole bench at ss_0C_1v62: the eight-period windows after CAL falls show one extra clk2 edge, not a drift
+       (row whole_readout_drift, pending)
    * - 35
      - Without gshunt the operating point fails by chance and the transient one that replaces it is false
      - Wrong or missing figures at random
      - gshunt = 1e-15 in the main configuration, with its figures shown unmoved
-     - FOURTH_RUN_35
+     - ratio, divider and oscillator benches at tt_27C_1v80 with and without the shunt; cfc_trim with a figure for
+       every sample
    * - 36
      - cfc_ratio_error had a figure for 25 of its 30 samples
      - A binding row not judged at two corners
      - Each sample's run sized from the CFC's measured period at its corner; gshunt
-     - FOURTH_RUN_36
+     - cfc_trim, 10 samples at each corner (row cfc_ratio_error)
    * - 37
      - The pending list said what was no longer true, and the failure notes had grown into a diary
      - A reader cannot tell what is open
@@ -278,19 +284,20 @@ Fourth round: the repaired CFC, the corners and the drawn core
      - Power-up to a calibrated count rested on three benches that each start elsewhere
      - The power-up item is not shown at ss in one run
      - One recorded run a corner from a supply ramp with the RTL's own START through the search and a readout
-     - FOURTH_RUN_38
+     - make powerup at every corner, recorded in the power-up results
    * - 39
      - The CFCs' input mirrors were ratioed by device width, which gave CFC1 a 10 % gain error and most of the
        bow of finding 33
      - Sinks the binding inaccuracy row
      - Every current ratio in the CFC's bias from one self-cascoded unit repeated as separate instances
-     - FOURTH_RUN_39
+     - model bench, rows f2f1_tracking and oscillator_period_spread, and CFC1's gain against k = 4; whole bench, row
+       whole_ratio_vs_current at every corner
    * - 40
      - The output stage's gate line PS is fed through a pfet below threshold at every corner, so after power-up at
        ss it stays about 100 mV off PG for seconds
      - A wrong count after each wake-up at ss
-     - FOURTH_FIX_40
-     - FOURTH_RUN_40
+     - The isolating pfet's gate on VSS, so that it conducts at every corner
+     - make powerup prints each CFC's PS against PG at the search's start; lock at tt; cfc_edge at every corner
    * - 41
      - temp_error at ss holds by 0.05 °C on the stack pockets' modelled leakage
      - The binding temp_error row stands on the junction model

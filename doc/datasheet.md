@@ -1,0 +1,143 @@
+# sultdc datasheet
+
+sultdc is a nanowatt temperature-to-digital converter for duty-cycled SKY130 sensor nodes. It draws under
+100 nW from a 1.62 to 1.98 V analog supply and an external 0.40 V reference, and after a two-point trim it
+reads temperature from 0 to 70 °C. At each wake-up it trims its two current-to-frequency converters (CFCs)
+against each other and then counts.
+
+## Principle
+
+Two matched nfet_01v8 devices share one gate voltage. M1 runs at a drain voltage below the thermal voltage,
+V_DS1 = V_REF/50 = 8.0 mV, and M2 at about 160 mV. In weak inversion their current ratio is
+
+    I2/I1 = 1/(1 − exp(−V_DS1/V_T))
+
+which rises with absolute temperature. On the kit's BSIM4 models the ratio follows about
+c + V_T/(A_bulk·V_DS1) with A_bulk near 1.19, and its slope is 0.0091 to 0.0093 /°C (about 3.87 at 0 °C and
+4.52 at 70 °C). CFC1 turns I1 into f1 and CFC2 turns I2 into f2. CFC1 has four times CFC2's current gain, so
+both rings run near one current, and the count is
+
+    D = 2^N · f2/f1 = 2^N · I2/(4·I1)
+
+The factor 4 and its mismatch are a gain, which the two-point trim removes. A divider of 50 native nMOS
+devices in deep n-well pockets makes ΔV = V_REF/50 and the bias taps, a 16-device stack holds V_DS1 at ΔV,
+and a cascode forces V_DS2 by voltage subtraction.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA | supply | Analog and logic supply, 1.62 to 1.98 V |
+| VSS | supply | Ground |
+| VREF | analog input | 0.40 V reference, fed through a source impedance of about 10 kΩ; it draws about 0.8 nA |
+| PGOOD | input | Power-good; its rising edge starts a conversion, low holds the controller in reset |
+| NSEL[1:0] | input | Readout length, N = 10 + NSEL |
+| DOUT[15:0] | output | Readout count D, valid while DONE is high |
+| RES[7:0] | output | Signed residual count of the last cal window against 2^10, clipped to −128 to 127 |
+| SAT | output | Trim code pinned at 00000 or 11111 |
+| DONE | output | Conversion complete; DOUT, RES and SAT hold until PGOOD falls |
+
+CAL, TRIM[4:0], CLK1 and CLK2 run between the analog top (sultdc_analog) and the controller (sultdc_ctrl)
+and are not brought out.
+
+## Conversion sequence
+
+1. PGOOD rises. The controller leaves reset on the second clk1 edge after it, with CAL high and the trim code
+   at 10000. In cal both CFCs run from CFC2's input diode, that is from I2.
+2. The controller waits START = 1,536 clk1 periods while the divider settles.
+3. It searches the trim code by successive approximation in five windows of 2^10 clk1 periods. After each
+   window it keeps the trial bit if clk2 counted more than 2^10 edges, since a higher code adds capacitance
+   to CFC2 and slows it. The count is read only after the counter's running flag has come back through two
+   clk1 flops.
+4. A sixth window at the final code gives RES = count − 2^10, and SAT is set for a pinned code.
+5. CAL falls. After SETTLE = 16 clk1 periods the controller counts clk2 over 2^N clk1 periods and raises DONE.
+
+| Corner | Cal period | Readout period | Conversion at N = 10 | Power | Energy a conversion |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 76.9 µs | 78.9 µs | 0.67 s | 73.5 nW | 49.5 nJ |
+| ss_0C_1v62 | 621 µs | 603 µs | 5.41 s | 7.8 nW | 42 nJ |
+| ff_70C_1v98 | FF_CAL | FF_READ | FF_CONV | FF_POWER | FF_ENERGY |
+
+The periods and power come from the power bench (`signoff sim signoff/sultdc.toml power --corner C`, schematic
+CFCs, extracted core, 2026-12-23), which runs the whole analog top in cal and readout and weights the two
+phases to an N = 10 conversion. Each further step of NSEL doubles the readout's share. The specification
+holds power at typical alone.
+
+## Using the count
+
+Convert D to temperature with the two-point trim at 0 and 60 °C. Correct each count by its residual first,
+D' = D/(1 + RES/2^10), then
+
+    T = 60 °C · (D' − D'_0)/(D'_60 − D'_0)
+
+where D'_0 and D'_60 are the corrected counts of the same part at 0 and 60 °C. At N = 10 one count is about
+0.4 °C (the table below), so the trim points are best taken at N = 13.
+
+| Temperature | f2/f1 at tt_27C_1v80 | D at N = 10 | I2/I1 |
+|---|---|---|---|
+| 0 °C | 0.9662 | 989 | 3.866 |
+| 20 °C | 1.0110 | 1,035 | 4.048 |
+| 40 °C | 1.0564 | 1,082 | 4.231 |
+| 60 °C | 1.1022 | 1,129 | 4.418 |
+| 70 °C | 1.1256 | 1,153 | 4.516 |
+
+These are the model bench's ring runs (schematic CFCs, extracted core, 2026-12-23).
+
+## Performance
+
+Every row of the specification with its limit, figure and the view that made it. The figures come from the
+runs named under the table. Margin is the distance to the limit in the limit's unit at the worst corner.
+
+PERFORMANCE_TABLE
+
+## Curves
+
+![Temperature error of I2/I1 after the two-point trim](figures/temperature_error.png)
+
+The core's temperature error after the two-point trim at 0 and 60 °C, on the extracted layout and on the
+schematic (`python3 scripts/record_ratio.py`, ratio bench). The error is set by the curvature of the kit's
+drain law and by the stack pockets' leakage, which bypasses CFC1 and is largest at ss.
+
+![CFC gain against k = 4](figures/cfc_tracking.png)
+
+f2/f1 over I2/(4·I1) from the same ring runs (model bench). A constant offset is a gain that the trim removes.
+What bends with temperature is the CFCs' bow, which the model carries into the inaccuracy.
+
+![Model 3-sigma envelope](results/sweeps.png)
+
+The model's mean ± 3σ reading error at N = 10 after the two-point trim, from `make sweeps` (500 mismatch
+draws a corner, seed 20261222).
+
+![Trim step per code](figures/trim_steps.png)
+
+CFC2's period step for each trim code, from the bank's capacitance at each code (model bench). The bank is
+binary, so every step is one unit.
+
+![sensor_core layout](sensor_core_layout.png)
+
+The drawn core: M1 and M2 interleaved ABBA in one row of 420 fingers with dummies, the stack and MB2 in their
+own pockets in one deep n-well, and the 50 divider stages in a second.
+
+## Start-up and stability
+
+No block is a feedback amplifier or self-biased. V_REF and PGOOD come from outside, the generators are a
+divider, a stack and a cascode, and each comparator runs open loop, so no stability row applies. The rings
+start on their own from a supply ramp. Start-up from a ramp to a calibrated count is shown by the recorded
+power-up run (doc/results/powerup.md), and the divider's settling against START by the settle bench.
+
+## Silicon risks
+
+- The divider's native devices (nfet_05v0_nvt) sit in deep n-well pockets. They are made by blocking the
+  threshold implants, and the p-well under them may be lighter than a standard p-well. The kit's pw2dn model
+  does not describe that junction, and the stack pockets' leakage sets the temperature error at ss.
+- With every pocket junction at twice the kit's currents, the core's temperature error at ss rises to
+  1.79 °C (crossing run), over the 1.0 °C limit.
+- The timing of the comparator decision takes 15 to 25 % of each ramp, so the CFCs' bow depends on the
+  comparator's models at low current.
+
+## Simulation notes
+
+Every figure is from ngspice on the kit's models through the sign-off tool `signoff`. The CFCs, interface
+cells and wires between blocks are schematic. The core is its extracted layout with the drawn pocket
+diodes, since Magic's deck extracts no p-well to deep n-well junction. The resolution estimate comes from
+.noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
