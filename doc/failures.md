@@ -268,3 +268,81 @@ Every ring bench costs 1.7 to 2.8 CPU s a ring period, about 900 accepted steps,
 limit and a quarter in the output stages' edges. At four times the limit CPU did not fall and f1 moved 0.26 %, so
 the limit stays. The benches run 16 periods first and the whole span only if too few edges came. CI was estimated
 at 126 CPU minutes on the fifth cut and ran in 114 on the sixth.
+
+## Repaired CFC
+
+### The input mirrors were ratioed by width
+CFC1's gain stood 10 to 19 % above k = 4 and f2/f1 bowed against I2/I1 by up to 1.9 °C after the trim. Each
+mirror was one device of its own width (8.25 µm diode in CFC1, 33 µm in CFC2, 16.5 µm sources), and the kit's
+pfet_01v8 does not scale with width at these currents. Every ratio is now a count of one self-cascoded unit
+(8.25/8 over 8.25/1 µm), repeated as separate instances: CFC1's diode 1, CFC2's 4, each source 2, each tail
+reference 1. CFC1's gain is now 4.003 to 4.007 and the tracking error 0.28, 0.10 and 0.35 °C at tt, ss and ff
+(model bench, schematic CFCs, extracted core), against 1.08, 1.39 and 1.25 on the sixth cut. f2/f1 still falls
+0.02 to 0.40 % below I2/(4·I1) as the temperature rises, most at ff.
+
+### The output stage's gate line did not recover after power-up
+The pfet that feeds PS from PG had its gate on NB, below threshold at every corner (1.2 TΩ at ss, 0 °C), so
+after a ramp PS stood about 100 mV off PG for seconds. Its gate is on VSS. In a 0.8 ms power-up test at ff PS
+followed PG within 0.9 mV. With the line filtering the stage's kicks for microseconds only, lock_phase rose from
+0.95 to 1.66 half LSB at tt (lock bench), and the two changes have not been run apart.
+
+### One extra clk2 edge read as readout drift at ss
+whole_readout_drift read 3.09 % at ss. The whole bench's eight-period windows after CAL falls all lie within
+0.15 % of the first but one, 48 to 56 periods after, at +10.3 % with the code steady at 7: one extra clk2 edge
+in the readout's second half, not a drift. Its source is not traced. The same run missed whole_trim_fit
+(1.68 codes), met on the sixth cut.
+
+### A bench-only subcircuit was dropped
+A two-unit diode written only for the cfc_cell and cfc_edge benches stopped both with "unknown subckt", since
+signoff drops a subcircuit that no listed cell uses. The benches place two cfc_unit instances themselves.
+
+### The trim bench's first run by estimate
+The untrimmed run is sized from an estimate of the period's supply charge. A run that holds too few ring periods
+is run again at 1.1 times the longest period it saw, up to three times, and later runs are sized from its own
+periods.
+
+### The cell's low level read as a missing unit
+At ss the delay cell's output stays at 1.36 mV while its capacitor charges (cfc_cell), and signoff took the
+figure for one printed without its unit prefix against the 50 mV limit and left the row unmeasured. The bench
+lists cell_low_mv under as_printed.
+
+## Model and its bench
+
+### The core's operating point failed with the rings held
+With both rings held by their comparator inputs on VDDA the core's operating point failed every stepping method
+and the fallback gave 1 µA of I1. The model bench takes the core from the first point of a short transient from
+the kicked state at each temperature. For the same reason .noise cannot use the CFCs as its load, so the noise
+deck holds each CFC input at its running voltage and adds the mirrors' shot noise by equation.
+
+### The bench script shadowed the model package
+The bench was benches/model.py, and benches/cfc_trim.py puts the benches folder first on the path, so
+`import model` found the script in the bench and in the test run alike. The script is benches/model_bench.py.
+
+### A count is 0.4 °C, not 0.12 °C
+With CFC1 at k·I1, D = 2^N·I2/(4·I1) sits near 2^N, so one count at N = 10 is about 0.4 °C. Readout quantization
+and the quantization of RES over 2^10 periods take 0.85 and 0.91 °C of the 3σ figure at every corner (model
+bench), and the inaccuracy row misses at ss (2.25 °C at N = 10, 1.97 °C at N = 13).
+
+### The tracking figures moved with the run
+The model bench's ring runs read 1.08, 1.39 and 1.25 °C of tracking error on the sixth cut against 1.31, 1.49
+and 0.89 °C from the tracking deck they replace. The runs differ in KLU, wire loads and where the input currents
+are read. The trim-bank fault, which changes CFC2's mid-code capacitance, moved the period spread at tt from
+0.24 to 0.30 %. Both spread and tracking move by several hundredths with the run's step sequence.
+
+## Controller
+
+### The logic bench's clock hung
+The clk1 source picked the readout period at a falling edge and waited half a period less than the new one, a
+negative delay once the period shrank, so vvp never ended. Edges are scheduled from absolute times.
+
+### Figures named twice
+signoff read no `failures = N` from the logic and reset benches, which printed `logic.failures`. signoff adds the
+bench's name itself, so the benches print the bare figure.
+
+### The planted fault logged no windows
+On the early-drain fault the testbench logged no search windows, since its log tested the RTL's own drain
+condition, which the patch changes. It logs a count whenever the controller leaves its drain state.
+
+### OpenSTA took no corner argument
+The OpenSTA inside this OpenROAD does not know `report_worst_slack -corner`. flow/sta.tcl runs once a corner with
+that corner's library alone, as sign-off times one corner at a time.
