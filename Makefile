@@ -26,9 +26,9 @@ flow:
 	signoff sim signoff/sultdc.toml flow --corner tt_27C_1v80
 
 # controller with the product's START, for the power-up run
-$(POWERUP_COSIM): benches/powerup_ctrl.sv rtl/sultdc_ctrl.sv
+$(POWERUP_COSIM): sim/ctrl_cosim.sv rtl/sultdc_ctrl.sv
 	mkdir -p build/cosim
-	iverilog -g2012 -s ctrl_powerup -o $@ benches/powerup_ctrl.sv rtl/sultdc_ctrl.sv
+	iverilog -g2012 -s ctrl_cosim -Pctrl_cosim.START=1536 -o $@ sim/ctrl_cosim.sv rtl/sultdc_ctrl.sv
 
 # sensor_core drawn, then Magic's extraction with the pocket diodes
 layout:

@@ -28,55 +28,54 @@ CFC2 to CFC1 from one shared current, then counts f2 over 2^N periods of f1, so 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 00851a3 on 2026-12-23 (the final
-commit differs from it only in documents). It took 20.5 minutes of wall time and 114 CPU minutes on eight cores.
-The core is held on its extracted layout with the drawn pocket diodes; the CFCs, the interface cells and the
-wires between blocks are schematic. The Python model and the controller's bench, reset test and flow are not
-built yet. Rows still open stand in signoff/pending with their reasons, and CI prints that list; the run ends
-SIGNOFF OPEN.
+The figures below come from `signoff sim` runs of each bench at each corner on 2026-12-23, on the commit that
+merged the repaired CFC (CFCs with mirrors by unit count, schematic, and the core on its extracted layout with the
+drawn pocket diodes), and the CI run named under the table repeats them. The [datasheet](doc/datasheet.md) gives
+every row with its margin. Rows still open stand in signoff/pending with their reasons, and CI prints that list.
 
-| Row (bench) | Limit | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 | Source | Status |
+| Row (bench) | Limit | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 | View | Status |
 |---|---|---|---|---|---|---|
 | temp_error (ratio) | ≤ 1.0 °C | 0.62 | 0.92 | 0.43 | extracted layout | met |
 | slope (ratio) | ≥ 0.009 /°C | 0.00921 | 0.00930 | 0.00914 | extracted layout | met |
+| f1_cold (oscillator, 0 °C) | ≥ 500 Hz | | 1663 | | schematic | met |
+| cfc_ratio_error (cfc_trim, worst of 10 samples) | ≤ 0.4 % | 0.201 | 0.243 | 0.208 | schematic | met, 30 of 30 |
+| search_code (model) | ≤ 1 code | 1 | 1 | 1 | model | met |
+| power (power) | ≤ 100 nW | 73.5 | | | schematic | met |
+| inaccuracy (model, N = 10) | ≤ 2.0 °C | 1.70 | 2.25 | 1.98 | model | open at ss (and at ff in make sweeps) |
+| inaccuracy_stretch (model) | ≤ 1.0 °C | 1.70 | 2.25 | 1.98 | model | stretch, printed |
+| supply_sensitivity (supply) | ≤ 4 °C/V | 0.39 | 0.16 | 2.14 | schematic | stretch, met |
+| model_agreement (model) | ≤ 1 % | 0.027 | 0.011 | 0.035 | model and schematic | met |
+| convert_typical, convert_corners (whole) | ≤ 1 count | 0.17 | 0.12 | 0.30 | schematic, logic in co-simulation | met |
+| logic_bench (logic) | 0 failures | 0 of 33 cases | | | logic | met |
+| logic_reset (reset) | 0 outputs | 0 | | | logic | met |
+| flow_violations, flow_setup, flow_hold (flow) | 0, ≥ 0 ns, ≥ 0 ns | 0, 797.5, 0.19 | | | routed controller, slow and fast | met |
 | pocket_leakage (divider, 70 °C) | ≤ 1 % | 0.22 | 0.38 | 0.13 | extracted layout | met |
-| vds1_tracking (ratio, own row) | ≤ 3 % | 0.94 | 1.08 | 0.81 | extracted layout | met |
-| f1_cold (oscillator, 0 °C) | ≥ 500 Hz | | 1561 | | schematic | met |
-| power (power) | ≤ 100 nW | 75.6 | | | schematic | met |
-| cfc_ratio_error (cfc_trim, worst of 10 samples) | ≤ 0.4 % | 0.230 | 0.254, 2 samples without a figure | 0.154, 3 samples without a figure | schematic | open |
-| convert_typical, convert_corners (whole) | ≤ 1 count | 0.23 | 0.04 | 0.14 | schematic | met from power-good (see below) |
-| supply_sensitivity (supply, stretch) | ≤ 4 °C/V | 1.02 | 0.52 | 1.81 | schematic | printed |
-| f2f1_tracking (tracking, own row) | ≤ 0.3 °C | 1.31 | 1.49 | 0.89 | schematic | open |
-| oscillator_period_spread (tracking, own row) | ≤ 0.2 % | 0.23 | 0.28 | 0.29 | schematic | open |
-| cfc_decision_share (cfc_cell, own row) | ≤ 5 % | 18.3 | 15.5 | 25.0 | schematic | open |
-| lock_phase (lock, own row) | ≤ 0.5 half LSB | 0.95 | | | schematic | open |
-| lock_pull (lock, own row) | ≤ 1 quarter LSB | 0.38 | | | schematic | met |
-| whole_readout_drift (whole, own row) | ≤ 0.2 % | −0.006 | 2.74 | 0.15 | schematic | open at ss |
-| whole_ratio_vs_current (whole, own row) | ≤ 8 % | 15.9 | 19.4 | 12.2 | schematic | open |
-| start_margin (settle, own row) | ≥ 0 periods | 1397 | 1032 | 1367 | schematic | met |
-| search_code, inaccuracy, model_agreement | model | | | | | not built |
-| logic_bench, logic_reset, flow rows | logic | | | | | not built |
+| f2f1_tracking (model, own row) | ≤ 0.3 °C | 0.280 | 0.097 | 0.345 | schematic | open at ff |
+| oscillator_period_spread (model, own row) | ≤ 0.2 % | 0.241 | 0.186 | 0.394 | schematic | open at tt and ff |
+| cfc_decision_share (cfc_cell, own row) | ≤ 5 % | 18.9 | 16.1 | 25.6 | schematic | open |
+| lock_phase, lock_pull (lock, own rows) | ≤ 0.5 half LSB, ≤ 1 quarter LSB | 1.66, 0.65 | | | schematic | lock_phase open |
+| whole_ratio_vs_current (whole, own row) | ± 8 % | 5.1 | 6.7 | 3.1 | schematic | met |
+| whole_readout_drift (whole, own row) | ± 0.2 % | −0.011 | 3.09 | 0.037 | schematic | open at ss |
 
-Margins follow from the limits in the second column. Five of the thirty trim samples gave no figure: three
-at ff, whose untrimmed run was sized for the fifth cut's shorter period, and two at ss, whose kicked operating
-point failed on both solvers (doc/failures.md). The whole bench starts the analog top from its DC
-operating point with one cell of each ring kicked and raises power-good four cal periods later, so the
-conversion rows hold from power-good, not from a supply ramp (pending row whole_power_up). A supply ramp costs
-hundreds of CPU seconds before the rings reach their cal period and the divider then needs up to 520 cal
-periods, which the settle bench holds against START. The start-up bench (`make startup`, outside CI, results in
-doc/results/startup.md, run on the fifth cut) shows both rings starting from the ramp at every corner, with a
-few extra edges at ss and ff while each comparator's reference climbs through its filter.
+The pocket_leakage figures are from the last landing's CI run, since the core did not change. On the model
+bench the 3σ figure comes from 200 mismatch draws (seed 20261222) of the plan's mismatch budgets, each trimmed at
+0 and 60 °C. At N = 10 one count is about 0.4 °C, and the quantization of the readout and of res takes about
+0.9 °C each of the 3σ figure, so the row misses at ss and holds at N = 13 (1.97 °C). The resolution estimate from
+.noise is 0.04 °C rms at N = 10 (an estimate, since ngspice has no periodic noise analysis).
 
-The sixth cut of the CFCs shares one charging source a ring, steered between its cells, which took most of
-the temperature bow out of f2/f1 (3.6 °C on the fifth cut) and halved the pull between the rings. The
-comparator decision still takes 15 to 25 % of each ramp, which leaves about 1 °C of f2/f1 tracking error.
-The crossings of the specification's ranges are in doc/crossings.md, the lock bench at its corners in
-doc/results/lock.md, and the design failures with their attempts in doc/failures.md.
+CI_RUN_NOTE
+
+Start-up from a supply ramp is shown outside CI by `make powerup` (doc/results/powerup.md): the whole analog
+top and the controller with its own START of 1,536 converted to within 0.52 counts at tt and 0.31 at ff with no
+extra clock edge. The whole bench in CI starts from the kicked operating point with a START of 16, so its
+conversion rows hold from power-good. Each output stage's gate line sits 3 to 9 mV off its diode line after the
+ramp, over the 0.3 mV that the power-up configuration asks for (pending row powerup_gate_line).
 
 ## Use
 
 You need the sign-off command `signoff`, installed on the machine, besides ngspice (with XSPICE and d_cosim),
-Icarus Verilog and the SKY130 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off.
+Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with Yosys and the OpenROAD flow scripts under $FLOW_HOME, and
+the SKY130 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off.
 A run that ends SIGNOFF OPEN has failed items, each of them on the pending list (signoff/pending), which CI
 prints.
 
@@ -84,11 +83,15 @@ prints.
 |---|---|
 | `make convert` | builds the co-simulated controller and the drawn core, and runs the whole-circuit conversion at typical, printing its trim code, res, sat, readout and the 64·f2/f1 it is judged against |
 | `make whole` | the whole-circuit conversion at every corner, one after the other (CI runs it within `signoff run`) |
+| `make powerup` | the whole analog top and the controller with the RTL's START from a supply ramp to a latched count at every corner (signoff/extra/powerup.toml), outside CI, one to two CPU hours a corner on three cores |
+| `make sweeps` | the model bench's block runs at every corner, then the model from 0 to 70 °C in 1 °C steps at N = 10 and 13 with 500 mismatch draws, recorded in doc/results/sweeps.md |
+| `make logic`, `make reset`, `make flow` | the controller's self-checking bench and reset test in Icarus, and its run through the stock OpenROAD flow for sky130hd at the slow and fast corners |
 | `make startup` | the start-up bench at every corner: the whole analog top from a supply ramp (signoff/extra/startup.toml), outside CI |
 | `make lock-corners` | the lock bench at ss and ff, which CI leaves out |
 | `make crossings-cfc` | the CFC benches at the crossings of the specification's ranges (signoff/extra/crossings_cfc.toml) |
 | `make layout` | draws sensor_core into build/layout/sensor_core.gds and writes its extraction with the drawn pocket diodes to build/extracted/sensor_core_pockets.spice |
 | `$PYTHON_EXE layout/picture.py` | draws doc/sensor_core_layout.png from the built GDS |
+| `python3 scripts/record_ratio.py`, `python3 scripts/record_model_blocks.py`, `python3 scripts/datasheet_plots.py` | record the ratio sweeps and the model bench's ring and trim-bank figures under doc/results, then draw the datasheet's plots into doc/figures |
 | `make test` | runs the project's own tests, then `signoff run` on each configuration in signoff/, and prints the pending list (this is what CI runs) |
 
 Python packages: numpy, scipy, pytest and matplotlib, from PyPI.
@@ -99,11 +102,14 @@ Python packages: numpy, scipy, pytest and matplotlib, from PyPI.
 |---|---|
 | analog/ | one SPICE subcircuit a block (divider, stv_gen, atv_gen, sensor_core, cfc) and the top level sultdc_analog.spice |
 | benches/ | one ngspice deck a bench, named as in the rows, with the post scripts and the shared clock measurements |
-| rtl/, sim/ | the controller and its d_cosim wrapper |
+| rtl/, sim/ | the controller, its d_cosim wrapper, its self-checking testbench and its reset test |
+| model/ | the Python model: the sensing law, the CFCs, the controller's search count for count, mismatch and the temperature sweeps |
+| flow/ | the controller's OpenROAD flow configuration, constraints and per-corner timing script |
+| scripts/ | the co-simulation build and the generators of the recorded results and the datasheet's plots |
 | layout/ | the sensor_core drawing script, its pocket extraction and its picture |
 | signoff/ | the configurations run by CI (sultdc, sensor_core, crossings), the copied limits, the pending list, and extra/ with the configurations run outside CI |
-| doc/ | the design review table, the design failures, the crossings and results/ (recorded runs outside CI) |
-| tests/ | pytest tests of the measurements and the smoke test; cases/ and faults/ hold inputs written here |
+| doc/ | the datasheet, the design review table, the design failures, the crossings, figures/ (the datasheet's plots) and results/ (recorded runs outside CI) |
+| tests/ | pytest tests of the measurements, the model, the flow parser and the smoke test; cases/ and faults/ hold inputs written here |
 
 ## The drawn core
 

@@ -56,11 +56,13 @@ and are not brought out.
 |---|---|---|---|---|---|
 | tt_27C_1v80 | 76.9 µs | 78.9 µs | 0.67 s | 73.5 nW | 49.5 nJ |
 | ss_0C_1v62 | 621 µs | 603 µs | 5.41 s | 7.8 nW | 42 nJ |
-| ff_70C_1v98 | FF_CAL | FF_READ | FF_CONV | FF_POWER | FF_ENERGY |
+| ff_70C_1v98 | 7.59 µs | not measured | not measured | not measured | not measured |
 
 The periods and power come from the power bench (`signoff sim signoff/sultdc.toml power --corner C`, schematic
 CFCs, extracted core, 2026-12-23), which runs the whole analog top in cal and readout and weights the two
-phases to an N = 10 conversion. Each further step of NSEL doubles the readout's share. The specification
+phases to an N = 10 conversion. Each further step of NSEL doubles the readout's share. At ff the bench's
+readout window, sized for the typical corner's ratio of readout to cal period, ended before its thirteenth
+ring edge, so only the cal period was measured there. The specification
 holds power at typical alone.
 
 ## Using the count
@@ -88,7 +90,30 @@ These are the model bench's ring runs (schematic CFCs, extracted core, 2026-12-2
 Every row of the specification with its limit, figure and the view that made it. The figures come from the
 runs named under the table. Margin is the distance to the limit in the limit's unit at the worst corner.
 
-PERFORMANCE_TABLE
+| Row | Limit | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 | Margin | View | Run |
+|---|---|---|---|---|---|---|---|
+| Temperature error of I2/I1 after trim | ≤ 1.0 °C | 0.62 | 0.92 | 0.43 | 0.08 °C | extracted layout | ratio |
+| Slope of I2/I1 | ≥ 0.009 /°C | 0.00921 | 0.00930 | 0.00914 | 0.00014 /°C | extracted layout | ratio |
+| Divider pocket leakage at 70 °C | ≤ 1 % | 0.22 | 0.38 | 0.13 | 0.62 % | extracted layout | divider |
+| f1 at 0 °C, slow corner | ≥ 500 Hz | | 1663 | | 1163 Hz | schematic | oscillator |
+| CFC ratio error at the best code, 10 samples a corner | ≤ 0.4 % | 0.201 | 0.243 | 0.208 | 0.16 % | schematic | cfc_trim |
+| Untrimmed CFC ratio error, worst sample | printed | 2.16 | 2.51 | 1.93 | | schematic | cfc_trim |
+| Search code against the best | ≤ 1 code | 1 | 1 | 1 | 0 | model | model |
+| Analog supply power, N = 10 | ≤ 100 nW | 73.5 | | | 26.5 nW | schematic | power |
+| Inaccuracy at 3σ after trim, N = 10 | ≤ 2.0 °C | 1.70 | 2.25 | 1.98 | −0.25 °C, unmet | model | model |
+| Inaccuracy at 3σ after trim, N = 13 | printed | 1.30 | 1.97 | 1.68 | | model | model |
+| Inaccuracy at 3σ, stretch | ≤ 1.0 °C | 1.70 | 2.25 | 1.98 | unmet | model | model |
+| Supply sensitivity, stretch | ≤ 4 °C/V | 0.39 | 0.16 | 2.14 | 1.86 °C/V | schematic | supply |
+| Model against transistors, f2/f1 at 27 °C | ≤ 1 % | 0.027 | 0.011 | 0.035 | 0.96 % | model and schematic | model |
+| Readout count against 64·f2/f1, whole circuit | ≤ 1 count | 0.17 | 0.12 | 0.30 | 0.70 counts | schematic, logic in co-simulation | whole |
+| Controller bench failures | 0 | 0 | | | | logic (Icarus) | logic |
+| Unknown outputs after reset | 0 | 0 | | | | logic (Icarus) | reset |
+| Routing violations, worst setup and hold slack | 0, ≥ 0, ≥ 0 ns | 0, 797.5, 0.19 | | | 0.19 ns hold | routed controller, sky130hd slow and fast | flow |
+
+Each run is `signoff sim signoff/sultdc.toml BENCH --corner C` on 2026-12-23, with the CFCs' mirrors by unit
+count. The divider figures are from the last landing's CI run, on the same core. The project's own rows
+(tracking, period spread, decision share, lock and the whole run's search rows) are in the README's table, and
+those still open, with the inaccuracy row, stand in signoff/pending.
 
 ## Curves
 

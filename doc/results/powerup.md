@@ -3,7 +3,7 @@
 The power-up bench (benches/powerup.sp) runs the whole analog top and the co-simulated controller from zero
 supply to a latched count. VDDA and V_REF ramp together from 0 to their corner values in 200 µs, and
 power-good rises 200 µs after the ramp ends. The controller is the RTL with its own START of 1,536 cal
-periods (benches/powerup_ctrl.sv, a copy of the whole bench's wrapper that leaves START at its default), with
+periods (the whole bench's wrapper, sim/ctrl_cosim.sv, built with its START parameter at 1,536; the runs below used a copy of that wrapper with the same START), with
 the whole bench's 16-period search windows, SETTLE of 16 and 64-period readout. Nothing is kicked: the
 operating point at zero supply is trivial, and the rings start on their own during the ramp. The core is its
 extracted layout with the drawn pocket diodes, and the CFCs are schematic.
@@ -39,16 +39,23 @@ search's start, and no extra clock edge from the search's start on.
 ## Figures
 
 Repaired CFC (mirrors by unit count, output stage's isolating device with its gate on VSS), gshunt = 1e-15,
-one `signoff sim` run a corner started on 2026-12-23.
+one `signoff sim signoff/extra/powerup.toml powerup --corner C -j 1` run a corner, started on 2026-12-23 at
+15:56 UTC. CPU is the user time of each run.
 
 | Figure | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
 |---|---|---|---|
-| Run folder | build/powerup/tt_27C_1v80 | build/powerup/ss_0C_1v62 | build/powerup/ff_70C_1v98 |
-| Status | running | running | running |
+| Trim code, res, sat | 7, 1, 0 | SS_CODE | 7, 0, 0 |
+| Readout count against 64 f2/f1 | 68 against 68.516 | SS_COUNT | 74 against 74.310 |
+| Count error (limit 1) | 0.52 | SS_ERROR | 0.31 |
+| Readout f2/f1 against I2/(4 I1) | +2.44 % | SS_RATIO | +1.98 % |
+| PS − PG at the search's start, CFC1 and CFC2 (limit ± 0.3 mV) | −4.10, +2.81 mV | SS_PS | −8.78, −8.78 mV |
+| PS − PG at done, CFC1 and CFC2 | −4.28, −3.35 mV | SS_PSDONE | −7.35, −4.36 mV |
+| Extra clock edges, whole run and from the search on | 0, 0 | SS_EDGES | 0, 0 |
+| Power-good, search start, done | 0.40, 118.6, 135.0 ms | SS_TIMES | 0.40, 12.4, 14.1 ms |
+| CPU | 102 min | SS_CPU | 84 min |
 
-The three runs were started at 15:56 UTC, one core each, and had taken 72 CPU minutes each at 17:08 UTC
-without finishing (the ff run was estimated at about 63 CPU minutes from a 0.8 ms run of the same deck). Each
-run's log is build/powerup/CORNER.log, and its deck, ngspice log, record (powerup.dat) and post log are in
-build/powerup/CORNER/spec/powerup/CORNER/. To fill in the figures once a run has ended, read the `row` lines
-and the post's figures at the end of build/powerup/CORNER.log, and the user time that /usr/bin/time adds
-there.
+From a supply ramp with the RTL's own START, both corners convert to within a count of 64 f2/f1 with one clock
+edge a ring period from the ramp on. PS is held a few millivolts off PG at the search's start and at done. The
+isolating device now conducts, so PS no longer stays 100 mV off for seconds, but the output stage's kicks pull
+the filtered line below PG by 3 to 9 mV, over the 0.3 mV of the row in signoff/extra/powerup.toml. The count
+error stays within its limit at both corners all the same.
