@@ -165,6 +165,20 @@ def nodesets():
     ])
 
 
+CLOCK_LOADS = """* clock buffers and wire loads as in the top level
+xclk1 out1 0 0 vdda vdda clk1 sky130_fd_sc_hd__buf_2
+xclk2 out2 0 0 vdda vdda clk2 sky130_fd_sc_hd__buf_2
+cclk1 clk1 0 5f
+cclk2 clk2 0 5f
+cw_out1 out1 0 5f
+cw_out2 out2 0 5f
+cw_bias2 bias2 0 20f
+cw_vref2 vref2 0 20f
+cw_i1 i1 0 10f
+cw_i2 i2 0 10f
+"""
+
+
 def deck(schedule, stop, step, transient=True, states=None, cal=True, stopped=(), control=""):
     """Core and both CFCs, in cal mode unless told, started from a checked operating point with one cell of each
     ring kicked.
@@ -193,18 +207,7 @@ xcore vref vdda 0 i1 i2 vref2 sensor_core
 xcfc1 vdda 0 i1 bias1 bias2 cal 0 0 0 0 vdda {vref2['xcfc1']} out1 cfc_k4
 xcfc2 vdda 0 i2 bias2 bias2 0 trim0 trim1 trim2 trim3 trim4 {vref2['xcfc2']} out2 cfc
 
-* clock buffers and wire loads as in the top level
-xclk1 out1 0 0 vdda vdda clk1 sky130_fd_sc_hd__buf_2
-xclk2 out2 0 0 vdda vdda clk2 sky130_fd_sc_hd__buf_2
-cclk1 clk1 0 5f
-cclk2 clk2 0 5f
-cw_out1 out1 0 5f
-cw_out2 out2 0 5f
-cw_bias2 bias2 0 20f
-cw_vref2 vref2 0 20f
-cw_i1 i1 0 10f
-cw_i2 i2 0 10f
-cw_cal cal 0 10f
+{CLOCK_LOADS}cw_cal cal 0 10f
 cw_trim0 trim0 0 5f
 cw_trim1 trim1 0 5f
 cw_trim2 trim2 0 5f

@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from cfc_trim import (KLU, SPICEINIT, child_cpu, core_separator, kick, ngspice, nodesets, pocket_resets, printed,
+from cfc_trim import (CLOCK_LOADS, KLU, SPICEINIT, child_cpu, core_separator, kick, ngspice, nodesets, pocket_resets, printed,
                       simulate, trim_sources, window_ratios)
 from measure import MeasureError, crossings, print_figures, read_table
 
@@ -93,18 +93,7 @@ vsense2 cfc_i2 i2 0
 xcfc1 vdda 0 cfc_i1 bias1 bias2 0 0 0 0 0 vdda {cfc1_vref2} out1 cfc_k4
 xcfc2 vdda 0 cfc_i2 bias2 bias2 0 {trim} {cfc2_vref2} out2 cfc
 
-* clock buffers and wire loads as in the top level
-xclk1 out1 0 0 vdda vdda clk1 sky130_fd_sc_hd__buf_2
-xclk2 out2 0 0 vdda vdda clk2 sky130_fd_sc_hd__buf_2
-cclk1 clk1 0 5f
-cclk2 clk2 0 5f
-cw_out1 out1 0 5f
-cw_out2 out2 0 5f
-cw_bias2 bias2 0 20f
-cw_vref2 vref2 0 20f
-cw_i1 i1 0 10f
-cw_i2 i2 0 10f
-"""
+{CLOCK_LOADS}"""
 
 
 def core_deck(separator):
