@@ -66,9 +66,9 @@ bench the 3σ figure comes from 200 mismatch draws (seed 20261222) of the plan's
 CI_RUN_NOTE
 
 Start-up from a supply ramp is shown outside CI by `make powerup` (doc/results/powerup.md): the whole analog
-top and the controller with its own START of 1,536 converted to within 0.52 counts at tt and 0.31 at ff with no
-extra clock edge. The whole bench in CI starts from the kicked operating point with a START of 16, so its
-conversion rows hold from power-good. Each output stage's gate line sits 3 to 9 mV off its diode line after the
+top and the controller with its own START of 1,536 converted to within 0.52, 0.33 and 0.31 counts at tt, ss and
+ff, with no extra clock edge from the search's start on. The whole bench in CI starts from the kicked operating point with a START of 16, so its
+conversion rows hold from power-good. Each output stage's gate line sits 0.9 to 8.8 mV off its diode line after the
 ramp, over the 0.3 mV that the power-up configuration asks for (pending row powerup_gate_line).
 
 ## Use

@@ -148,7 +148,9 @@ own pockets in one deep n-well, and the 50 divider stages in a second.
 No block is a feedback amplifier or self-biased. V_REF and PGOOD come from outside, the generators are a
 divider, a stack and a cascode, and each comparator runs open loop, so no stability row applies. The rings
 start on their own from a supply ramp. Start-up from a ramp to a calibrated count is shown by the recorded
-power-up run (doc/results/powerup.md), and the divider's settling against START by the settle bench.
+power-up run (doc/results/powerup.md), which converted within 0.52, 0.33 and 0.31 counts of 64·f2/f1 at tt, ss
+and ff with the RTL's own START, and the divider's settling against START by the settle bench (1,055 cal periods
+to spare at ss).
 
 ## Silicon risks
 

@@ -44,18 +44,19 @@ one `signoff sim signoff/extra/powerup.toml powerup --corner C -j 1` run a corne
 
 | Figure | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
 |---|---|---|---|
-| Trim code, res, sat | 7, 1, 0 | SS_CODE | 7, 0, 0 |
-| Readout count against 64 f2/f1 | 68 against 68.516 | SS_COUNT | 74 against 74.310 |
-| Count error (limit 1) | 0.52 | SS_ERROR | 0.31 |
-| Readout f2/f1 against I2/(4 I1) | +2.44 % | SS_RATIO | +1.98 % |
-| PS − PG at the search's start, CFC1 and CFC2 (limit ± 0.3 mV) | −4.10, +2.81 mV | SS_PS | −8.78, −8.78 mV |
-| PS − PG at done, CFC1 and CFC2 | −4.28, −3.35 mV | SS_PSDONE | −7.35, −4.36 mV |
-| Extra clock edges, whole run and from the search on | 0, 0 | SS_EDGES | 0, 0 |
-| Power-good, search start, done | 0.40, 118.6, 135.0 ms | SS_TIMES | 0.40, 12.4, 14.1 ms |
-| CPU | 102 min | SS_CPU | 84 min |
+| Trim code, res, sat | 7, 1, 0 | 11, 0, 0 | 7, 0, 0 |
+| Readout count against 64 f2/f1 | 68 against 68.516 | 64 against 63.672 | 74 against 74.310 |
+| Count error (limit 1) | 0.52 | 0.33 | 0.31 |
+| Readout f2/f1 against I2/(4 I1) | +2.44 % | −0.94 % | +1.98 % |
+| PS − PG at the search's start, CFC1 and CFC2 (limit ± 0.3 mV) | −4.10, +2.81 mV | −2.12, +0.91 mV | −8.78, −8.78 mV |
+| PS − PG at done, CFC1 and CFC2 | −4.28, −3.35 mV | −2.40, +1.16 mV | −7.35, −4.36 mV |
+| Extra clock edges, whole run and from the search on | 0, 0 | 1 (clk1, before the search), 0 | 0, 0 |
+| Power-good, search start, done | 0.40, 118.6, 135.0 ms | 0.40, 733.0, 863.6 ms | 0.40, 12.4, 14.1 ms |
+| CPU | 102 min | 116 min | 84 min |
 
-From a supply ramp with the RTL's own START, both corners convert to within a count of 64 f2/f1 with one clock
-edge a ring period from the ramp on. PS is held a few millivolts off PG at the search's start and at done. The
-isolating device now conducts, so PS no longer stays 100 mV off for seconds, but the output stage's kicks pull
-the filtered line below PG by 3 to 9 mV, over the 0.3 mV of the row in signoff/extra/powerup.toml. The count
-error stays within its limit at both corners all the same.
+From a supply ramp with the RTL's own START, every corner converts to within a count of 64 f2/f1, with one clock
+edge a ring period from the search's start on. At ss clk1 gave one extra edge while the rings started, well
+before the search. PS is held a few millivolts off PG at the search's start and at done. The
+isolating device now conducts, so PS no longer stays 100 mV off for seconds, but the filtered line still sits 0.9 to
+8.8 mV off PG, over the 0.3 mV of the row in signoff/extra/powerup.toml. The count error stays within its
+limit at every corner all the same.
