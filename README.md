@@ -28,10 +28,11 @@ CFC2 to CFC1 from one shared current, then counts f2 over 2^N periods of f1, so 
 
 ## Results
 
-The figures below come from `signoff sim` runs of each bench at each corner on 2026-12-23, on the commit that
-merged the repaired CFC (CFCs with mirrors by unit count, schematic, and the core on its extracted layout with the
-drawn pocket diodes), and the CI run named under the table repeats them. The [datasheet](doc/datasheet.md) gives
-every row with its margin. Rows still open stand in signoff/pending with their reasons, and CI prints that list.
+The figures below come from one run of `.ci/run` on a fresh clone of commit 1a9141e on 2026-12-23, with an
+empty HOME and CI=true. The CFCs (mirrors by unit count) and the interface cells are schematic, and the core is
+its extracted layout with the drawn pocket diodes. The [datasheet](doc/datasheet.md) gives every row with its
+margin. Rows still open stand in signoff/pending with their reasons, CI prints that list, and the run ends
+SIGNOFF OPEN.
 
 | Row (bench) | Limit | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 | View | Status |
 |---|---|---|---|---|---|---|
@@ -53,17 +54,21 @@ every row with its margin. Rows still open stand in signoff/pending with their r
 | f2f1_tracking (model, own row) | ≤ 0.3 °C | 0.280 | 0.097 | 0.345 | schematic | open at ff |
 | oscillator_period_spread (model, own row) | ≤ 0.2 % | 0.241 | 0.186 | 0.394 | schematic | open at tt and ff |
 | cfc_decision_share (cfc_cell, own row) | ≤ 5 % | 18.9 | 16.1 | 25.6 | schematic | open |
-| lock_phase, lock_pull (lock, own rows) | ≤ 0.5 half LSB, ≤ 1 quarter LSB | 1.66, 0.65 | | | schematic | lock_phase open |
+| lock_phase, lock_pull (lock, own rows) | ≤ 0.5 half LSB, ≤ 1 quarter LSB | 1.90, 0.49 | | | schematic | lock_phase open |
 | whole_ratio_vs_current (whole, own row) | ± 8 % | 5.1 | 6.7 | 3.1 | schematic | met |
 | whole_readout_drift (whole, own row) | ± 0.2 % | −0.011 | 3.09 | 0.037 | schematic | open at ss |
 
-The pocket_leakage figures are from the last landing's CI run, since the core did not change. On the model
+On the model
 bench the 3σ figure comes from 200 mismatch draws (seed 20261222) of the plan's mismatch budgets, each trimmed at
 0 and 60 °C. At N = 10 one count is about 0.4 °C, and the quantization of the readout and of res takes about
 0.9 °C each of the 3σ figure, so the row misses at ss and holds at N = 13 (1.97 °C). The resolution estimate from
 .noise is 0.04 °C rms at N = 10 (an estimate, since ngspice has no periodic noise analysis).
 
-CI_RUN_NOTE
+That CI run exited 0 with SIGNOFF OPEN after 37.5 minutes of wall time and 177 CPU minutes (10,525 s user and
+116 s system) on eight cores, with every bench under its time limit. The longest runs (the whole bench at ss,
+22.5 CPU minutes, and the model bench at ff, 10.2) took a third of their limits. CI is over its aim of 120 CPU
+minutes, and the ring's cost sets that (pending row ci_cpu). The same benches run one at a time by `signoff sim`
+gave the same figures, except lock_phase and lock_pull (1.66 and 0.65), and took about 169 CPU minutes.
 
 Start-up from a supply ramp is shown outside CI by `make powerup` (doc/results/powerup.md): the whole analog
 top and the controller with its own START of 1,536 converted to within 0.52, 0.33 and 0.31 counts at tt, ss and

@@ -302,8 +302,8 @@ is run again at 1.1 times the longest period it saw, up to three times, and late
 periods.
 
 ### The cell's low level read as a missing unit
-At ss the delay cell's output stays at 1.36 mV while its capacitor charges (cfc_cell), and signoff took the
-figure for one printed without its unit prefix against the 50 mV limit and left the row unmeasured. The bench
+At ss the delay cell's output stays about 1.4 mV below VSS while its capacitor charges (cfc_cell), and signoff
+took the figure for one printed without its unit prefix against the 50 mV limit and left the row unmeasured. The bench
 lists cell_low_mv under as_printed.
 
 ## Model and its bench
