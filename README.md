@@ -56,11 +56,11 @@ SIGNOFF OPEN.
 | cfc_decision_share (cfc_cell, own row) | ≤ 5 % | 18.9 | 16.1 | 25.6 | schematic | open |
 | lock_phase, lock_pull (lock, own rows) | ≤ 0.5 half LSB, ≤ 1 quarter LSB | 1.90, 0.49 | | | schematic | lock_phase open |
 | whole_ratio_vs_current (whole, own row) | ± 8 % | 5.1 | 6.7 | 3.1 | schematic | met |
-| whole_readout_drift (whole, own row) | ± 0.2 % | −0.011 | 3.09 | 0.037 | schematic | open at ss |
+| whole_trim_fit (whole, own row) | ≤ 1.5 codes | 0.08 | 1.68 | 0.08 | schematic | open at ss |
+| whole_readout_drift (whole, own row) | ± 0.2 % | −0.011 | 3.09 | 0.037 | schematic | open at ss, one extra clk2 edge |
 
-On the model
-bench the 3σ figure comes from 200 mismatch draws (seed 20261222) of the plan's mismatch budgets, each trimmed at
-0 and 60 °C. At N = 10 one count is about 0.4 °C, and the quantization of the readout and of res takes about
+On the model bench the 3σ figure comes from 200 mismatch draws (seed 20261222) of the plan's mismatch budgets,
+each trimmed at 0 and 60 °C. At N = 10 one count is about 0.4 °C, and the quantization of the readout and of res takes about
 0.9 °C each of the 3σ figure, so the row misses at ss and holds at N = 13 (1.97 °C). The resolution estimate from
 .noise is 0.04 °C rms at N = 10 (an estimate, since ngspice has no periodic noise analysis).
 
@@ -72,9 +72,9 @@ gave the same figures, except lock_phase and lock_pull (1.66 and 0.65), and took
 
 Start-up from a supply ramp is shown outside CI by `make powerup` (doc/results/powerup.md): the whole analog
 top and the controller with its own START of 1,536 converted to within 0.52, 0.33 and 0.31 counts at tt, ss and
-ff, with no extra clock edge from the search's start on. The whole bench in CI starts from the kicked operating point with a START of 16, so its
-conversion rows hold from power-good. Each output stage's gate line sits 0.9 to 8.8 mV off its diode line after the
-ramp, over the 0.3 mV that the power-up configuration asks for (pending row powerup_gate_line).
+ff, with no extra clock edge from the search's start on. The whole bench in CI starts from the kicked operating
+point with a START of 16, so its conversion rows hold from power-good. Each output stage's gate line sits 0.9 to
+8.8 mV off its diode line after the ramp, over the 0.3 mV that the power-up configuration asks for (pending row powerup_gate_line).
 
 ## Use
 
