@@ -13,14 +13,20 @@ rreference reference vref 10k
 xcore vref vdda 0 i1 i2 vref2 sensor_core
 
 * CFC input diodes, each fed through its own ammeter
-* Copies of the CFCs' self-cascoded input pairs: long upper device, short lower device, one gate on the
-* drain. CFC1's diode has a quarter of CFC2's W/L, which sets the I1 node lower than I2's.
+* Copies of the converters' diodes, each a count of the CFC's mirror unit (8.25/8 over 8.25/1): one for CFC1,
+* four for CFC2, so that each node sits where the CFC holds it.
 vmeas1 vdda load1 0
 xupper1 mid1 i1 load1 vdda sky130_fd_pr__pfet_01v8 w=8.25 l=8 ad=2.39 as=2.39 pd=17.08 ps=17.08
 xlower1 i1 i1 mid1 vdda sky130_fd_pr__pfet_01v8 w=8.25 l=1 ad=2.39 as=2.39 pd=17.08 ps=17.08
 vmeas2 vdda load2 0
-xupper2 mid2 i2 load2 vdda sky130_fd_pr__pfet_01v8 w=33 l=8 ad=9.57 as=9.57 pd=66.58 ps=66.58
-xlower2 i2 i2 mid2 vdda sky130_fd_pr__pfet_01v8 w=33 l=1 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xupper2 mid2 i2 load2 vdda sky130_fd_pr__pfet_01v8 w=8.25 l=8 ad=2.39 as=2.39 pd=17.08 ps=17.08
+xlower2 i2 i2 mid2 vdda sky130_fd_pr__pfet_01v8 w=8.25 l=1 ad=2.39 as=2.39 pd=17.08 ps=17.08
+xupper3 mid3 i2 load2 vdda sky130_fd_pr__pfet_01v8 w=8.25 l=8 ad=2.39 as=2.39 pd=17.08 ps=17.08
+xlower3 i2 i2 mid3 vdda sky130_fd_pr__pfet_01v8 w=8.25 l=1 ad=2.39 as=2.39 pd=17.08 ps=17.08
+xupper4 mid4 i2 load2 vdda sky130_fd_pr__pfet_01v8 w=8.25 l=8 ad=2.39 as=2.39 pd=17.08 ps=17.08
+xlower4 i2 i2 mid4 vdda sky130_fd_pr__pfet_01v8 w=8.25 l=1 ad=2.39 as=2.39 pd=17.08 ps=17.08
+xupper5 mid5 i2 load2 vdda sky130_fd_pr__pfet_01v8 w=8.25 l=8 ad=2.39 as=2.39 pd=17.08 ps=17.08
+xlower5 i2 i2 mid5 vdda sky130_fd_pr__pfet_01v8 w=8.25 l=1 ad=2.39 as=2.39 pd=17.08 ps=17.08
 
 * start the loads near their diode voltage
 .nodeset v(i1)={vdd-0.75} v(i2)={vdd-0.75}

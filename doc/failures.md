@@ -278,7 +278,9 @@ pfet_01v8 does not scale with width at these currents. Every ratio is now a coun
 (8.25/8 over 8.25/1 µm), repeated as separate instances: CFC1's diode 1, CFC2's 4, each source 2, each tail
 reference 1. CFC1's gain is now 4.003 to 4.007 and the tracking error 0.28, 0.10 and 0.35 °C at tt, ss and ff
 (model bench, schematic CFCs, extracted core), against 1.08, 1.39 and 1.25 on the sixth cut. f2/f1 still falls
-0.02 to 0.40 % below I2/(4·I1) as the temperature rises, most at ff.
+0.02 to 0.40 % below I2/(4·I1) as the temperature rises, most at ff. The ratio bench's loads on I1 and I2 had
+been width-ratioed copies of the old diodes (8.25 and 33 µm) and are now one and four copies of the unit;
+temp_error moved by at most 0.003 °C (ratio bench, extracted core).
 
 ### The output stage's gate line did not recover after power-up
 The pfet that feeds PS from PG had its gate on NB, below threshold at every corner (1.2 TΩ at ss, 0 °C), so
