@@ -28,7 +28,7 @@ CFC2 to CFC1 from one shared current, then counts f2 over 2^N periods of f1, so 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 1a9141e on 2026-12-23, with an
+The figures below come from one run of `.ci/run` on a fresh clone of commit c03f2b0 on 2026-12-23, with an
 empty HOME and CI=true. The CFCs (mirrors by unit count) and the interface cells are schematic, and the core is
 its extracted layout with the drawn pocket diodes. The [datasheet](doc/datasheet.md) gives every row with its
 margin. Rows still open stand in signoff/pending with their reasons, CI prints that list, and the run ends
@@ -64,11 +64,13 @@ each trimmed at 0 and 60 °C. At N = 10 one count is about 0.4 °C, and the quan
 0.9 °C each of the 3σ figure, so the row misses at ss and holds at N = 13 (1.97 °C). The resolution estimate from
 .noise is 0.04 °C rms at N = 10 (an estimate, since ngspice has no periodic noise analysis).
 
-That CI run exited 0 with SIGNOFF OPEN after 37.5 minutes of wall time and 177 CPU minutes (10,525 s user and
-116 s system) on eight cores, with every bench under its time limit. The longest runs (the whole bench at ss,
-22.5 CPU minutes, and the model bench at ff, 10.2) took a third of their limits. CI is over its aim of 120 CPU
-minutes, and the ring's cost sets that (pending row ci_cpu). The same benches run one at a time by `signoff sim`
-gave the same figures, except lock_phase and lock_pull (1.66 and 0.65), and took about 169 CPU minutes.
+That CI run exited 0 with SIGNOFF OPEN after 34.2 minutes of wall time and 172 CPU minutes (10,207 s user and
+107 s system) on eight cores, with every bench under its time limit. The longest runs (the whole bench at ss,
+20.5 CPU minutes, and the model bench at ff, about 10) took a third of their limits. CI is over its aim of 120
+CPU minutes, and the ring's cost sets that (pending row ci_cpu). An earlier CI run of commit 1a9141e, whose ratio
+bench still loaded I1 and I2 with width-ratioed diode copies, gave the same figures but for temp_error (0.620,
+0.924 and 0.430 °C) and took 177 CPU minutes. The same benches run one at a time by `signoff sim` gave the same
+figures, except lock_phase and lock_pull (1.66 and 0.65).
 
 Start-up from a supply ramp is shown outside CI by `make powerup` (doc/results/powerup.md): the whole analog
 top and the controller with its own START of 1,536 converted to within 0.52, 0.33 and 0.31 counts at tt, ss and

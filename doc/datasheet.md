@@ -111,7 +111,7 @@ runs named under the table. Margin is the distance to the limit in the limit's u
 | Routing violations, worst setup and hold slack | 0, ≥ 0, ≥ 0 ns | 0, 797.5, 0.19 | | | 0.19 ns hold | routed controller, sky130hd slow and fast | flow |
 
 Each run is `signoff sim signoff/sultdc.toml BENCH --corner C` on 2026-12-23, with the CFCs' mirrors by unit
-count, and the CI run of commit 1a9141e gave the same figures. The project's own rows
+count, and the CI run of commit c03f2b0 gave the same figures. The project's own rows
 (tracking, period spread, decision share, lock and the whole run's search rows) are in the README's table, and
 those still open, with the inaccuracy row, stand in signoff/pending.
 
