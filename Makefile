@@ -84,7 +84,7 @@ sweeps: cosim layout $(MODEL_CORNERS:%=build/model/%.json)
 	$(PYTHON) -m model.plot
 
 # whole analog top and controller from a supply ramp to a calibrated count at every corner, outside CI
-# Each corner takes a few CPU hours on one core.
+# Each corner takes one to two CPU hours on one core (84 to 116 minutes on 2026-12-23).
 powerup: $(POWERUP_COSIM) layout
 	signoff run signoff/extra/powerup.toml -j 3
 
