@@ -5,12 +5,15 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 COSIM := build/cosim/ctrl_cosim.vvp
 POWERUP_COSIM := build/cosim/ctrl_powerup.vvp
+CTRL_RTL := rtl/sultdc_ctrl.sv rtl/sultdc_clock_gate.sv
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 .PHONY: all test unit signoff convert cosim layout whole lock-corners crossings-cfc startup logic reset flow sweeps powerup clean
 
 all: unit
 
-$(COSIM): sim/ctrl_cosim.sv rtl/sultdc_ctrl.sv scripts/build_cosim.sh
+$(COSIM): sim/ctrl_cosim.sv $(CTRL_RTL) sim/kit_cells.f scripts/build_cosim.sh
 	sh scripts/build_cosim.sh
 
 cosim: $(COSIM)
@@ -26,9 +29,9 @@ flow:
 	signoff sim signoff/sultdc.toml flow --corner tt_27C_1v80
 
 # controller with the product's START, for the power-up run
-$(POWERUP_COSIM): sim/ctrl_cosim.sv rtl/sultdc_ctrl.sv
+$(POWERUP_COSIM): sim/ctrl_cosim.sv $(CTRL_RTL) sim/kit_cells.f
 	mkdir -p build/cosim
-	iverilog -g2012 -s ctrl_cosim -Pctrl_cosim.START=1536 -o $@ sim/ctrl_cosim.sv rtl/sultdc_ctrl.sv
+	iverilog -g2012 -s ctrl_cosim -Pctrl_cosim.START=1536 -o $@ -c sim/kit_cells.f sim/ctrl_cosim.sv $(CTRL_RTL)
 
 # sensor_core drawn, then Magic's extraction with the pocket diodes
 layout:

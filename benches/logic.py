@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.controller import readout, search  # noqa: E402
 
+RTL = ["rtl/sultdc_ctrl.sv", "rtl/sultdc_clock_gate.sv"]
 T1_CAL = 1000.0
 SEED = 9
 
@@ -110,18 +111,30 @@ def cases():
     return listed
 
 
+def kit_environment():
+    """Environment that names the kit for sim/kit_cells.f, whose models must be there."""
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    models = Path(environment["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    for name in ("primitives.v", "sky130_fd_sc_hd.v"):
+        if not (models / name).is_file():
+            sys.exit(f"logic: missing kit model {models / name}")
+    return environment
+
+
 def build(workdir):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             sys.exit(f"logic: missing simulator {tool}")
+    environment = kit_environment()
     images = {}
     for name, params in CONFIGS.items():
         image = workdir / f"ctrl_tb_{name}.vvp"
         command = ["iverilog", "-g2012", "-s", "ctrl_tb", "-o", str(image)]
         command += [f"-Pctrl_tb.{key}={value}" for key, value in params.items()]
-        command += [str(ROOT / "sim/ctrl_tb.sv"), str(ROOT / "rtl/sultdc_ctrl.sv")]
+        command += ["-c", str(ROOT / "sim/kit_cells.f"), str(ROOT / "sim/ctrl_tb.sv")]
+        command += [str(ROOT / path) for path in RTL]
         print("logic: " + " ".join(command), flush=True)
-        subprocess.run(command, check=True)
+        subprocess.run(command, check=True, env=environment)
         images[name] = image
     return images
 

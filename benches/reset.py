@@ -20,11 +20,19 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / "ctrl_reset_tb.vvp"
 
+    # Find the kit's cell models
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    models = Path(environment["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    for name in ("primitives.v", "sky130_fd_sc_hd.v"):
+        if not (models / name).is_file():
+            sys.exit(f"reset: missing kit model {models / name}")
+
     # Build and run the test
     command = ["iverilog", "-g2012", "-s", "ctrl_reset_tb", "-o", str(image),
-               str(ROOT / "sim/ctrl_reset_tb.sv"), str(ROOT / "rtl/sultdc_ctrl.sv")]
+               "-c", str(ROOT / "sim/kit_cells.f"), str(ROOT / "sim/ctrl_reset_tb.sv"),
+               str(ROOT / "rtl/sultdc_ctrl.sv"), str(ROOT / "rtl/sultdc_clock_gate.sv")]
     print("reset: " + " ".join(command), flush=True)
-    subprocess.run(command, check=True)
+    subprocess.run(command, check=True, env=environment)
     completed = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=workdir)
     (workdir / "reset.log").write_text(completed.stdout + completed.stderr)
     for line in completed.stdout.splitlines():

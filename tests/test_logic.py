@@ -1,6 +1,7 @@
 # Logic and reset bench tests
 
 import importlib.util
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -74,4 +75,15 @@ def test_benches_fail_without_simulator(tmp_path):
         completed = subprocess.run([sys.executable, str(ROOT / bench)], capture_output=True, text=True,
                                    env={"PATH": "/nonexistent", "SIGNOFF_DIR": str(tmp_path)})
         assert completed.returncode != 0
+        assert "= 0" not in completed.stdout
+
+
+def test_benches_fail_without_kit_models(tmp_path):
+    print("logic, reset: a kit without its cell models stops the bench with an error")
+    for bench in ("benches/logic.py", "benches/reset.py"):
+        environment = dict(os.environ, PDK_ROOT=str(tmp_path / "no_kit"), SIGNOFF_DIR=str(tmp_path))
+        completed = subprocess.run([sys.executable, str(ROOT / bench)], capture_output=True, text=True,
+                                   env=environment)
+        assert completed.returncode != 0
+        assert "missing kit model" in completed.stderr
         assert "= 0" not in completed.stdout
