@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # sultdc_ctrl through the stock OpenROAD flow
 
+import argparse
 import json
 import os
 import re
@@ -70,17 +71,17 @@ def worst(results):
     return min(result[1] for result in results), min(result[2] for result in results)
 
 
-def run_flow(flow_home, pdk_root):
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    WORK.mkdir(parents=True)
+def run_flow(flow_home, pdk_root, work=WORK, threads=THREADS):
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
     environment = dict(os.environ, SULTDC_ROOT=str(ROOT), FLOW_HOME=str(flow_home), PDK_ROOT=str(pdk_root))
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
-               f"WORK_HOME={WORK}", f"NUM_CORES={THREADS}"]
+               f"WORK_HOME={work}", f"NUM_CORES={threads}"]
     print("flow: " + " ".join(command), flush=True)
 
     # Keep the whole log, and show the step timings as they come
-    with open(WORK / "make.log", "w") as log:
+    with open(work / "make.log", "w") as log:
         process = subprocess.Popen(command, env=environment, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
         for line in process.stdout:
@@ -89,12 +90,12 @@ def run_flow(flow_home, pdk_root):
                 print("flow: " + line.rstrip(), flush=True)
         status = process.wait()
     if status != 0:
-        raise FlowError(f"the flow stopped (make exit {status}), see {WORK / 'make.log'}")
+        raise FlowError(f"the flow stopped (make exit {status}), see {work / 'make.log'}")
 
 
-def run_sta(pdk_root):
+def run_sta(pdk_root, work=WORK):
     results = []
-    final = WORK / "results" / DESIGN
+    final = work / "results" / DESIGN
     library = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
     for name, corner in CORNERS.items():
         environment = dict(os.environ, CORNER_NAME=name,
@@ -104,7 +105,7 @@ def run_sta(pdk_root):
         completed = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
                                     str(ROOT / "flow/sta.tcl")], env=environment,
                                    capture_output=True, text=True)
-        (WORK / f"sta_{name}.log").write_text(completed.stdout + completed.stderr)
+        (work / f"sta_{name}.log").write_text(completed.stdout + completed.stderr)
         if completed.returncode != 0:
             raise FlowError(f"STA at {name} failed (exit {completed.returncode})")
         result = parse_slack(completed.stdout)
@@ -115,7 +116,17 @@ def run_sta(pdk_root):
     return results
 
 
-def main():
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description="sultdc_ctrl through the stock OpenROAD flow")
+    parser.add_argument("--work", type=Path, default=WORK, help=f"run folder, emptied first (default {WORK})")
+    parser.add_argument("--no-sta", action="store_true", help="route only, without the corners' timing")
+    parser.add_argument("--threads", type=int, default=THREADS, help=f"NUM_CORES of the flow (default {THREADS})")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
+    work = options.work.resolve()
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     try:
@@ -124,25 +135,28 @@ def main():
                 raise FlowError(f"missing tool {tool}")
         if not (flow_home / "Makefile").exists():
             raise FlowError(f"no flow at {flow_home}")
-        run_flow(flow_home, pdk_root)
+        run_flow(flow_home, pdk_root, work, options.threads)
 
         # Read the routed design's violations and each corner's slack
-        logs = WORK / "logs" / DESIGN
-        reports = WORK / "reports" / DESIGN
+        logs = work / "logs" / DESIGN
+        reports = work / "reports" / DESIGN
         for path in (logs / "5_2_route.json", reports / "5_route_drc.rpt"):
             if not path.exists():
                 raise FlowError(f"missing {path}")
         violations = parse_route_violations((logs / "5_2_route.json").read_text(),
                                             (reports / "5_route_drc.rpt").read_text())
-        setup, hold = worst(run_sta(pdk_root))
+        if not options.no_sta:
+            setup, hold = worst(run_sta(pdk_root, work))
     except FlowError as error:
         sys.exit(f"flow: {error}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"flow: {usage.ru_utime + usage.ru_stime:.0f} CPU s in the flow and STA", flush=True)
+    print(f"flow: {usage.ru_utime + usage.ru_stime:.0f} CPU s in the flow{'' if options.no_sta else ' and STA'}",
+          flush=True)
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
+    if not options.no_sta:
+        print(f"setup_slack_ns = {setup:.4f}")
+        print(f"hold_slack_ns = {hold:.4f}")
 
 
 if __name__ == "__main__":
