@@ -39,6 +39,8 @@ CLOCK_PORTS = ("clk1", "clk2")
 
 # CFC output edge into each clock buffer, under the 30 ns of the output stage
 EDGE = 20e-9
+EDGE_GRID = 1e-9
+EDGE_SWITCHING = (6e-9, 16e-9)
 # Twin clock buffers carry the 5 fF that the analog deck already loads each clock with
 ANALOG_CLOCK_LOAD = 5e-15
 OUTPUT_LOAD = 10e-15
@@ -916,13 +918,22 @@ def place_window(bounds, levels, label, first, count):
     return Window(label, first, count, start, bounds[first + count], check)
 
 
-def clock_source(name, levels, start, stop, supply_param="vdd"):
-    """PWL of a CFC output edge train into a clock buffer: the gate-level edges from start to stop, 0 before."""
+def clock_source(name, levels, start, stop):
+    """PWL of a CFC output edge train into a clock buffer: the gate-level edges from start to stop, low before.
+
+    Each edge carries a corner every nanosecond while the clock trees and flops switch. With the steps that
+    the solver takes there on its own, the kit's flops, whose inner nodes carry no junction capacitance, lost
+    their state at the falling clock edge (a 2 ns grid was not enough either).
+    """
     points = ["0 0"]
+    offsets = [0.0, *np.arange(EDGE_SWITCHING[0], EDGE_SWITCHING[1] + EDGE_GRID / 2, EDGE_GRID), EDGE]
     for when, value in levels:
         if start < when < stop:
             at = when - start
-            points.append(f"{at:.9g} {{{supply_param}*{1 - value}}} {at + EDGE:.9g} {{{supply_param}*{value}}}")
+            for offset in offsets:
+                share = min(offset / EDGE, 1.0)
+                level = share if value else 1.0 - share
+                points.append(f"{at + offset:.9g} {{vdd*{level:.4g}}}")
     return f"v{name} {name} 0 pwl({' '.join(points)})"
 
 

@@ -71,3 +71,14 @@ def test_worst_of_two_corners_both_orders():
     assert flow.worst([fast, slow]) == (797.5, 0.19)
     with pytest.raises(flow.FlowError):
         flow.worst([])
+
+
+def test_arguments_default_to_the_build_folder_with_timing():
+    options = flow.arguments([])
+    assert options.work == flow.WORK and not options.no_sta and options.threads == flow.THREADS
+
+
+def test_arguments_route_into_a_given_folder_without_timing(tmp_path):
+    print("flow: a bench's own run folder, routed only")
+    options = flow.arguments(["--work", str(tmp_path / "flow"), "--no-sta", "--threads", "2"])
+    assert options.work == tmp_path / "flow" and options.no_sta and options.threads == 2

@@ -246,3 +246,40 @@ def test_missing_inputs_fail(tmp_path):
 def test_failed_flow_fails(tmp_path):
     with pytest.raises(power.PowerError, match="exit 2"):
         power.finish_flow(type("Failed", (), {"wait": lambda self: 2})(), open(tmp_path / "flow.log", "w"), tmp_path)
+
+
+def storage_table(period=200e-9, cycles=10, supply=1.8, transparent=False):
+    """Samples of a flop's nodes: stored state after each rising edge, data changing in each phase."""
+    pattern = power.DATA_PATTERN
+    time = power.np.arange(0, cycles * period, period / 100)
+    data = power.np.array([pattern[min(int((when + period / 4) // (period / 2)), len(pattern) - 1)] for when in time])
+    stored = power.np.zeros_like(time)
+    for index, when in enumerate(time):
+        edges = int((when - period / 2) // period) + 1 if when >= period / 2 else 0
+        if edges:
+            capture = (edges - 1) * period + period / 2
+            stored[index] = data[power.np.searchsorted(time, capture) - 1]
+    if transparent:
+        stored = data.astype(float)
+    table = {"time": time, "clock": supply * ((time % period) >= period / 2), "data": supply * data,
+             "Q": supply * stored, "keep": supply * stored, "keep_b": supply * (1 - stored),
+             "master": supply * data, "middle": power.np.full_like(time, 0.7)}
+    return table, ["clock", "data", "Q", "keep", "keep_b", "master", "middle"], period, cycles
+
+
+def test_state_nodes_follow_q_not_d():
+    print("power: a node on Q and one on its inverse are state nodes, the master and a mid-rail node are not")
+    table, names, period, cycles = storage_table()
+    assert power.classify_nodes(table, names, 0, period, cycles, 1.8) == {"keep": False, "keep_b": True}
+
+
+def test_transparent_level_needs_no_state_node():
+    table, names, period, cycles = storage_table(transparent=True)
+    assert power.classify_nodes(table, names, 0, period, cycles, 1.8) == {}
+
+
+def test_state_without_followers_fails():
+    table, names, period, cycles = storage_table()
+    table["keep"] = table["keep_b"] = power.np.full_like(table["time"], 0.9)
+    with pytest.raises(power.PowerError, match="no inner node"):
+        power.classify_nodes(table, names, 0, period, cycles, 1.8)
