@@ -594,6 +594,8 @@ def clock_domains(netlist, library, storage):
                 drivers[resolve(net, netlist.aliases)] = instance
 
     def trace(net, depth=0):
+        if net is None:
+            return set()
         net = resolve(net, netlist.aliases)
         if net in CLOCK_PORTS:
             return {net}
@@ -601,8 +603,10 @@ def clock_domains(netlist, library, storage):
             return set()
         instance = drivers[net]
         cell = library[instance.cell]
-        if clock_pin(cell) and "GCLK" in cell.pins:
-            return trace(instance.pins[clock_pin(cell)], depth + 1)
+        if "GCLK" in cell.pins:
+            return trace(instance.pins.get("CLK"), depth + 1)
+        if clock_pin(cell):
+            return set()
         found = set()
         for pin, source in instance.pins.items():
             if source is not None and pin not in OUTPUT_PINS:

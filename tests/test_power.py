@@ -283,3 +283,23 @@ def test_state_without_followers_fails():
     table["keep"] = table["keep_b"] = power.np.full_like(table["time"], 0.9)
     with pytest.raises(power.PowerError, match="no inner node"):
         power.classify_nodes(table, names, 0, period, cycles, 1.8)
+
+
+def test_clock_domains_through_buffers_and_clock_gates(library):
+    print("power: one flop behind a buffer on clk1, one behind a clock gate on clk2")
+    library["sky130_fd_sc_hd__dlclkp_1"] = power.Subcircuit(["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"], 8)
+    text = """module sultdc_ctrl (clk1, clk2, pgood, q);
+ input clk1; input clk2; input pgood; output q;
+ sky130_fd_sc_hd__clkbuf_1 tree (.A(clk1), .X(leaf1));
+ sky130_fd_sc_hd__dfrtp_1 first (.CLK(leaf1), .D(q), .RESET_B(pgood), .Q(enable));
+ sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk2), .GATE(enable), .GCLK(gated2));
+ sky130_fd_sc_hd__dfrtp_1 second (.CLK(gated2), .D(enable), .RESET_B(pgood), .Q(q));
+endmodule
+"""
+    netlist = power.parse_netlist(text)
+    storage = power.storage_cells(netlist, library)
+    assert sorted(storage) == ["first", "second"]
+    assert power.clock_domains(netlist, library, storage) == {"first": "clk1", "second": "clk2"}
+    netlist.instances[0].pins["A"] = "pgood"
+    with pytest.raises(power.PowerError, match="first: clocked from no clock port"):
+        power.clock_domains(netlist, library, storage)
