@@ -1,4 +1,4 @@
-"""Power over an N = 10 conversion: analog top and routed controller on VDDA"""
+"""Conversion power on VDDA"""
 
 import os
 import re
@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from cfc_trim import SPICEINIT, core_separator, printed, simulate
+from cfc_trim import core_separator, printed, simulate
 from measure import MeasureError, print_figures, read_table
 
 DESIGN = "sultdc_ctrl"
@@ -50,9 +50,9 @@ TURN_PERIODS = 3
 # Periods simulated in each state's window
 WINDOW_PERIODS = {"cal_wait": 3, "cal_count": 4, "cal_turn": 6, "read_count": 4, "read_turn": 4}
 PARALLEL_RUNS = 2
-# Quiet time kept clear of clock edges at a window's ends, and before the first edge of a window
+# Quiet time kept clear of clock edges where a window starts and where its flops are read
 EDGE_GUARD = 200e-9
-LEAD = 2e-6
+# clk2's start in the gate-level run, as a share of the cal period
 CLOCK2_PHASE = 0.3
 PGOOD_AT_NS = 1000.0
 LIMIT_PERIODS = 12000
@@ -252,16 +252,13 @@ def parse_netlist(text):
         while reader.peek() != ")":
             reader.take(".")
             pin = reader.take()
+            if pin in pins:
+                raise PowerError(f"netlist: pin {pin} of {name} given twice")
             reader.take("(")
-            if reader.peek() == ")":
-                pins[pin] = None
-            else:
-                pins[pin] = reader.net()
+            pins[pin] = None if reader.peek() == ")" else reader.net()
             reader.take(")")
             if reader.peek() == ",":
                 reader.take(",")
-            if pin in pins and list(pins).count(pin) > 1:
-                raise PowerError(f"netlist: pin {pin} of {name} given twice")
         reader.take(")")
         reader.take(";")
         instances.append(Instance(name, cell, pins))
@@ -992,6 +989,8 @@ def window_deck(window, conversion, library, storage, followers, run, names, hea
             lines.append(f"cload_{label} {label} 0 {OUTPUT_LOAD:.4g}")
 
     # set each storage cell from the gate-level state
+    # One node of the holding loop is set a cell: every .ic entry costs the operating point a search by name
+    # in every iteration, and with all of a flop's state nodes set the solver fell back on gmin stepping.
     initial = []
     for index, name in enumerate(names):
         cell_name, _, _ = storage[name]
@@ -1013,7 +1012,7 @@ def window_deck(window, conversion, library, storage, followers, run, names, hea
     period = float(np.median(np.diff(bounds[window.first - 1:window.first + window.count + 1])))
     stop = window.stop - window.start
     lines += ["", ".control", f"save i(vcontrol) i(vclock) i(vtwin) {' '.join(probes)}",
-              f"tran {period / 200:.4g} {stop:.9g} 0 {period / 5:.4g}", "rusage all",
+              f"tran {period / 200:.4g} {stop:.12g} 0 {period / 5:.4g}", "rusage all",
               *measures, "wrdata window.dat i(vcontrol) i(vclock) i(vtwin)", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -1037,7 +1036,7 @@ def window_energy(table, window, run, supply):
     edges = np.array([when for when in run.edges["clk1"] if window.start < when <= window.stop]) - window.start
     if edges.size != window.count + 1:
         raise PowerError(f"window {window.label}: {edges.size} clk1 edges for {window.count} periods")
-    if edges[-1] > time[-1] * (1 + 1e-9):
+    if edges[-1] > time[-1] + EDGE_GRID:
         raise PowerError(f"window {window.label}: the run stopped before its last edge")
     energies = supply * np.diff(np.interp(edges, time, charge))
 

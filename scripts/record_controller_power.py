@@ -12,7 +12,8 @@ OUTPUT = ROOT / "doc" / "results" / "controller_power.md"
 CORNER = "tt_27C_1v80"
 CHECK_PERIODS = 64
 LIMIT_PCT = 10.0
-FIGURE = re.compile(r"^\s*(?:power\.)?([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
+RUN = ROOT / "build" / "signoff" / "sultdc.sim.power" / "spec" / "power" / CORNER
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:[eE][-+]?\d+)?)$")
 
 STATES = {
     "cal_wait": "cal, waiting (START and the pauses)",
@@ -42,7 +43,10 @@ def main():
     if completed.returncode != 0:
         sys.stderr.write(completed.stderr)
         sys.exit("record: the power bench failed")
-    figures = figures_of(completed.stdout)
+    try:
+        figures = figures_of((RUN / "command.log").read_text())
+    except OSError as error:
+        sys.exit(f"record: {error}")
     needed = ["avg_nw", "analog_nw", "controller_nw", "controller_leakage_nw", "check_continuous_fj",
               "check_weighted_fj", "check_error_pct", "check_periods", "cpu_s"]
     missing = [name for name in needed if name not in figures]
