@@ -962,7 +962,7 @@ def window_deck(window, conversion, library, storage, followers, run, names, hea
 
     lines = [f"* controller window {window.label}",
              f'.include "{header}"', *(f'.include "{kit}"' for kit in kits), ".options klu",
-             "* Logic-level tolerances: gmin stays at the header's, since the kit's junctions leak only picoamperes",
+             "* Logic-level tolerances, with gmin left at the header's, since the whole controller leaks a few nA",
              ".options reltol=1e-3 abstol=1e-12", "",
              conversion.text,
              "* supplies of the controller, the clock buffers, their twins and the output loads",
@@ -996,10 +996,11 @@ def window_deck(window, conversion, library, storage, followers, run, names, hea
         cell_name, _, _ = storage[name]
         value = value_at(run.states[index], window.start)
         level = int(run.pins[index])
-        for node, inverted in followers[cell_name][level].items():
+        nodes = followers[cell_name][level]
+        if nodes:
+            node, inverted = next(iter(nodes.items()))
             volts = "{vdd}" if value != inverted else "0"
             initial.append(f"v(xctrl.{conversion.instances[name]}.{node})={volts}")
-            break
     lines += ["", "* storage cells at the gate-level state"]
     lines += [f".ic {item}" for item in initial]
 
@@ -1165,8 +1166,9 @@ def controller_power(folder, netlist_path, spef_path, figures, pdk_root, header,
 
     context = (conversion, library, storage, followers, run, names, header, kits, bounds, supply)
     windows = [place_window(bounds, run.levels, label, first, count) for label, first, count in choose_windows(labels)]
+    # start the long window first, so that the short ones run beside it
     if check_periods:
-        windows.append(continuous_window(labels, bounds, run, check_periods))
+        windows.insert(0, continuous_window(labels, bounds, run, check_periods))
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         results = list(pool.map(lambda window: run_window(window, context, folder), windows))
 

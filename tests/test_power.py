@@ -303,3 +303,16 @@ endmodule
     netlist.instances[0].pins["A"] = "pgood"
     with pytest.raises(power.PowerError, match="first: clocked from no clock port"):
         power.clock_domains(netlist, library, storage)
+
+
+def test_analog_deck_writes_in_the_top_and_the_pocket_names(monkeypatch):
+    print("power: the analog deck with signoff's header and netlist and the analog top in place of its include")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    text = power.analog_deck("/kit", ".")
+    lines = text.splitlines()
+    assert lines[0].startswith("*") and lines[1] == '.include "/run/header.spice"'
+    assert '.include "analog/sultdc_analog.spice"' not in text
+    assert text.count(".subckt sultdc_analog") == 1
+    assert "altermod xtop.xcore.xdiv.xpk$&pocket:diodeint rs=0" in text
+    assert "xtop.xcore.xdiv_xpk$&pocket" in power.analog_deck("/kit", "_")
