@@ -33,22 +33,30 @@ def figures_of(text):
     return found
 
 
+def elapsed(path):
+    """ngspice's own time for one run, from its log; the run is single-threaded, so this is its CPU time."""
+    match = re.search(r"Total elapsed time \(seconds\) = ([0-9.]+)", path.read_text()) if path.exists() else None
+    if not match:
+        sys.exit(f"record: no run time in {path}")
+    return float(match.group(1))
+
+
 def main():
     # run the bench with one long window beside the state windows
-    command = ["signoff", "sim", "signoff/sultdc.toml", "power", "--corner", CORNER]
-    print("record: " + " ".join(command) + f" with POWER_CHECK_PERIODS={CHECK_PERIODS}", flush=True)
-    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                               env=dict(os.environ, POWER_CHECK_PERIODS=str(CHECK_PERIODS)))
-    sys.stdout.write(completed.stdout)
-    if completed.returncode != 0:
+    # signoff sim exits non-zero when the row is missed, so the bench's own log decides whether it ran.
+    if "--from-last-run" not in sys.argv[1:]:
+        command = ["signoff", "sim", "signoff/sultdc.toml", "power", "--corner", CORNER]
+        print("record: " + " ".join(command) + f" with POWER_CHECK_PERIODS={CHECK_PERIODS}", flush=True)
+        completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                   env=dict(os.environ, POWER_CHECK_PERIODS=str(CHECK_PERIODS)))
+        sys.stdout.write(completed.stdout)
         sys.stderr.write(completed.stderr)
-        sys.exit("record: the power bench failed")
     try:
         figures = figures_of((RUN / "command.log").read_text())
     except OSError as error:
         sys.exit(f"record: {error}")
     needed = ["avg_nw", "analog_nw", "controller_nw", "controller_leakage_nw", "check_continuous_fj",
-              "check_weighted_fj", "check_error_pct", "check_periods", "cpu_s"]
+              "check_weighted_fj", "check_error_pct", "check_periods", "cpu_s", "flow_cpu_s", "analog_cpu_s"]
     missing = [name for name in needed if name not in figures]
     if missing:
         sys.exit(f"record: the bench printed no {', '.join(missing)}")
@@ -58,8 +66,10 @@ def main():
     error = figures["check_error_pct"]
     verdict = "within" if abs(error) <= LIMIT_PCT else "outside"
     rows = [f"| {name} | {about} | {figures.get(f'periods_{name}', 0):.0f} | "
-            f"{figures.get(f'energy_{name}_fj', float('nan')):.1f} | {figures.get(f'check_periods_{name}', 0):.0f} |"
+            f"{1e-3 * figures.get(f'energy_{name}_fj', float('nan')):.2f} | "
+            f"{figures.get(f'check_periods_{name}', 0):.0f} |"
             for name, about in STATES.items() if f"periods_{name}" in figures]
+    long_window = elapsed(RUN / "window_continuous" / "stdout.log")
     text = f"""# Controller power by state windows
 
 The power bench (benches/power.py) counts the routed controller on VDDA at transistor level. It routes the
@@ -75,7 +85,13 @@ controller energy is each label's mean energy a period times the periods that th
 The clocks reach the controller through a buf_2 each, with 20 ns edges at its input. Each buf_2 has a twin on
 its own supply that drives only the 5 fF that the analog deck already loads each clock with, and the
 controller is charged its buffer's charge less the twin's. The cal and trim outputs drive a buf_1 input and
-10 fF each.
+10 fF each. The leakage figure is the controller's mean supply current in the middle halves of the stretches
+without a clock edge.
+
+Each ring edge carries a PWL corner every nanosecond from 6 to 16 ns after it starts, while the clock trees
+and flops switch. With the steps that ngspice takes there on its own (tmax a fifth of a period), the kit's
+flops, whose inner nodes have no junction capacitance in the kit's netlists, lost their state at a falling
+clock edge, and the state check at the window's end failed. A 2 ns grid was not enough.
 
 ## Weighting against a continuous run
 
@@ -83,17 +99,19 @@ You check the weighting with `python3 scripts/record_controller_power.py`, which
 `signoff sim signoff/sultdc.toml power --corner {CORNER}` with POWER_CHECK_PERIODS={CHECK_PERIODS}. The bench
 then also runs {figures['check_periods']:.0f} periods in one piece, centred on a turn between two search
 windows (a window's end, its drain, the pause and the next window's start), and compares its energy with the
-state weighting of the same periods. The agreement must be within {LIMIT_PCT:.0f} %.
+state weighting of the same periods. The agreement must be within {LIMIT_PCT:.0f} %. signoff sim exits non-zero
+while the power row is missed, so the script reads the figures from the bench's own log, and
+`--from-last-run` writes this record again from the last run's log without running it.
 
 | Figure | Value |
 |---|---|
-| Continuous run, {figures['check_periods']:.0f} periods from period {figures.get('check_first_period', 0):.0f} | {figures['check_continuous_fj']:.1f} fJ |
-| State weighting of the same periods | {figures['check_weighted_fj']:.1f} fJ |
+| Continuous run, {figures['check_periods']:.0f} periods from period {figures.get('check_first_period', 0):.0f} | {1e-3 * figures['check_continuous_fj']:.1f} pJ |
+| State weighting of the same periods | {1e-3 * figures['check_weighted_fj']:.1f} pJ |
 | Difference | {error:+.2f} % ({verdict} the {LIMIT_PCT:.0f} % bound) |
 
 ## States of the conversion
 
-| Label | Periods of | Periods in the conversion | Energy a period (fJ) | Periods in the continuous run |
+| Label | Periods of | Periods in the conversion | Energy a period (pJ) | Periods in the continuous run |
 |---|---|---|---|---|
 {chr(10).join(rows)}
 
@@ -105,9 +123,11 @@ state weighting of the same periods. The agreement must be within {LIMIT_PCT:.0f
 | analog_nw | {figures['analog_nw']:.1f} nW |
 | controller_nw | {figures['controller_nw']:.1f} nW |
 | controller_leakage_nw | {figures['controller_leakage_nw']:.2f} nW |
-| CPU time of the run, flow and simulations | {figures['cpu_s'] / 60:.1f} min |
+| CPU time of the run | {figures['cpu_s'] / 60:.1f} min, {long_window / 60:.1f} of them in the long window |
+| CPU time of the flow and of the analog run | {figures['flow_cpu_s'] / 60:.1f} min, {figures['analog_cpu_s'] / 60:.1f} min |
 
-Generated by scripts/record_controller_power.py on {stamp} ({CORNER}).
+The analog top is its schematic with the drawn core extracted, and the controller is the routed netlist at
+transistor level. Generated by scripts/record_controller_power.py on {stamp} ({CORNER}).
 """
     OUTPUT.write_text(text)
     print(f"record: wrote {OUTPUT.relative_to(ROOT)}")
