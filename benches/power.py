@@ -633,7 +633,7 @@ def testbench(netlist, storage, periods, names):
         bits = [name for name in netlist.ports if name == port or name.startswith(port + "[")]
         if not bits:
             raise PowerError(f"the netlist has no port {port}")
-        connections.append(f".{port}({port if port != 'nsel' else '2' + chr(39) + 'b00'})")
+        connections.append(".nsel(2'b00)" if port == "nsel" else f".{port}({port})")
     watch = []
     for index, name in enumerate(names):
         _, clock, output = storage[name]
