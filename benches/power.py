@@ -48,7 +48,9 @@ PGOOD_RESISTANCE = 1e3
 # Periods either side of a change of phase or counting that are taken as a turn of the sequence
 TURN_PERIODS = 3
 # Periods simulated in each state's window
-WINDOW_PERIODS = {"cal_wait": 3, "cal_count": 4, "cal_turn": 6, "read_count": 4, "read_turn": 4}
+# The waits and counts run sixteen periods, one whole cycle of a low nibble, so that each window holds
+# exactly one clocking of the gated upper bits of the timer and of the clk2 count.
+WINDOW_PERIODS = {"cal_wait": 16, "cal_count": 16, "cal_turn": 6, "read_count": 16, "read_turn": 4}
 PARALLEL_RUNS = 2
 # Quiet time kept clear of clock edges where a window starts and where its flops are read
 EDGE_GUARD = 200e-9

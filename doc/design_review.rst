@@ -304,3 +304,8 @@ Fourth round: the repaired CFC, the corners and the drawn core
      - A crossing with every pocket junction at twice the kit's saturation currents, pending with its figure
        (1.79 °C, schematic); the cure needs the core redrawn with less pocket area per unit of I1
      - signoff/crossings.toml, corner ss_0C_1v62_leak2, row temp_error
+   * - 42
+     - The controller on VDDA clocked 77 flops through clkbuf_16 trees every ring period, 141.9 nW in all
+     - Sinks the binding power row
+     - Clock gates, counters split at a nibble, clkbuf_1 trees without dummy loads
+     - power bench, row power

@@ -32,7 +32,8 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit c03f
 empty HOME and CI=true. The CFCs (mirrors by unit count) and the interface cells are schematic, and the core is
 its extracted layout with the drawn pocket diodes. The [datasheet](doc/datasheet.md) gives every row with its
 margin. Rows still open stand in signoff/pending with their reasons, CI prints that list, and the run ends
-SIGNOFF OPEN.
+SIGNOFF OPEN. The power and flow rows come from `signoff sim` runs on 2026-12-24 of the controller with its
+clocks gated (power bench at tt_27C_1v80, flow bench), which that CI run predates.
 
 | Row (bench) | Limit | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 | View | Status |
 |---|---|---|---|---|---|---|
@@ -41,7 +42,7 @@ SIGNOFF OPEN.
 | f1_cold (oscillator, 0 °C) | ≥ 500 Hz | | 1663 | | schematic | met |
 | cfc_ratio_error (cfc_trim, worst of 10 samples) | ≤ 0.4 % | 0.201 | 0.243 | 0.208 | schematic | met, 30 of 30 |
 | search_code (model) | ≤ 1 code | 1 | 1 | 1 | model | met |
-| power (power) | ≤ 100 nW | 73.5 | | | schematic | met |
+| power (power): analog top, controller, total | ≤ 100 nW | 73.5, 15.5, 89.0 | | | schematic analog top, routed controller at transistor level | met |
 | inaccuracy (model, N = 10) | ≤ 2.0 °C | 1.70 | 2.25 | 1.98 | model | open at ss (and at ff in make sweeps) |
 | inaccuracy_stretch (model) | ≤ 1.0 °C | 1.70 | 2.25 | 1.98 | model | stretch, printed |
 | supply_sensitivity (supply) | ≤ 4 °C/V | 0.39 | 0.16 | 2.14 | schematic | stretch, met |
@@ -49,7 +50,7 @@ SIGNOFF OPEN.
 | convert_typical, convert_corners (whole) | ≤ 1 count | 0.17 | 0.12 | 0.30 | schematic, logic in co-simulation | met |
 | logic_bench (logic) | 0 failures | 0 of 33 cases | | | logic | met |
 | logic_reset (reset) | 0 outputs | 0 | | | logic | met |
-| flow_violations, flow_setup, flow_hold (flow) | 0, ≥ 0 ns, ≥ 0 ns | 0, 797.5, 0.19 | | | routed controller, slow and fast | met |
+| flow_violations, flow_setup, flow_hold (flow) | 0, ≥ 0 ns, ≥ 0 ns | 0, 796.1, 0.15 | | | routed controller, slow and fast | met |
 | pocket_leakage (divider, 70 °C) | ≤ 1 % | 0.22 | 0.38 | 0.13 | extracted layout | met |
 | f2f1_tracking (model, own row) | ≤ 0.3 °C | 0.280 | 0.097 | 0.345 | schematic | open at ff |
 | oscillator_period_spread (model, own row) | ≤ 0.2 % | 0.241 | 0.186 | 0.394 | schematic | open at tt and ff |
@@ -63,6 +64,13 @@ On the model bench the 3σ figure comes from 200 mismatch draws (seed 20261222) 
 each trimmed at 0 and 60 °C. At N = 10 one count is about 0.4 °C, and the quantization of the readout and of res takes about
 0.9 °C each of the 3σ figure, so the row misses at ss and holds at N = 13 (1.97 °C). The resolution estimate from
 .noise is 0.04 °C rms at N = 10 (an estimate, since ngspice has no periodic noise analysis).
+
+The power row counts everything on VDDA. The analog top is its schematic with the extracted core, and the
+controller is its routed netlist at transistor level, run at the ring periods that the analog run measures.
+At typical over an N = 10 conversion the analog top draws 73.5 nW and the controller 15.5 nW (2.5 nW of it
+leakage), 89.0 nW in all, 11.0 nW under the limit. The controller's figure weights transistor-level windows of
+each state of the conversion, and a continuous run of 64 periods across a search window's turn agreed with
+that weighting within 5.3 % (doc/results/controller_power.md).
 
 That CI run exited 0 with SIGNOFF OPEN after 34.2 minutes of wall time and 172 CPU minutes (10,207 s user and
 107 s system) on eight cores, with every bench under its time limit. The longest runs (the whole bench at ss,
@@ -91,6 +99,7 @@ prints.
 | `make convert` | builds the co-simulated controller and the drawn core, and runs the whole-circuit conversion at typical, printing its trim code, res, sat, readout and the 64·f2/f1 it is judged against |
 | `make whole` | the whole-circuit conversion at every corner, one after the other (CI runs it within `signoff run`) |
 | `make powerup` | the whole analog top and the controller with the RTL's START from a supply ramp to a latched count at every corner (signoff/extra/powerup.toml), outside CI, one to two CPU hours a corner on three cores |
+| `python3 scripts/record_controller_power.py` | the power bench at typical with a continuous 64-period run of the controller beside its state windows, recorded in doc/results/controller_power.md |
 | `make sweeps` | the model bench's block runs at every corner, then the model from 0 to 70 °C in 1 °C steps at N = 10 and 13 with 500 mismatch draws, recorded in doc/results/sweeps.md |
 | `make logic`, `make reset`, `make flow` | the controller's self-checking bench and reset test in Icarus, and its run through the stock OpenROAD flow for sky130hd at the slow and fast corners |
 | `make startup` | the start-up bench at every corner: the whole analog top from a supply ramp (signoff/extra/startup.toml), outside CI |

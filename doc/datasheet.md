@@ -1,8 +1,9 @@
 # sultdc datasheet
 
-sultdc is a nanowatt temperature-to-digital converter for duty-cycled SKY130 sensor nodes. It draws under
-100 nW from a 1.62 to 1.98 V analog supply and an external 0.40 V reference, and after a two-point trim it
-reads temperature from 0 to 70 °C. At each wake-up it trims its two current-to-frequency converters (CFCs)
+sultdc is a nanowatt temperature-to-digital converter for duty-cycled SKY130 sensor nodes. At typical it draws
+89.0 nW over a conversion from its 1.62 to 1.98 V supply and an external 0.40 V reference, 73.5 nW in the analog
+top and 15.5 nW in the controller (power bench, tt_27C_1v80, 2026-12-24), and after a two-point trim it reads
+temperature from 0 to 70 °C. At each wake-up it trims its two current-to-frequency converters (CFCs)
 against each other and then counts.
 
 ## Principle
@@ -52,18 +53,19 @@ and are not brought out.
 4. A sixth window at the final code gives RES = count − 2^10, and SAT is set for a pinned code.
 5. CAL falls. After SETTLE = 16 clk1 periods the controller counts clk2 over 2^N clk1 periods and raises DONE.
 
-| Corner | Cal period | Readout period | Conversion at N = 10 | Power | Energy a conversion |
-|---|---|---|---|---|---|
-| tt_27C_1v80 | 76.9 µs | 78.9 µs | 0.67 s | 73.5 nW | 49.5 nJ |
-| ss_0C_1v62 | 621 µs | 603 µs | 5.41 s | 7.8 nW | 42 nJ |
-| ff_70C_1v98 | 7.59 µs | not measured | not measured | not measured | not measured |
+| Corner | Cal period | Readout period | Conversion at N = 10 | Analog top | Controller | Power | Energy a conversion |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 76.9 µs | 78.9 µs | 0.67 s | 73.5 nW | 15.5 nW | 89.0 nW | 59.9 nJ |
+| ss_0C_1v62 | 621 µs | 603 µs | 5.41 s | 7.8 nW | not measured | not measured | not measured |
+| ff_70C_1v98 | 7.59 µs | not measured | not measured | not measured | not measured | not measured | not measured |
 
-The periods and power come from the power bench (`signoff sim signoff/sultdc.toml power --corner C`, schematic
-CFCs, extracted core, 2026-12-23), which runs the whole analog top in cal and readout and weights the two
-phases to an N = 10 conversion. Each further step of NSEL doubles the readout's share. At ff the bench's
-readout window, sized for the typical corner's ratio of readout to cal period, ended before its thirteenth
-ring edge, so only the cal period was measured there. The specification
-holds power at typical alone.
+The typical row comes from the power bench (`signoff sim signoff/sultdc.toml power --corner tt_27C_1v80`,
+2026-12-24). It runs the whole analog top (schematic CFCs, extracted core) in cal and readout, and the
+controller's routed netlist at transistor level at the ring periods that the analog run measures, and weights
+both to an N = 10 conversion. Each further step of NSEL doubles the readout's share. The ss and ff rows are
+the analog top alone from the bench's earlier form on 2026-12-23, which did not count the controller. At ff its
+readout window, sized for the typical corner's ratio of readout to cal period, ended before its thirteenth ring
+edge, so only the cal period was measured there. The specification holds power at typical alone.
 
 ## Using the count
 
@@ -99,7 +101,7 @@ runs named under the table. Margin is the distance to the limit in the limit's u
 | CFC ratio error at the best code, 10 samples a corner | ≤ 0.4 % | 0.201 | 0.243 | 0.208 | 0.16 % | schematic | cfc_trim |
 | Untrimmed CFC ratio error, worst sample | printed | 2.16 | 2.51 | 1.93 | | schematic | cfc_trim |
 | Search code against the best | ≤ 1 code | 1 | 1 | 1 | 0 | model | model |
-| Analog supply power, N = 10 | ≤ 100 nW | 73.5 | | | 26.5 nW | schematic | power |
+| Supply power on VDDA, N = 10 | ≤ 100 nW | 89.0 | | | 11.0 nW | schematic analog top, routed controller at transistor level | power |
 | Inaccuracy at 3σ after trim, N = 10 | ≤ 2.0 °C | 1.70 | 2.25 | 1.98 | −0.25 °C, unmet | model | model |
 | Inaccuracy at 3σ after trim, N = 13 | printed | 1.30 | 1.97 | 1.68 | | model | model |
 | Inaccuracy at 3σ, stretch | ≤ 1.0 °C | 1.70 | 2.25 | 1.98 | unmet | model | model |
@@ -108,10 +110,11 @@ runs named under the table. Margin is the distance to the limit in the limit's u
 | Readout count against 64·f2/f1, whole circuit | ≤ 1 count | 0.17 | 0.12 | 0.30 | 0.70 counts | schematic, logic in co-simulation | whole |
 | Controller bench failures | 0 | 0 | | | | logic (Icarus) | logic |
 | Unknown outputs after reset | 0 | 0 | | | | logic (Icarus) | reset |
-| Routing violations, worst setup and hold slack | 0, ≥ 0, ≥ 0 ns | 0, 797.5, 0.19 | | | 0.19 ns hold | routed controller, sky130hd slow and fast | flow |
+| Routing violations, worst setup and hold slack | 0, ≥ 0, ≥ 0 ns | 0, 796.1, 0.15 | | | 0.15 ns hold | routed controller, sky130hd slow and fast | flow |
 
 Each run is `signoff sim signoff/sultdc.toml BENCH --corner C` on 2026-12-23, with the CFCs' mirrors by unit
-count, and the CI run of commit c03f2b0 gave the same figures. The project's own rows
+count, and the CI run of commit c03f2b0 gave the same figures. The power and flow rows are runs of 2026-12-24
+on the controller with its clocks gated. The project's own rows
 (tracking, period spread, decision share, lock and the whole run's search rows) are in the README's table, and
 those still open, with the inaccuracy row, stand in signoff/pending.
 

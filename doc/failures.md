@@ -348,3 +348,21 @@ condition, which the patch changes. It logs a count whenever the controller leav
 ### OpenSTA took no corner argument
 The OpenSTA inside this OpenROAD does not know `report_worst_slack -corner`. flow/sta.tcl runs once a corner with
 that corner's library alone, as sign-off times one corner at a time.
+
+### The controller's clocks took most of the power budget
+The power bench counted the analog top alone, with 5 fF on each clock, and read 73.5 nW. The controller runs
+from the same VDDA. It clocked all 77 flops on every ring period, and the flow's clock-tree synthesis,
+constrained at 1 MHz, drove them through twelve clkbuf_16 cells with dummy loads, so its routed netlist drew
+68.4 nW more at transistor level, 141.9 nW in all (power bench, tt_27C_1v80). The kit's clock gate
+(dlclkp_1) now sits ahead of the registers that load only at a step or at a drain's end, and the timer and the
+clk2 count each clock a low nibble every period and their upper bits on its borrow or carry. The clocks that
+tick every period drive their few sinks directly, and only the gated clocks of a step or a load get trees of
+clkbuf_1, without dummy loads. The controller then drew 15.5 nW and the total read 89.0 nW (power
+bench, tt_27C_1v80, signoff sim on 2026-12-24).
+
+### The kit's flops lost their state at coarse steps
+The kit's cell netlists give no junction area to the devices, so the flops' inner nodes carry no junction
+capacitance. With the steps that ngspice takes on its own over the rings' 38 µs half periods, flops in the
+routed controller and a lone dfstp lost their state at a clock edge, which the power bench's state check at
+each window's end caught. Each ring edge now carries a PWL corner every nanosecond from 6 to 16 ns after it
+starts. A 2 ns grid still failed.
