@@ -114,7 +114,7 @@ runs named under the table. Margin is the distance to the limit in the limit's u
 
 Each run is `signoff sim signoff/sultdc.toml BENCH --corner C` on 2026-12-23, with the CFCs' mirrors by unit
 count, and the CI run of commit c03f2b0 gave the same figures. The power and flow rows are runs of 2026-12-24
-on the controller with its clocks gated. The project's own rows
+on the controller with its clocks gated, and the CI run of commit 0348db0 gave the same figures for every row. The project's own rows
 (tracking, period spread, decision share, lock and the whole run's search rows) are in the README's table, and
 those still open, with the inaccuracy row, stand in signoff/pending.
 
