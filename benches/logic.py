@@ -111,13 +111,13 @@ def cases():
     return listed
 
 
-def kit_environment():
+def kit_environment(bench="logic"):
     """Environment that names the kit for sim/kit_cells.f, whose models must be there."""
     environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     models = Path(environment["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     for name in ("primitives.v", "sky130_fd_sc_hd.v"):
         if not (models / name).is_file():
-            sys.exit(f"logic: missing kit model {models / name}")
+            sys.exit(f"{bench}: missing kit model {models / name}")
     return environment
 
 

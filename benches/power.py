@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from cfc_trim import core_separator, printed, simulate
+from cfc_trim import child_cpu, core_separator, printed, simulate
 from measure import MeasureError, print_figures, read_table
 
 DESIGN = "sultdc_ctrl"
@@ -1231,11 +1230,6 @@ def continuous_check(labels, energies, window, values):
             **{f"check_periods_{label}": count for label, count in sorted(spanned.items())}}
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -1256,30 +1250,24 @@ def main():
         flow_cpu = child_cpu() - analog_cpu
         controller = controller_power(folder, netlist_path, spef_path, analog, pdk_root, header, supply,
                                       check_periods)
+        print_figures({
+            "avg_nw": analog["avg_nw"] + controller["controller_nw"],
+            "analog_nw": analog["avg_nw"],
+            "analog_cal_nw": analog["cal_nw"],
+            "analog_read_nw": analog["read_nw"],
+            "cal_period_us": 1e6 / analog["cal_f1_hz"],
+            "read_clk1_period_us": 1e6 / analog["read_f1_hz"],
+            "read_clk2_period_us": 1e6 / analog["read_f2_hz"],
+            "analog_conversion_s": analog["conversion_s"],
+            **controller,
+            "analog_cpu_s": analog_cpu,
+            "flow_cpu_s": flow_cpu,
+            "cpu_s": child_cpu(),
+        })
     except (MeasureError, OSError) as error:
         if process is not None and process.poll() is None:
             process.kill()
             process.wait()
-        print(f"power: {error}", file=sys.stderr)
-        return 1
-
-    figures = {
-        "avg_nw": analog["avg_nw"] + controller["controller_nw"],
-        "analog_nw": analog["avg_nw"],
-        "analog_cal_nw": analog["cal_nw"],
-        "analog_read_nw": analog["read_nw"],
-        "cal_period_us": 1e6 / analog["cal_f1_hz"],
-        "read_clk1_period_us": 1e6 / analog["read_f1_hz"],
-        "read_clk2_period_us": 1e6 / analog["read_f2_hz"],
-        "analog_conversion_s": analog["conversion_s"],
-        **controller,
-        "analog_cpu_s": analog_cpu,
-        "flow_cpu_s": flow_cpu,
-        "cpu_s": child_cpu(),
-    }
-    try:
-        print_figures(figures)
-    except MeasureError as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from logic import RTL, kit_environment  # noqa: E402
+
 FIGURE = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
 
 
@@ -20,17 +23,11 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / "ctrl_reset_tb.vvp"
 
-    # Find the kit's cell models
-    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    models = Path(environment["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    for name in ("primitives.v", "sky130_fd_sc_hd.v"):
-        if not (models / name).is_file():
-            sys.exit(f"reset: missing kit model {models / name}")
-
     # Build and run the test
+    environment = kit_environment("reset")
     command = ["iverilog", "-g2012", "-s", "ctrl_reset_tb", "-o", str(image),
-               "-c", str(ROOT / "sim/kit_cells.f"), str(ROOT / "sim/ctrl_reset_tb.sv"),
-               str(ROOT / "rtl/sultdc_ctrl.sv"), str(ROOT / "rtl/sultdc_clock_gate.sv")]
+               "-c", str(ROOT / "sim/kit_cells.f"), str(ROOT / "sim/ctrl_reset_tb.sv")]
+    command += [str(ROOT / path) for path in RTL]
     print("reset: " + " ".join(command), flush=True)
     subprocess.run(command, check=True, env=environment)
     completed = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=workdir)
