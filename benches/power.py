@@ -1098,12 +1098,14 @@ def analog_deck(pdk_root, separator):
 
 
 ANALOG_FIGURES = ("cal_f1_hz", "read_f1_hz", "read_f2_hz", "cal_nw", "read_nw", "conversion_s", "avg_nw")
+# Passed on as printed: supply charge a CFC period in each phase and energy a clock edge
+ANALOG_BUDGET = ("cal_charge_fc", "read_charge_clk1_fc", "read_charge_clk2_fc", "edge_rise_fj", "edge_fall_fj")
 
 
 def run_analog(folder, pdk_root):
     print("power: analog top, cal then readout", file=sys.stderr, flush=True)
     _, log = simulate(folder, "analog", analog_deck(pdk_root, core_separator()))
-    figures = {name: printed(log, name) for name in ANALOG_FIGURES}
+    figures = {name: printed(log, name) for name in ANALOG_FIGURES + ANALOG_BUDGET}
     for name in ("cal_f1_hz", "read_f1_hz", "read_f2_hz"):
         if not figures[name] > 0:
             raise PowerError(f"{name} is {figures[name]}")
@@ -1259,6 +1261,7 @@ def main():
             "read_clk1_period_us": 1e6 / analog["read_f1_hz"],
             "read_clk2_period_us": 1e6 / analog["read_f2_hz"],
             "analog_conversion_s": analog["conversion_s"],
+            **{name: analog[name] for name in ANALOG_BUDGET},
             **controller,
             "analog_cpu_s": analog_cpu,
             "flow_cpu_s": flow_cpu,
