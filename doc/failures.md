@@ -360,6 +360,12 @@ tick every period drive their few sinks directly, and only the gated clocks of a
 clkbuf_1, without dummy loads. The controller then drew 15.5 nW and the total read 89.0 nW (power
 bench, tt_27C_1v80, signoff sim on 2026-12-24).
 
+### Four-period windows read the gated controller high
+The power bench first ran four periods of each waiting and counting state. The counting window then held one
+borrow of the timer's low nibble and one carry of the count's, each once in sixteen periods, so it read the
+controller 19.4 nW where windows of sixteen periods read 15.5 nW (power bench, tt_27C_1v80, 2026-12-24). Those
+windows run sixteen periods now, one whole cycle of a low nibble.
+
 ### The kit's flops lost their state at coarse steps
 The kit's cell netlists give no junction area to the devices, so the flops' inner nodes carry no junction
 capacitance. With the steps that ngspice takes on its own over the rings' 38 µs half periods, flops in the
