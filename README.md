@@ -29,7 +29,8 @@ CFC2 to CFC1 from one shared current, then counts f2 over 2^N periods of f1, so 
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone of commit 0348db0 on 2026-12-24, with an
-empty HOME and CI=true. The CFCs (mirrors by unit count) and the interface cells are schematic, and the core is
+empty HOME and CI=true, but for the supply row, which comes from `signoff sim signoff/sultdc.toml supply` at
+each corner on 2026-12-24. The CFCs (mirrors by unit count) and the interface cells are schematic, and the core is
 its extracted layout with the drawn pocket diodes. The [datasheet](doc/datasheet.md) gives every row with its
 margin. Rows still open stand in signoff/pending with their reasons, CI prints that list, and the run ends
 SIGNOFF OPEN.
@@ -44,7 +45,7 @@ SIGNOFF OPEN.
 | power (power): analog top, controller, total | ≤ 100 nW | 73.5, 15.5, 89.0 | | | schematic analog top, routed controller at transistor level | met |
 | inaccuracy (model, N = 10) | ≤ 2.0 °C | 1.70 | 2.25 | 1.98 | model | open at ss (and at ff in make sweeps) |
 | inaccuracy_stretch (model) | ≤ 1.0 °C | 1.70 | 2.25 | 1.98 | model | stretch, printed |
-| supply_sensitivity (supply) | ≤ 4 °C/V | 0.39 | 0.16 | 2.14 | schematic | stretch, met |
+| supply_sensitivity (supply) | ≤ 4 °C/V | 3.21 | 2.89 | 3.62 | schematic | stretch, met |
 | model_agreement (model) | ≤ 1 % | 0.027 | 0.011 | 0.035 | model and schematic | met |
 | convert_typical, convert_corners (whole) | ≤ 1 count | 0.17 | 0.12 | 0.30 | schematic, logic in co-simulation | met |
 | logic_bench (logic) | 0 failures | 0 of 33 cases | | | logic | met |
@@ -63,6 +64,14 @@ On the model bench the 3σ figure comes from 200 mismatch draws (seed 20261222) 
 each trimmed at 0 and 60 °C. At N = 10 one count is about 0.4 °C, and the quantization of the readout and of res takes about
 0.9 °C each of the 3σ figure, so the row misses at ss and holds at N = 13 (1.97 °C). The resolution estimate from
 .noise is 0.04 °C rms at N = 10 (an estimate, since ngspice has no periodic noise analysis).
+
+The supply bench forms the reading as the datasheet's D'/2^N does, the readout f2/f1 over the cal f2/f1 at
+code 16 and the same supply, each over twenty ring periods from CFC1's twelfth, at 1.62, 1.80 and 1.98 V. It
+divides the reading's peak-to-peak change by the slope of f2/f1 from a readout run ten degrees toward 35 °C
+(0.00225, 0.00225 and 0.00235 /°C at tt, ss and ff) and by 0.36 V. The readout f2/f1 alone moves 1.47, 1.22
+and 3.50 °C/V. The rest at tt and ss is the cal window's f2/f1, which moved by up to 0.19 % between supplies
+where the two rings pull each other through their shared gate line in cal (lock_phase). The row holds with
+0.38 °C/V of margin at ff.
 
 The power row counts everything on VDDA. The analog top is its schematic with the extracted core, and the
 controller is its routed netlist at transistor level, run at the ring periods that the analog run measures.

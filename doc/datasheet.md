@@ -105,7 +105,7 @@ runs named under the table. Margin is the distance to the limit in the limit's u
 | Inaccuracy at 3σ after trim, N = 10 | ≤ 2.0 °C | 1.70 | 2.25 | 1.98 | −0.25 °C, unmet | model | model |
 | Inaccuracy at 3σ after trim, N = 13 | printed | 1.30 | 1.97 | 1.68 | | model | model |
 | Inaccuracy at 3σ, stretch | ≤ 1.0 °C | 1.70 | 2.25 | 1.98 | unmet | model | model |
-| Supply sensitivity, stretch | ≤ 4 °C/V | 0.39 | 0.16 | 2.14 | 1.86 °C/V | schematic | supply |
+| Supply sensitivity of D'/2^N, stretch | ≤ 4 °C/V | 3.21 | 2.89 | 3.62 | 0.38 °C/V | schematic | supply |
 | Model against transistors, f2/f1 at 27 °C | ≤ 1 % | 0.027 | 0.011 | 0.035 | 0.96 % | model and schematic | model |
 | Readout count against 64·f2/f1, whole circuit | ≤ 1 count | 0.17 | 0.12 | 0.30 | 0.70 counts | schematic, logic in co-simulation | whole |
 | Controller bench failures | 0 | 0 | | | | logic (Icarus) | logic |
@@ -114,7 +114,12 @@ runs named under the table. Margin is the distance to the limit in the limit's u
 
 Each run is `signoff sim signoff/sultdc.toml BENCH --corner C` on 2026-12-23, with the CFCs' mirrors by unit
 count, and the CI run of commit c03f2b0 gave the same figures. The power and flow rows are runs of 2026-12-24
-on the controller with its clocks gated, and the CI run of commit 0348db0 gave the same figures for every row. The project's own rows
+on the controller with its clocks gated, and the CI run of commit 0348db0 gave the same figures for every row but
+supply. The supply row is a run of 2026-12-24 at each corner: the reading D'/2^N, readout f2/f1 over cal f2/f1
+at code 16 and the same supply, over twenty ring periods, at 1.62, 1.80 and 1.98 V, its peak-to-peak change
+divided by the slope of f2/f1 at the corner (0.00225, 0.00225 and 0.00235 /°C at tt, ss and ff) and by
+0.36 V. The readout f2/f1 alone moves 1.47, 1.22 and 3.50 °C/V; the rest is the cal window's f2/f1, up to
+0.19 % between supplies, where the rings pull each other in cal. The project's own rows
 (tracking, period spread, decision share, lock and the whole run's search rows) are in the README's table, and
 those still open, with the inaccuracy row, stand in signoff/pending.
 

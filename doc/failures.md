@@ -232,8 +232,7 @@ minutes. The benches read ngspice's messages as it runs, stop at the fallback an
 lock and whole benches use the default solver at ss. No `.noise` run takes KLU.
 
 ### The supply bench did not start at ss
-Its DC operating point of the kicked rings failed at 1.62 V. It starts as the oscillator bench does, and met its
-row at every corner (1.74, 0.19 and 3.33 °C/V at tt, ss and ff on the third cut).
+Its DC operating point of the kicked rings failed at 1.62 V. It starts as the oscillator bench does.
 
 ### The divider's settling
 Through t47 the divider also charges both VREF2 filters, so in the whole top t30 settled with a tail of 1.22 ms at
@@ -268,6 +267,16 @@ Every ring bench costs 1.7 to 2.8 CPU s a ring period, about 900 accepted steps,
 limit and a quarter in the output stages' edges. At four times the limit CPU did not fall and f1 moved 0.26 %, so
 the limit stays. The benches run 16 periods first and the whole span only if too few edges came. CI was estimated
 at 126 CPU minutes on the fifth cut and ran in 114 on the sixth.
+
+### The supply figures read four times low
+The supply bench divided the change of f2/f1 by the slope of I2/I1, 0.009 /°C, where f2/f1 = I2/(4·I1) rises
+about 0.00225 /°C, and it read the readout f2/f1 alone over ten periods from the fourth, before the rings had
+settled (0.09 % low at tt, 1.80 V). It now forms D'/2^N from readout and cal runs at each supply over twenty
+periods from the twelfth and divides by the slope of f2/f1 from a readout run ten degrees away: 3.21, 2.89 and
+3.62 °C/V at tt, ss and ff against 0.39, 0.16 and 2.14 before (signoff sim on 2026-12-24). A slope of the
+cal-corrected reading from cal runs at both temperatures read 10 % low at ss, since a cal window's f2/f1 moved
+by up to 0.23 % from run to run, so the slope comes from the readout alone. The bench now costs about 15 CPU
+minutes a corner against about 2.
 
 ## Repaired CFC
 
