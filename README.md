@@ -28,9 +28,8 @@ CFC2 to CFC1 from one shared current, then counts f2 over 2^N periods of f1, so 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of commit 0348db0 on 2026-12-24, with an
-empty HOME and CI=true, but for the supply row, which comes from `signoff sim signoff/sultdc.toml supply` at
-each corner on 2026-12-24. The CFCs (mirrors by unit count) and the interface cells are schematic, and the core is
+The figures below come from one run of `.ci/run` on a fresh clone of commit 7894c71 on 2026-12-24, with an
+empty HOME and CI=true. The CFCs (mirrors by unit count) and the interface cells are schematic, and the core is
 its extracted layout with the drawn pocket diodes. The [datasheet](doc/datasheet.md) gives every row with its
 margin. Rows still open stand in signoff/pending with their reasons, CI prints that list, and the run ends
 SIGNOFF OPEN.
@@ -80,13 +79,15 @@ leakage), 89.0 nW in all, 11.0 nW under the limit. The controller's figure weigh
 each state of the conversion, and a continuous run of 64 periods across a search window's turn agreed with
 that weighting within 5.3 % (doc/results/controller_power.md).
 
-That CI run exited 0 with SIGNOFF OPEN after 36.2 minutes of wall time and 200 CPU minutes (11,886 s user and
-137 s system) on eight cores, with every bench under its time limit. The power bench took 31.5 CPU minutes by
-its own count against its limit of 120. CI is over its aim of 120 CPU minutes, and the ring's cost and the
-controller's transistor-level windows set that (pending row ci_cpu). The CI run of commit c03f2b0, before the
-power bench counted the controller and before its clocks were gated, gave the same figures but for power and
-flow and took 172 CPU minutes; there the longest runs (the whole bench at ss, 20.5 CPU minutes, and the model
-bench at ff, about 10) took a third of their limits. An earlier CI run of commit 1a9141e, whose ratio
+That CI run exited 0 with SIGNOFF OPEN after 48.3 minutes of wall time and 280 CPU minutes (16,646 s user and
+158 s system) on eight cores, with every bench under its time limit. Its longest runs were the whole bench at
+ss (26.7 minutes), the power bench (25.0 minutes, 37.8 CPU minutes by its own count), lock (19.5) and supply
+(18.6 at tt), and the time limits now stand at three times or more of each. CI is over its aim of 120 CPU
+minutes, and the ring's cost, the controller's transistor-level windows and the supply bench's seven ring runs
+a corner set that (pending row ci_cpu). The CI run of commit 0348db0 gave the same figures but for supply, on that
+bench's earlier form, and took 200 CPU minutes. The CI run of commit c03f2b0, before the
+power bench counted the controller and before its clocks were gated, gave the same figures but for power, flow
+and supply and took 172 CPU minutes. An earlier CI run of commit 1a9141e, whose ratio
 bench still loaded I1 and I2 with width-ratioed diode copies, gave the same figures but for temp_error (0.620,
 0.924 and 0.430 °C) and took 177 CPU minutes. The same benches run one at a time by `signoff sim` gave the same
 figures, except lock_phase and lock_pull (1.66 and 0.65).

@@ -114,8 +114,8 @@ runs named under the table. Margin is the distance to the limit in the limit's u
 
 Each run is `signoff sim signoff/sultdc.toml BENCH --corner C` on 2026-12-23, with the CFCs' mirrors by unit
 count, and the CI run of commit c03f2b0 gave the same figures. The power and flow rows are runs of 2026-12-24
-on the controller with its clocks gated, and the CI run of commit 0348db0 gave the same figures for every row but
-supply. The supply row is a run of 2026-12-24 at each corner: the reading D'/2^N, readout f2/f1 over cal f2/f1
+on the controller with its clocks gated. The CI run of commit 7894c71 gave the same figures for every row. The
+supply row is a run of 2026-12-24 at each corner: the reading D'/2^N, readout f2/f1 over cal f2/f1
 at code 16 and the same supply, over twenty ring periods, at 1.62, 1.80 and 1.98 V, its peak-to-peak change
 divided by the slope of f2/f1 at the corner (0.00225, 0.00225 and 0.00235 /°C at tt, ss and ff) and by
 0.36 V. The readout f2/f1 alone moves 1.47, 1.22 and 3.50 °C/V; the rest is the cal window's f2/f1, up to
