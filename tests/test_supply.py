@@ -72,15 +72,10 @@ def test_slope_from_a_cooler_run(tmp_path):
     assert figures["sensitivity_c_per_v"] == pytest.approx(22.222, rel=1e-3)
 
 
-def test_missing_ratio_fails(tmp_path):
-    figures, output = run(tmp_path, [1.03, 1.0, 1.02, 1.0, 1.01, 1.0])
-    # signoff voids a run on any ngspice error
-    assert "Error" in output
-    assert "sensitivity_c_per_v" not in figures
-
-
-def test_garbled_ratio_fails(tmp_path):
-    figures, output = run(tmp_path, [1.03, 1.0, "nan?", 1.0, 1.01, 1.0, 1.045])
+@pytest.mark.parametrize("ratios", [[1.03, 1.0, 1.02, 1.0, 1.01, 1.0],
+                                    [1.03, 1.0, "nan?", 1.0, 1.01, 1.0, 1.045]], ids=["missing", "garbled"])
+def test_missing_or_garbled_ratio_fails(tmp_path, ratios):
+    figures, output = run(tmp_path, ratios)
     # signoff voids a run on any ngspice error
     assert "Error" in output
     assert "sensitivity_c_per_v" not in figures
